@@ -1,0 +1,29 @@
+lo: whole LO at Vtune = 0.6 V, rfout into 50 ohm
+.include ../spice/dband_lo.spice
+
+* supply and bench drivers
+vcc vcc 0 {vdd}
+vtune_drive tune_drive 0 0.6
+rtune_drive tune_drive vtune 100
+ven en_drive 0 pulse(0 {vdd} 20p 20p 20p 1 2)
+ren en_drive en 1k
+iref vcc iref 0.5m
+
+xlo vcc 0 vtune en iref rfout dband_lo
+rload rfout 0 50
+
+* tank noise kick: 4kT/Rp of the tank, Rp about 200 ohm, 1 ps steps, seeded by the run
+ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
+
+.control
+save v(vcc) v(xlo.emit_p) v(xlo.emit_n) v(rfout) v(xlo.base_p) v(xlo.base_n) v(xlo.dbase_p) v(xlo.dbase_n) i(vcc)
+tran 0.2p 4n 0 0.2p
+meas tran supply_current avg i(vcc) from=3n to=4n
+meas tran supply_volts avg v(vcc) from=3n to=4n
+let pdc_mw = -supply_current * supply_volts * 1000
+print pdc_mw
+set wr_vecnames
+set wr_singlescale
+wrdata lo.dat v(xlo.emit_p) v(xlo.emit_n) v(rfout) v(xlo.base_p) v(xlo.base_n) v(xlo.dbase_p) v(xlo.dbase_n)
+.endc
+.end

@@ -1,0 +1,31 @@
+tune: output frequency and power over Vtune 0 to 1.2 V
+.include ../spice/dband_lo.spice
+
+* supply and bench drivers
+vcc vcc 0 {vdd}
+vtune_drive tune_drive 0 0
+rtune_drive tune_drive vtune 100
+ven en_drive 0 pulse(0 {vdd} 20p 20p 20p 1 2)
+ren en_drive en 1k
+iref vcc iref 0.5m
+
+xlo vcc 0 vtune en iref rfout dband_lo
+rload rfout 0 50
+
+* tank noise kick: 4kT/Rp of the tank, Rp about 200 ohm, 1 ps steps, seeded by the run
+ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
+
+.control
+save v(xlo.emit_p) v(xlo.emit_n) v(rfout) v(xlo.base_p) v(xlo.base_n) v(xlo.dbase_p) v(xlo.dbase_n)
+set wr_vecnames
+set wr_singlescale
+foreach point 0 1 2 3 4 5 6
+    let volts = $point * 0.2
+    alter vtune_drive dc = $&volts
+    tran 0.2p 4n 0 0.2p
+    set file = tune_{$point}.dat
+    wrdata $file v(xlo.emit_p) v(xlo.emit_n) v(rfout) v(xlo.base_p) v(xlo.base_n) v(xlo.dbase_p) v(xlo.dbase_n)
+    destroy all
+end
+.endc
+.end

@@ -1,0 +1,71 @@
+vce: peak collector-emitter voltage of every npn13G2, from the en edge and from a vcc ramp
+.include ../spice/dband_lo.spice
+
+* supply and bench drivers; the ramp case starts vcc and en from zero
+.param vcc_start={vdd} en_low_end=100p en_high_start=120p
+vcc vcc 0 pwl(0 {vcc_start} 100p {vdd})
+vtune_drive tune_drive 0 0
+rtune_drive tune_drive vtune 100
+ven en_drive 0 pwl(0 0 {en_low_end} 0 {en_high_start} {vdd})
+ren en_drive en 1k
+iref vcc iref 0.5m
+
+xlo vcc 0 vtune en iref rfout dband_lo
+rload rfout 0 50
+
+* tank noise kick, as in the lo bench
+ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
+
+.control
+save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
++ v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n) v(xlo.xtail.ref_emit) v(xlo.xtail.degen_p) v(xlo.xtail.degen_n)
+set case_names = ( edge_vt0 edge_vt12 ramp_vt0 ramp_vt12 )
+set ramps = ( 0 0 1 1 )
+set volts = ( 0 1.2 0 1.2 )
+set vce_found = ( )
+set core_found = ( )
+set vox_found = ( )
+foreach index 1 2 3 4
+    if $ramps[$index] > 0
+        alterparam vcc_start=0
+        alterparam en_low_end=0
+        alterparam en_high_start=100p
+    else
+        alterparam vcc_start={vdd}
+        alterparam en_low_end=100p
+        alterparam en_high_start=120p
+    end
+    reset
+    alter vtune_drive dc = $volts[$index]
+    tran 0.2p 2.5n 0 0.2p
+
+    * collector-emitter of each npn13G2 at its terminals
+    let core = vecmax(max(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)))
+    let tail = vecmax(max(v(xlo.emit_p) - v(xlo.xtail.degen_p), v(xlo.emit_n) - v(xlo.xtail.degen_n)))
+    let doubler = vecmax(max(v(xlo.col), v(xlo.dbias)))
+    let bias = vecmax(max(v(xlo.xcore.diode), v(iref) - v(xlo.xtail.ref_emit)))
+    let worst = vecmax(max(max(core, tail), max(doubler, bias)))
+    echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias
+    set vce_found = ( $vce_found $&worst )
+
+    * core minimum once oscillating, the saturation margin at the current peak
+    let settled = time ge 1.5n
+    let core_low = vecmin(min(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)) + 10 * (1 - settled))
+    set core_found = ( $core_found $&core_low )
+
+    * varactor gate oxide: gate on the base, channel on the tune node, bulk on vss
+    let channel = vecmax(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_p)), abs(v(xlo.base_n) - v(xlo.xcore.tune_n))))
+    let body = vecmax(max(abs(v(xlo.base_p)), abs(v(xlo.base_n))))
+    let oxide = max(channel, body)
+    set vox_found = ( $vox_found $&oxide )
+    destroy all
+end
+compose vce_values values $vce_found
+compose core_values values $core_found
+compose vox_values values $vox_found
+let vce_max_v = vecmax(vce_values)
+let vce_core_min_v = vecmin(core_values)
+let vox_max_v = vecmax(vox_values)
+print vce_max_v vce_core_min_v vox_max_v
+.endc
+.end

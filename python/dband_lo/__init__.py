@@ -1,0 +1,1 @@
+"""Measurement and model code for the D-band LO."""

@@ -1,0 +1,179 @@
+"""Post-processing of the lo, tune and startup benches."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# One BLAS thread, because the command runs beside the simulations on shared cores
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from .measure import (  # noqa: E402
+    MeasurementError,
+    check_drift,
+    check_phase,
+    edge_time,
+    final_frequency,
+    frequency,
+    harmonic_amplitude,
+    harmonic_power_dbm,
+    phase_deg,
+    read_wrdata,
+    settling_time,
+    span_minimum,
+    worst,
+)
+
+# The benches name the LO instance xlo, so its inner nets carry that prefix
+LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(rfout)", "base_p": "v(xlo.base_p)",
+             "base_n": "v(xlo.base_n)", "dbase_p": "v(xlo.dbase_p)", "dbase_n": "v(xlo.dbase_n)"}
+STARTUP_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "en": "v(en)"}
+
+DRIFT_LIMIT = 1e-3
+PHASE_TOLERANCE_DEG = 5.0
+SPAN_GHZ = (134.0, 146.0)
+FINAL_PERIODS = 20
+
+
+def read_probes(path, probes):
+    """The probed columns of a wrdata file, keyed by net name."""
+    wave = read_wrdata(path, list(probes.values()))
+    return {"time": wave["time"], **{net: wave[column.lower()] for net, column in probes.items()}}
+
+
+def lo_figures(path, start):
+    """Figures of one oscillating run, after its drift and phase checks."""
+    wave = read_probes(path, LO_PROBES)
+    time = wave["time"]
+    emit_p, emit_n = wave["emit_p"], wave["emit_n"]
+    emitters = emit_p - emit_n
+
+    f1 = frequency(time, emitters, start)
+    check_drift(time, emitters, start, limit=DRIFT_LIMIT)
+    phase = check_phase(phase_deg(time, emit_p, emit_n, f1, start), 180.0, PHASE_TOLERANCE_DEG)
+
+    def half_swing(plus, minus):
+        return harmonic_amplitude(time, wave[plus] - wave[minus], f1, 1, start) / 2
+
+    rfout = wave["rfout"]
+    p1 = harmonic_power_dbm(time, rfout, f1, 1, start)
+    p2 = harmonic_power_dbm(time, rfout, f1, 2, start)
+    return {
+        "f1_ghz": f1 / 1e9,
+        "fout_ghz": 2 * f1 / 1e9,
+        "p2_dbm": p2,
+        "p1_dbm": p1,
+        "h1_below_h2_db": p2 - p1,
+        "phase_deg": phase,
+        "vb_v": half_swing("base_p", "base_n"),
+        "ve_v": half_swing("emit_p", "emit_n"),
+        "vdrive_v": half_swing("dbase_p", "dbase_n"),
+    }
+
+
+def run_lo(folder, args):
+    figures = lo_figures(folder / "lo.dat", args.start)
+    if figures["p1_dbm"] >= figures["p2_dbm"]:
+        raise MeasurementError(
+            f"the output fundamental ({figures['p1_dbm']:.2f} dBm) is not below the second harmonic "
+            f"({figures['p2_dbm']:.2f} dBm) and rfout does not carry the doubled tone")
+    return figures
+
+
+def run_tune(folder, args):
+    points = []
+    for index in range(args.points):
+        path = folder / f"tune_{index}.dat"
+        try:
+            points.append(lo_figures(path, args.start))
+        except MeasurementError as error:
+            raise MeasurementError(f"{path.name}: {error}") from None
+
+    fout = [point["fout_ghz"] for point in points]
+    p2 = [point["p2_dbm"] for point in points]
+    for index, point in enumerate(points):
+        summary = f"fout {point['fout_ghz']:.3f} GHz, p2 {point['p2_dbm']:.2f} dBm"
+        print(f"tune point {index}: {summary}", file=sys.stderr)
+
+    # The span rows still hold when the power row cannot be measured
+    emit({"fout_min_ghz": min(fout), "fout_max_ghz": max(fout)})
+    return {"p2_min_dbm": span_minimum(fout, p2, *SPAN_GHZ)}
+
+
+def run_startup(folder, args):
+    cases = [case for case in args.cases.split(",") if case]
+    if not cases:
+        raise MeasurementError("no start-up cases given")
+
+    settling = {}
+    for case in cases:
+        path = folder / f"startup_{case}.dat"
+        try:
+            settling[case] = startup_case(path)
+        except MeasurementError as error:
+            raise MeasurementError(f"case {case}: {error}") from None
+        print(f"start-up case {case}: t90 {settling[case] * 1e9:.4f} ns", file=sys.stderr)
+
+    case, t90 = worst(settling, largest=True)
+    print(f"slowest start-up case: {case}", file=sys.stderr)
+    return {"t90_ns": t90 * 1e9}
+
+
+def startup_case(path):
+    wave = read_probes(path, STARTUP_PROBES)
+    time = wave["time"]
+    emit_p, emit_n = wave["emit_p"], wave["emit_n"]
+    emitters = emit_p - emit_n
+
+    enable = edge_time(time, wave["en"], 0.5)
+    f1 = final_frequency(time, emitters, FINAL_PERIODS)
+    t90 = settling_time(time, emitters, enable, f1, 0.9, FINAL_PERIODS)
+
+    tail = time[-1] - FINAL_PERIODS / f1
+    check_phase(phase_deg(time, emit_p, emit_n, f1, tail), 180.0, PHASE_TOLERANCE_DEG)
+    return t90
+
+
+def emit(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def main(argv=None):
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", type=Path, default=None,
+                        help="folder holding the waveform files (default: $SIGNOFF_DIR)")
+    parser = argparse.ArgumentParser(prog="python3 -m dband_lo.post", description=__doc__)
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    lo = benches.add_parser("lo", parents=[common], help="one oscillating run")
+    lo.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
+    lo.set_defaults(run=run_lo)
+
+    tune = benches.add_parser("tune", parents=[common], help="the Vtune sweep")
+    tune.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
+    tune.add_argument("--points", type=int, default=7, help="number of tune_N.dat files (default 7)")
+    tune.set_defaults(run=run_tune)
+
+    startup = benches.add_parser("startup", parents=[common], help="start-up from the enable edge")
+    startup.add_argument("--cases", required=True, help="comma-separated case names, as in startup_CASE.dat")
+    startup.set_defaults(run=run_startup)
+
+    args = parser.parse_args(argv)
+    folder = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{args.bench}: set SIGNOFF_DIR or pass --dir", file=sys.stderr)
+        return 2
+
+    try:
+        figures = args.run(Path(folder), args)
+    except MeasurementError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

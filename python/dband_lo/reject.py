@@ -1,0 +1,93 @@
+"""Fundamental rejection at 140 GHz: a Vtune search, then one measured run."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from .measure import MeasurementError  # noqa: E402
+from .post import emit, lo_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+LO_DECK = ROOT / "benches" / "lo.sp"
+TARGET_GHZ = 140.0
+TOLERANCE_GHZ = 0.5
+VTUNE_RANGE = (0.0, 1.2)
+SEARCH_RUNS = 4
+START_S = 3e-9
+
+
+def deck_text(vtune, header, netlist):
+    """The lo bench at another Vtune, with the run's own models and cells."""
+    text = LO_DECK.read_text()
+    text, found = re.subn(r"(?m)^(vtune_drive\s+\S+\s+\S+\s+)\S+", rf"\g<1>{vtune:.6f}", text)
+    if found != 1:
+        raise MeasurementError(f"{LO_DECK}: no single vtune_drive source to set")
+    top = f".include {ROOT / 'spice' / 'dband_lo.spice'}"
+    text, found = re.subn(r"(?m)^\.include\s+\S*dband_lo\.spice\s*$", lambda match: top, text)
+    if found != 1:
+        raise MeasurementError(f"{LO_DECK}: no single .include of dband_lo.spice")
+    title, body = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def simulate(folder, index, vtune, header, netlist):
+    run = folder / f"reject_{index}"
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.sp").write_text(deck_text(vtune, header, netlist))
+    with open(run / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "run.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
+        raise MeasurementError(f"ngspice failed at Vtune = {vtune:.4f} V, see {run / 'run.log'}")
+    figures = lo_figures(run / "lo.dat", START_S)
+    print(f"run {index}: Vtune {vtune:.4f} V, fout {figures['fout_ghz']:.3f} GHz", file=sys.stderr)
+    return figures
+
+
+def search(folder, header, netlist):
+    """Secant steps on fout(Vtune), clamped to the tuning range."""
+    low, high = VTUNE_RANGE
+    points = [(0.6, simulate(folder, 0, 0.6, header, netlist))]
+    points.append((0.4 if points[0][1]["fout_ghz"] < TARGET_GHZ else 0.8, None))
+    points[1] = (points[1][0], simulate(folder, 1, points[1][0], header, netlist))
+
+    for index in range(2, SEARCH_RUNS + 1):
+        (v0, f0), (v1, f1) = [(volts, figures["fout_ghz"]) for volts, figures in points[-2:]]
+        if abs(f1 - TARGET_GHZ) <= TOLERANCE_GHZ:
+            return points[-1]
+        if f1 == f0:
+            raise MeasurementError(f"fout does not move between Vtune {v0:.3f} and {v1:.3f} V")
+        guess = min(max(v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0), low), high)
+        if guess == v1:
+            raise MeasurementError(f"{TARGET_GHZ} GHz lies outside the tuning range (fout {f1:.2f} GHz at {v1:.2f} V)")
+        points.append((guess, simulate(folder, index, guess, header, netlist)))
+
+    volts, figures = points[-1]
+    if abs(figures["fout_ghz"] - TARGET_GHZ) > TOLERANCE_GHZ:
+        raise MeasurementError(f"search ended at {figures['fout_ghz']:.2f} GHz after {SEARCH_RUNS + 1} runs")
+    return points[-1]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"reject: {missing} is not set", file=sys.stderr)
+        return 2
+    try:
+        volts, figures = search(folder, header, netlist)
+    except MeasurementError as error:
+        print(f"reject: {error}", file=sys.stderr)
+        return 1
+    print(f"140 GHz at Vtune = {volts:.4f} V", file=sys.stderr)
+    emit({"h1_below_h2_db": figures["h1_below_h2_db"], "phase_deg": figures["phase_deg"], "vtune_v": volts})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

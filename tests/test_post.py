@@ -1,0 +1,178 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dband_lo import post
+from waves import F1, chirp, enable, growing, lo_columns, time_grid, tone, write_wrdata
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PYTHON_DIR = Path(__file__).resolve().parents[1] / "python"
+
+
+def run_post(monkeypatch, capsys, folder, *argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main(list(argv))
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stray stdout line {line!r}"
+        figures[match[1]] = float(match[2])
+    return status, figures, err
+
+
+def write_lo(path, rfout_amplitudes=(0.01, 0.1), frequency=F1, stop=1.2e-9, seed=1, **options):
+    time = time_grid(stop, seed=seed)
+    first, second = rfout_amplitudes
+    rfout = tone(time, first, frequency, 25.0) + tone(time, second, 2 * frequency, 60.0)
+    return write_wrdata(path, time, lo_columns(time, rfout, frequency, **options))
+
+
+# lo
+
+def test_lo_prints_figures(monkeypatch, capsys, tmp_path):
+    write_lo(tmp_path / "lo.dat")
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "lo", "--start", "0.2e-9")
+    assert status == 0
+    assert figures["f1_ghz"] == pytest.approx(70.0, abs=1e-3)
+    assert figures["fout_ghz"] == pytest.approx(140.0, abs=1e-3)
+    assert figures["p2_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["p1_dbm"] == pytest.approx(-30.0, abs=0.05)
+    assert figures["h1_below_h2_db"] == pytest.approx(20.0, abs=0.05)
+    assert figures["phase_deg"] == pytest.approx(180.0, abs=0.05)
+    assert figures["vb_v"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["ve_v"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["vdrive_v"] == pytest.approx(0.35, rel=1e-3)
+
+
+def test_lo_catches_fundamental_at_output(monkeypatch, capsys, tmp_path):
+    write_lo(tmp_path / "lo.dat", rfout_amplitudes=(0.1, 0.01))
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "lo", "--start", "0.2e-9")
+    assert status == 1 and not figures
+    assert "not below the second harmonic" in err
+
+
+def test_lo_fails_on_drift(monkeypatch, capsys, tmp_path):
+    time = time_grid(1.2e-9)
+    columns = lo_columns(time, tone(time, 0.1, 2 * F1))
+    columns["v(xlo.emit_p)"] = chirp(time, 0.004)
+    columns["v(xlo.emit_n)"] = -columns["v(xlo.emit_p)"]
+    write_wrdata(tmp_path / "lo.dat", time, columns)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "lo", "--start", "0.0")
+    assert status == 1 and not figures
+    assert "drifts" in err
+
+
+def test_lo_fails_on_wrong_mode(monkeypatch, capsys, tmp_path):
+    write_lo(tmp_path / "lo.dat", emitter_phase_deg=90.0)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "lo", "--start", "0.2e-9")
+    assert status == 1 and not figures
+    assert "differential mode" in err
+
+
+def test_command_line_end_to_end(tmp_path):
+    write_lo(tmp_path / "lo.dat")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(PYTHON_DIR))
+    command = [sys.executable, "-m", "dband_lo.post", "lo", "--start", "0.2e-9"]
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^fout_ghz = 140(\.0*)?$", result.stdout, re.M)
+
+    # Garbled file through the command
+    text = (tmp_path / "lo.dat").read_text().splitlines()
+    text[300] = text[300].replace("e", "x", 1)
+    (tmp_path / "lo.dat").write_text("\n".join(text) + "\n")
+    result = subprocess.run(command, env=env, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "line 301 does not parse" in result.stderr and not result.stdout
+
+
+@pytest.mark.parametrize("damage", ["empty", "nan", "truncated", "missing"])
+def test_lo_fails_on_damaged_file(monkeypatch, capsys, tmp_path, damage):
+    path = write_lo(tmp_path / "lo.dat")
+    lines = path.read_text().splitlines()
+    if damage == "empty":
+        path.write_text("")
+    elif damage == "nan":
+        path.write_text("\n".join(lines[:500] + [re.sub(r"\S+\s*$", "nan", lines[500])] + lines[501:]))
+    elif damage == "truncated":
+        path.write_text("\n".join(lines[:1000]) + "\n" + lines[1000][:40])
+    else:
+        path.unlink()
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "lo", "--start", "0.2e-9")
+    assert status == 1 and not figures
+    assert err.startswith("lo: ")
+
+
+def test_missing_signoff_dir(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["lo", "--start", "0"]) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# tune
+
+FOUT_GHZ = [131, 133, 137, 140, 143, 147, 149]
+P2_DBM = [-14, -12, -9, -8, -9, -11, -13]
+
+
+def write_tune(folder, fout_ghz=FOUT_GHZ, p2_dbm=P2_DBM):
+    for index, (fout, p2) in enumerate(zip(fout_ghz, p2_dbm)):
+        second = np.sqrt(2 * 50 * 1e-3 * 10 ** (p2 / 10))
+        write_lo(folder / f"tune_{index}.dat", (0.001, second), fout * 1e9 / 2, 0.8e-9, seed=index)
+
+
+def test_tune_prints_span_and_power(monkeypatch, capsys, tmp_path):
+    write_tune(tmp_path)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "tune", "--start", "0.1e-9")
+    assert status == 0
+    assert figures["fout_min_ghz"] == pytest.approx(131.0, abs=1e-3)
+    assert figures["fout_max_ghz"] == pytest.approx(149.0, abs=1e-3)
+    assert figures["p2_min_dbm"] == pytest.approx(-11.25, abs=0.05)
+
+
+def test_tune_fails_outside_span(monkeypatch, capsys, tmp_path):
+    write_tune(tmp_path, [120, 121, 122, 123, 124, 125, 126])
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "tune", "--start", "0.1e-9")
+    assert status == 1
+    assert figures["fout_max_ghz"] == pytest.approx(126.0, abs=1e-3) and "p2_min_dbm" not in figures
+    assert "no point covers" in err
+
+
+def test_tune_fails_on_missing_point(monkeypatch, capsys, tmp_path):
+    write_tune(tmp_path)
+    (tmp_path / "tune_6.dat").unlink()
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "tune", "--start", "0.1e-9")
+    assert status == 1 and not figures
+    assert "tune_6.dat" in err
+
+
+# startup
+
+def write_startup(path, middle, final=0.4):
+    time = time_grid(2e-9)
+    plus = growing(time, middle, final=final) / 2
+    write_wrdata(path, time, {"v(xlo.emit_p)": 1.0 + plus, "v(xlo.emit_n)": 1.0 - plus, "v(en)": enable(time)})
+
+
+@pytest.mark.parametrize("cases", ["early,late", "late,early"])
+def test_startup_prints_worst_case(monkeypatch, capsys, tmp_path, cases):
+    write_startup(tmp_path / "startup_early.dat", 500e-12)
+    write_startup(tmp_path / "startup_late.dat", 700e-12)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", cases)
+    assert status == 0
+    assert figures == {"t90_ns": pytest.approx(0.7 + 0.05 * np.log(9) - 0.1, abs=1e-3)}
+    assert "slowest start-up case: late" in err
+
+
+def test_startup_fails_without_oscillation(monkeypatch, capsys, tmp_path):
+    write_startup(tmp_path / "startup_vt0.dat", 500e-12)
+    write_startup(tmp_path / "startup_vt12.dat", 500e-12, final=1e-4)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "vt0,vt12")
+    assert status == 1 and not figures
+    assert "case vt12: no oscillation" in err
