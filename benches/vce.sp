@@ -1,14 +1,15 @@
 vce: peak collector-emitter voltage of every npn13G2, from the en edge and from a vcc ramp
 .include ../spice/dband_lo.spice
 
-* supply and bench drivers; the ramp case starts vcc and en from zero
-.param vcc_start={vdd} en_low_end=100p en_high_start=120p
+* supply and bench drivers; the ramp case starts vcc, iref and en from zero, since the
+* reference comes from a bias block on the same supply
+.param vcc_start={vdd} iref_start=0.5m en_low_end=100p en_high_start=120p
 vcc vcc 0 pwl(0 {vcc_start} 100p {vdd})
 vtune_drive tune_drive 0 0
 rtune_drive tune_drive vtune 100
 ven en_drive 0 pwl(0 0 {en_low_end} 0 {en_high_start} {vdd})
 ren en_drive en 1k
-iref vcc iref 0.5m
+iref vcc iref pwl(0 {iref_start} 100p 0.5m)
 
 xlo vcc 0 vtune en iref rfout dband_lo
 rload rfout 0 50
@@ -28,10 +29,12 @@ set vox_found = ( )
 foreach index 1 2 3 4
     if $ramps[$index] > 0
         alterparam vcc_start=0
+        alterparam iref_start=0
         alterparam en_low_end=0
         alterparam en_high_start=100p
     else
         alterparam vcc_start={vdd}
+        alterparam iref_start=0.5m
         alterparam en_low_end=100p
         alterparam en_high_start=120p
     end

@@ -154,10 +154,11 @@ def test_tune_fails_on_missing_point(monkeypatch, capsys, tmp_path):
 
 # startup
 
-def write_startup(path, middle, final=0.4):
+def write_startup(path, middle, final=0.4, copy="xlo", minus_sign=-1.0):
     time = time_grid(2e-9)
     plus = growing(time, middle, final=final) / 2
-    write_wrdata(path, time, {"v(xlo.emit_p)": 1.0 + plus, "v(xlo.emit_n)": 1.0 - plus, "v(en)": enable(time)})
+    write_wrdata(path, time, {f"v({copy}.emit_p)": 1.0 + plus, f"v({copy}.emit_n)": 1.0 + minus_sign * plus,
+                              "v(en)": enable(time)})
 
 
 @pytest.mark.parametrize("cases", ["early,late", "late,early"])
@@ -176,3 +177,29 @@ def test_startup_fails_without_oscillation(monkeypatch, capsys, tmp_path):
     status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "vt0,vt12")
     assert status == 1 and not figures
     assert "case vt12: no oscillation" in err
+
+
+def test_startup_reads_each_kicked_copy(monkeypatch, capsys, tmp_path):
+    write_startup(tmp_path / "startup_vt0.dat", 500e-12)
+    write_startup(tmp_path / "startup_cm_vt0.dat", 600e-12, copy="xlo_cm")
+    write_startup(tmp_path / "startup_dm_vt0.dat", 800e-12, copy="xlo_dm")
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "vt0,cm_vt0,dm_vt0")
+    assert status == 0
+    assert figures == {"t90_ns": pytest.approx(0.8 + 0.05 * np.log(9) - 0.1, abs=1e-3)}
+    assert "slowest start-up case: dm_vt0" in err
+
+
+def test_startup_fails_on_the_wrong_copy(monkeypatch, capsys, tmp_path):
+    write_startup(tmp_path / "startup_cm_vt0.dat", 600e-12)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "cm_vt0")
+    assert status == 1 and not figures
+    assert "no column v(xlo_cm.emit_p)" in err
+
+
+def test_startup_fails_when_the_emitters_swing_in_phase(monkeypatch, capsys, tmp_path):
+    # a common-mode kick that leaves the pair in phase: the envelope of emit_p - emit_n is
+    # zero, and with a small imbalance it still must not pass as a start-up
+    write_startup(tmp_path / "startup_cm_vt0.dat", 500e-12, copy="xlo_cm", minus_sign=0.9)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "cm_vt0")
+    assert status == 1 and not figures
+    assert "case cm_vt0" in err

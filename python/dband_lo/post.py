@@ -27,7 +27,15 @@ from .measure import (  # noqa: E402
 # The benches name the LO instance xlo, so its inner nets carry that prefix
 LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(rfout)", "base_p": "v(xlo.base_p)",
              "base_n": "v(xlo.base_n)", "dbase_p": "v(xlo.dbase_p)", "dbase_n": "v(xlo.dbase_n)"}
-STARTUP_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "en": "v(en)"}
+# The start-up deck runs three copies of the LO; a case named cm_* or dm_* is read off
+# the copy that took the common-mode or the differential kick.
+STARTUP_COPIES = {"cm": "xlo_cm", "dm": "xlo_dm"}
+
+
+def startup_probes(case):
+    copy = STARTUP_COPIES.get(case.split("_")[0], "xlo")
+    return {"emit_p": f"v({copy}.emit_p)", "emit_n": f"v({copy}.emit_n)", "en": "v(en)"}
+
 
 DRIFT_LIMIT = 1e-3
 PHASE_TOLERANCE_DEG = 5.0
@@ -109,7 +117,7 @@ def run_startup(folder, args):
     for case in cases:
         path = folder / f"startup_{case}.dat"
         try:
-            settling[case] = startup_case(path)
+            settling[case] = startup_case(path, startup_probes(case))
         except MeasurementError as error:
             raise MeasurementError(f"case {case}: {error}") from None
         print(f"start-up case {case}: t90 {settling[case] * 1e9:.4f} ns", file=sys.stderr)
@@ -119,8 +127,8 @@ def run_startup(folder, args):
     return {"t90_ns": t90 * 1e9}
 
 
-def startup_case(path):
-    wave = read_probes(path, STARTUP_PROBES)
+def startup_case(path, probes):
+    wave = read_probes(path, probes)
     time = wave["time"]
     emit_p, emit_n = wave["emit_p"], wave["emit_n"]
     emitters = emit_p - emit_n

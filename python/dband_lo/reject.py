@@ -16,7 +16,7 @@ LO_DECK = ROOT / "benches" / "lo.sp"
 TARGET_GHZ = 140.0
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
-SEARCH_RUNS = 4
+SEARCH_RUNS = 5  # runs after the first two, a count and not a time
 START_S = 3e-9
 
 
@@ -48,28 +48,39 @@ def simulate(folder, index, vtune, header, netlist):
     return figures
 
 
-def search(folder, header, netlist):
-    """Secant steps on fout(Vtune), clamped to the tuning range."""
+def next_vtune(points):
+    """Next Vtune for 140 GHz: straight-line interpolation between the nearest runs on each side
+    of the target once it is bracketed, otherwise a secant step through the last two runs,
+    clamped to the tuning range."""
     low, high = VTUNE_RANGE
-    points = [(0.6, simulate(folder, 0, 0.6, header, netlist))]
-    points.append((0.4 if points[0][1]["fout_ghz"] < TARGET_GHZ else 0.8, None))
-    points[1] = (points[1][0], simulate(folder, 1, points[1][0], header, netlist))
-
-    for index in range(2, SEARCH_RUNS + 1):
-        (v0, f0), (v1, f1) = [(volts, figures["fout_ghz"]) for volts, figures in points[-2:]]
-        if abs(f1 - TARGET_GHZ) <= TOLERANCE_GHZ:
-            return points[-1]
+    below = [(f, v) for v, f in points if f < TARGET_GHZ]
+    above = [(f, v) for v, f in points if f > TARGET_GHZ]
+    if below and above:
+        (f0, v0), (f1, v1) = max(below), min(above)
+    else:
+        (v0, f0), (v1, f1) = points[-2:]
         if f1 == f0:
             raise MeasurementError(f"fout does not move between Vtune {v0:.3f} and {v1:.3f} V")
-        guess = min(max(v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0), low), high)
-        if guess == v1:
-            raise MeasurementError(f"{TARGET_GHZ} GHz lies outside the tuning range (fout {f1:.2f} GHz at {v1:.2f} V)")
-        points.append((guess, simulate(folder, index, guess, header, netlist)))
+    guess = min(max(v1 + (TARGET_GHZ - f1) * (v1 - v0) / (f1 - f0), low), high)
+    if any(abs(guess - volts) < 1e-4 for volts, _ in points):
+        raise MeasurementError(f"{TARGET_GHZ} GHz lies outside the tuning range or between runs "
+                               f"{1e-4} V apart (last fout {points[-1][1]:.2f} GHz at {points[-1][0]:.3f} V)")
+    return guess
 
-    volts, figures = points[-1]
-    if abs(figures["fout_ghz"] - TARGET_GHZ) > TOLERANCE_GHZ:
-        raise MeasurementError(f"search ended at {figures['fout_ghz']:.2f} GHz after {SEARCH_RUNS + 1} runs")
-    return points[-1]
+
+def search(folder, header, netlist):
+    """Runs at 0.6 V and 0.8 V, then steps from next_vtune until fout is within the tolerance."""
+    runs = []
+    for index, vtune in enumerate([0.6, 0.8]):
+        runs.append((vtune, simulate(folder, index, vtune, header, netlist)))
+        if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
+            return runs[-1]
+    for index in range(2, SEARCH_RUNS + 2):
+        vtune = next_vtune([(volts, figures["fout_ghz"]) for volts, figures in runs])
+        runs.append((vtune, simulate(folder, index, vtune, header, netlist)))
+        if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
+            return runs[-1]
+    raise MeasurementError(f"search ended at {runs[-1][1]['fout_ghz']:.2f} GHz after {SEARCH_RUNS + 2} runs")
 
 
 def main():
