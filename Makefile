@@ -2,7 +2,7 @@ CELLS := colpitts_core tail_mirror interstage_match push_push_doubler output_mat
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists setup lo test clean
 
 all: netlists
 
@@ -15,6 +15,13 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+setup:
+	bash .ci/setup
+
+# the whole LO at typical: frequency, output power and DC power
+lo: setup netlists
+	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
 test: netlists
 	python3 -m pytest -q tests

@@ -117,10 +117,11 @@ def run_startup(folder, args):
     for case in cases:
         path = folder / f"startup_{case}.dat"
         try:
-            settling[case] = startup_case(path, startup_probes(case))
+            settling[case], phase = startup_case(path, startup_probes(case))
         except MeasurementError as error:
             raise MeasurementError(f"case {case}: {error}") from None
-        print(f"start-up case {case}: t90 {settling[case] * 1e9:.4f} ns", file=sys.stderr)
+        print(f"start-up case {case}: t90 {settling[case] * 1e9:.4f} ns, emitter phase {phase:.2f} deg",
+              file=sys.stderr)
 
     case, t90 = worst(settling, largest=True)
     print(f"slowest start-up case: {case}", file=sys.stderr)
@@ -138,8 +139,8 @@ def startup_case(path, probes):
     t90 = settling_time(time, emitters, enable, f1, 0.9, FINAL_PERIODS)
 
     tail = time[-1] - FINAL_PERIODS / f1
-    check_phase(phase_deg(time, emit_p, emit_n, f1, tail), 180.0, PHASE_TOLERANCE_DEG)
-    return t90
+    phase = check_phase(phase_deg(time, emit_p, emit_n, f1, tail), 180.0, PHASE_TOLERANCE_DEG)
+    return t90, phase
 
 
 def emit(figures):
