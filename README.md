@@ -64,8 +64,8 @@ each base and 0.103 V at each emitter.
 
 Benchmark: one `lo` transient (4 ns, 0.2 ps steps) takes 11.9 s on one thread at tt
 (`ngspice -b` of the deck that `make lo` writes, timed with `/usr/bin/time`; budget 90 s). The
-whole of `.ci/run` on a clean clone took the time that it prints on its last lines; the figure
-of the run before this release is in `doc/ci_time.txt`.
+whole of `.ci/run`, in a clean clone of commit eba47d7 with an empty HOME on an 8-core machine,
+took 176 s, of which `signoff run` took 161 s.
 
 ## Use
 
