@@ -126,6 +126,32 @@ Timestep failure in the vcc ramp at slow_cold
    ``maxord=2`` did not. We kept the shunt because it serves every bench and draws nothing that
    the circuit could notice.
 
+Emitter phase off 180 degrees under mismatch (open)
+   In the ``reject`` run, mismatch sample 3 settles with 185.2 degrees between the emitters at
+   Vtune = 0.6 V, and the measurement refuses it as not the wanted mode. Its rejection would
+   otherwise be fine (the other 15 samples give 27.3 to 51.6 dB). We reran that sample's first
+   search point in scratch runs with one group of mismatch taken back to typical at a time:
+
+   ==========================================  =================
+   mismatch left out                           emitter phase
+   ==========================================  =================
+   none (as in CI)                             185.18
+   MOS                                         182.35
+   resistors                                   181.58
+   capacitors                                  181.19
+   every npn13G2                               180.25
+   core pair Q1, Q2 only (``mm_ok=0``)         178.25
+   doubler pair Q3, Q4 only                    184.06
+   tail mirror devices only                    179.23
+   ==========================================  =================
+
+   The kit draws one area error of 10% for each npn13G2 instance, whatever its Nx, so the
+   single Nx = 8 core devices and the tail units carry most of it. Splitting Q1 and Q2 into two
+   Nx = 4 devices each gave 185.6 degrees for sample 3 (with new draws, since the instance count
+   changed), so it was not kept. The lumped tank has no coupling between its two halves, and a
+   coupled differential inductor would hold the halves closer to antiphase. That is the next
+   thing to try, and ``fund_rejection`` stays pending until then.
+
 ngspice traps
 -------------
 
