@@ -12,7 +12,7 @@ iref vcc iref 0.5m
 xlo vcc 0 vtune en iref rfout dband_lo
 rload rfout 0 50
 
-* tank noise kick: 4kT/Rp of the tank, Rp about 200 ohm, 1 ps steps, seeded by the run
+* seeded noise to start the oscillation, about half the base noise that .noise gives
 ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
 
 .control

@@ -23,17 +23,18 @@ rload rfout 0 50
 rload_cm rfout_cm 0 50
 rload_dm rfout_dm 0 50
 
-* tank noise on each base: 4kT/Rp of a half tank, 1 ps steps, seeded by the run
-inoise_p 0 xlo.base_p dc 0 trrandom(2 1p 0 6u 0)
-inoise_n 0 xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
-inoise_cm_p 0 xlo_cm.base_p dc 0 trrandom(2 1p 0 6u 0)
-inoise_cm_n 0 xlo_cm.base_n dc 0 trrandom(2 1p 0 6u 0)
-inoise_dm_p 0 xlo_dm.base_p dc 0 trrandom(2 1p 0 6u 0)
-inoise_dm_n 0 xlo_dm.base_n dc 0 trrandom(2 1p 0 6u 0)
+* base noise, seeded by the run: two grounded sources of 14.8 uA give 10.5 uA across the
+* bases, no more than the kick bench's .noise figure (10.7 to 11.3 uA for 1 ps steps)
+inoise_p 0 xlo.base_p dc 0 trrandom(2 1p 0 14.8u 0)
+inoise_n 0 xlo.base_n dc 0 trrandom(2 1p 0 14.8u 0)
+inoise_cm_p 0 xlo_cm.base_p dc 0 trrandom(2 1p 0 14.8u 0)
+inoise_cm_n 0 xlo_cm.base_n dc 0 trrandom(2 1p 0 14.8u 0)
+inoise_dm_p 0 xlo_dm.base_p dc 0 trrandom(2 1p 0 14.8u 0)
+inoise_dm_n 0 xlo_dm.base_n dc 0 trrandom(2 1p 0 14.8u 0)
 
 * kicks ten times the noise: common mode into ct, differential across the bases
-ikick_cm 0 xlo_cm.ct dc 0 trrandom(2 1p 0 60u 0)
-ikick_dm xlo_dm.base_n xlo_dm.base_p dc 0 trrandom(2 1p 0 60u 0)
+ikick_cm 0 xlo_cm.ct dc 0 trrandom(2 1p 0 105u 0)
+ikick_dm xlo_dm.base_n xlo_dm.base_p dc 0 trrandom(2 1p 0 105u 0)
 
 .control
 save v(en) v(xlo.emit_p) v(xlo.emit_n) v(xlo_cm.emit_p) v(xlo_cm.emit_n) v(xlo_dm.emit_p) v(xlo_dm.emit_n)

@@ -27,8 +27,10 @@ First review
      - C2 is one floating 100 fF cap_cmim between the emitters, and ``ct`` is fed through an
        undecoupled 300 ohm rppd.
      - ``startup`` runs noise-only, common-mode and differential kicks at Vtune 0 and 1.2 V at
-       tt, slow_cold and fast_hot. Every case must settle at 180 +- 5 degrees between the
-       emitters or the bench fails. All 18 cases settled, the slowest in 1.42 ns (slow_cold,
+       tt, slow_cold and fast_hot. The noise is no larger than the .noise figure of the
+       ``kick`` bench (row ``startup_kick_size``), and the mode kicks are ten times it. Every
+       case must settle at 180 +- 5 degrees between the emitters or the bench fails. All 18
+       cases settled between 179.86 and 180.14 degrees, the slowest in 1.34 ns (slow_cold,
        row ``startup_modes``).
      - closed on the schematic
    * - R2

@@ -43,8 +43,9 @@ with `-j 7`). Rows marked open stand in `signoff/pending` with their reason.
 | highest output frequency over Vtune (`span_high`) | at least 146 GHz | 148.37 | 142.98 | 155.07 | open |
 | lowest second harmonic across 134 to 146 GHz (`p2_span`) | at least -10 dBm | -6.58 | -13.52 | -1.01 | open |
 | fundamental below H2 at 140 GHz, 16 mismatch samples (`fund_rejection`) | at least 15 dB | 27.3 worst of 15 | | | open, sample 3 refused at 185.2 degrees |
-| enable to 90% amplitude (`startup_time`) | at most 2 ns | | 1.42 | | met |
-| start-up with common-mode and differential kicks (`startup_modes`) | at most 2 ns | 0.96 | 1.42 | 0.84 | met |
+| enable to 90% amplitude (`startup_time`) | at most 2 ns | | 1.34 | | met |
+| start-up with common-mode and differential kicks (`startup_modes`) | at most 2 ns | 0.92 | 1.34 | 0.81 | met |
+| base noise from .noise against the 10.5 uA start-up kick (`startup_kick_size`) | at least 10.5 uA | 11.05 | 10.70 | 11.26 | met |
 | peak collector-emitter voltage of any npn13G2 (`vce_peak`) | at most 1.6 V | 1.50 | 1.43 | 1.58 | met |
 | peak varactor oxide voltage (`varactor_oxide`) | at most 1.5 V | 1.53 | 1.58 | 1.43 | open |
 | varactor C(V) midpoint (`cv_midpoint`, `cv_midpoint_range`) | 0.4 to 0.8 V at tt | 0.71 | 0.73 | 0.67 | met |
