@@ -31,8 +31,8 @@ kicks each mode on its own at every corner, and every bench refuses a run whose 
 
 ## Results
 
-From `signoff run signoff/dband_lo.toml` on the schematic (run of 2026-12-23, wall time 201 s
-with `-j 7`). Rows marked open stand in `signoff/pending` with their reason.
+From the `signoff run signoff/dband_lo.toml` inside `.ci/run`, on the schematic, in a clean clone
+of commit f97b56e. Rows marked open stand in `signoff/pending` with their reason.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -65,8 +65,8 @@ each base and 0.103 V at each emitter.
 
 Benchmark: one `lo` transient (4 ns, 0.2 ps steps) takes 11.9 s on one thread at tt
 (`ngspice -b` of the deck that `make lo` writes, timed with `/usr/bin/time`; budget 90 s). The
-whole of `.ci/run`, in a clean clone of commit eba47d7 with an empty HOME on an 8-core machine,
-took 176 s, of which `signoff run` took 161 s.
+whole of `.ci/run`, in a clean clone of commit f97b56e with an empty HOME on an 8-core machine,
+took 182 s, of which `signoff run` took 170 s.
 
 ## Use
 
