@@ -16,7 +16,8 @@ LO_DECK = ROOT / "benches" / "lo.sp"
 TARGET_GHZ = 140.0
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
-SEARCH_RUNS = 5  # runs after the first two, a count and not a time
+START_VTUNE = (0.6, 0.8)
+SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 
 
@@ -69,18 +70,17 @@ def next_vtune(points):
 
 
 def search(folder, header, netlist):
-    """Runs at 0.6 V and 0.8 V, then steps from next_vtune until fout is within the tolerance."""
+    """Runs at the two starting points, then steps from next_vtune until fout is within the tolerance."""
     runs = []
-    for index, vtune in enumerate([0.6, 0.8]):
+    for index in range(len(START_VTUNE) + SEARCH_RUNS):
+        if index < len(START_VTUNE):
+            vtune = START_VTUNE[index]
+        else:
+            vtune = next_vtune([(volts, figures["fout_ghz"]) for volts, figures in runs])
         runs.append((vtune, simulate(folder, index, vtune, header, netlist)))
         if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
             return runs[-1]
-    for index in range(2, SEARCH_RUNS + 2):
-        vtune = next_vtune([(volts, figures["fout_ghz"]) for volts, figures in runs])
-        runs.append((vtune, simulate(folder, index, vtune, header, netlist)))
-        if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
-            return runs[-1]
-    raise MeasurementError(f"search ended at {runs[-1][1]['fout_ghz']:.2f} GHz after {SEARCH_RUNS + 2} runs")
+    raise MeasurementError(f"search ended at {runs[-1][1]['fout_ghz']:.2f} GHz after {len(runs)} runs")
 
 
 def main():
