@@ -152,6 +152,28 @@ Emitter phase off 180 degrees under mismatch (open)
    coupled differential inductor would hold the halves closer to antiphase. That is the next
    thing to try, and ``fund_rejection`` stays pending until then.
 
+Measurement and bench faults
+----------------------------
+
+Start-up cases read off the wrong copy
+   The start-up deck runs three copies of the LO (``xlo``, ``xlo_cm``, ``xlo_dm``), but the
+   post-processing read ``xlo`` columns for every case, so the common-mode and differential cases
+   failed with a missing column. Each case is now read off the copy whose kick it names, and the
+   emitter phase of each case is printed.
+
+140 GHz search stepped the wrong way
+   The reject search took its second point at 0.4 V whenever the first run was below 140 GHz,
+   which assumed a falling tuning curve, and then needed extrapolation to come back. The search
+   now starts at 0.6 and 0.8 V and interpolates between the nearest runs on each side of
+   140 GHz once it has bracketed the target (secant steps before that), within seven runs.
+
+Start-up noise sized by hand
+   The start-up noise was 6 uA per 1 ps step across the bases, from 4kT/Rp of the tank. The
+   ``kick`` bench's .noise of the whole LO gives 15.6 pA/sqrt(Hz) across the bases at 70 GHz at
+   tt, which is 11 uA for 1 ps steps (10.7 uA at slow_cold). The deck now injects 10.5 uA across
+   the bases (two grounded sources of 14.8 uA), and row ``startup_kick_size`` keeps the kick no
+   larger than the circuit's own noise. Start-up at slow_cold went from 1.42 ns to 1.34 ns.
+
 ngspice traps
 -------------
 
