@@ -69,8 +69,8 @@ def sheet(ports, devices):
 
 
 CORE = [
-    npn("Q1", 8, "vcc", "base_p", "emit_p", "Nx = 8 keeps rb low enough for start-up at 8 mA"),
-    npn("Q2", 8, "vcc", "base_n", "emit_n"),
+    npn("Q1[8:1]", 1, "vcc", "base_p", "emit_p", "eight Nx = 1 devices keep rb low enough for start-up at 8 mA"),
+    npn("Q2[8:1]", 1, "vcc", "base_n", "emit_n"),
     mos("nmos", "MV1", "20e-6", "0.3e-6", 20, "tune_p", "base_p", "tune_p", "vss",
         "inversion varactor, gate on the base, about 75 fF to 22 fF; l = 0.3u for a ratio of 3"),
     mos("nmos", "MV2", "20e-6", "0.3e-6", 20, "tune_n", "base_n", "tune_n", "vss"),
@@ -130,11 +130,10 @@ INTERSTAGE = [
 ]
 
 DOUBLER = [
-    npn("Q3", 6, "col", "base_p", "vss", "Nx = 6 gave the most H2 per mA of average current"),
-    npn("Q4", 6, "col", "base_n", "vss"),
-    npn("Q5", 10, "bias", "bias", "vss", "replica at one sixth of the pair density, so the pair idles near class B"),
-    npn("Q6", 10, "bias", "bias", "vss"),
-    res("R1", "1e-6", "2.6e-6", "feed", "bias", "750 ohm for about 0.6 mA, so bias settles in about 0.2 ns"),
+    npn("Q3[6:1]", 1, "col", "base_p", "vss", "six Nx = 1 gave the most H2 per mA of average current"),
+    npn("Q4[6:1]", 1, "col", "base_n", "vss"),
+    npn("Q5[4:1]", 1, "bias", "bias", "vss", "replica at the density of the first cut's two Nx = 10, so the pair idles near class B"),
+    res("R1", "1e-6", "13e-6", "feed", "bias", "3.7 kohm for about 0.12 mA"),
     cap("C1", "8e-6", "bias", "vss", "100 fF returns the H2 base current and keeps bias turn-on fast"),
     mos("pmos", "M3", "4u", "0.13u", 2, "feed", "en_b", "vcc", "vcc", "bias switch"),
     mos("pmos", "M2", "2u", "0.13u", 1, "en_b", "en", "vcc", "vcc", "en inverter"),
