@@ -48,7 +48,6 @@ foreach index 1 2 3 4
     let doubler = vecmax(max(v(xlo.col), v(xlo.dbias)))
     let bias = vecmax(max(v(xlo.xcore.diode), v(iref) - v(xlo.xtail.ref_emit)))
     let worst = vecmax(max(max(core, tail), max(doubler, bias)))
-    echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias
     set vce_found = ( $vce_found $&worst )
 
     * core minimum once oscillating, the saturation margin at the current peak
@@ -56,11 +55,10 @@ foreach index 1 2 3 4
     let core_low = vecmin(min(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)) + 10 * (1 - settled))
     set core_found = ( $core_found $&core_low )
 
-    * varactor gate oxide: gate on the base, channel on the tune node, bulk on vss
-    let channel = vecmax(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_p)), abs(v(xlo.base_n) - v(xlo.xcore.tune_n))))
-    let body = vecmax(max(abs(v(xlo.base_p)), abs(v(xlo.base_n))))
-    let oxide = max(channel, body)
+    * varactor gate oxide: gate on the base; channel, source, drain and n-well all on the tune node
+    let oxide = vecmax(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_p)), abs(v(xlo.base_n) - v(xlo.xcore.tune_n))))
     set vox_found = ( $vox_found $&oxide )
+    echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias oxide $&oxide
     destroy all
 end
 compose vce_values values $vce_found

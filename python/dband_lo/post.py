@@ -100,7 +100,8 @@ def run_tune(folder, args):
     fout = [point["fout_ghz"] for point in points]
     p2 = [point["p2_dbm"] for point in points]
     for index, point in enumerate(points):
-        summary = f"fout {point['fout_ghz']:.3f} GHz, p2 {point['p2_dbm']:.2f} dBm"
+        summary = (f"fout {point['fout_ghz']:.3f} GHz, p2 {point['p2_dbm']:.2f} dBm, "
+                   f"base {point['vb_v']:.3f} V, doubler base {point['vdrive_v']:.3f} V")
         print(f"tune point {index}: {summary}", file=sys.stderr)
 
     # The span rows still hold when the power row cannot be measured
