@@ -35,17 +35,23 @@ def deck_text(vtune, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def simulate(folder, index, vtune, header, netlist):
-    run = folder / f"reject_{index}"
+def run_deck(run, text, what):
+    """Run one deck in its own folder; any ngspice error fails the bench."""
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck_text(vtune, header, netlist))
+    (run / "run.sp").write_text(text)
     with open(run / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    text = (run / "run.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", text):
-        raise MeasurementError(f"ngspice failed at Vtune = {vtune:.4f} V, see {run / 'run.log'}")
+    log_text = (run / "run.log").read_text(errors="replace")
+    if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", log_text):
+        raise MeasurementError(f"ngspice failed {what}, see {run / 'run.log'}")
+    return log_text
+
+
+def simulate(folder, name, vtune, header, netlist):
+    run = folder / name
+    run_deck(run, deck_text(vtune, header, netlist), f"at Vtune = {vtune:.4f} V")
     figures = lo_figures(run / "lo.dat", START_S)
-    print(f"run {index}: Vtune {vtune:.4f} V, fout {figures['fout_ghz']:.3f} GHz", file=sys.stderr)
+    print(f"run {name}: Vtune {vtune:.4f} V, fout {figures['fout_ghz']:.3f} GHz", file=sys.stderr)
     return figures
 
 
@@ -69,17 +75,20 @@ def next_vtune(points):
     return guess
 
 
-def search(folder, header, netlist):
-    """Runs at the two starting points, then steps from next_vtune until fout is within the tolerance."""
+def search(folder, header, netlist, prefix="reject"):
+    """Runs at the two starting points, then steps from next_vtune until fout is within the tolerance.
+
+    Returns every run as (vtune, figures), the one within the tolerance last.
+    """
     runs = []
     for index in range(len(START_VTUNE) + SEARCH_RUNS):
         if index < len(START_VTUNE):
             vtune = START_VTUNE[index]
         else:
             vtune = next_vtune([(volts, figures["fout_ghz"]) for volts, figures in runs])
-        runs.append((vtune, simulate(folder, index, vtune, header, netlist)))
+        runs.append((vtune, simulate(folder, f"{prefix}_{index}", vtune, header, netlist)))
         if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
-            return runs[-1]
+            return runs
     raise MeasurementError(f"search ended at {runs[-1][1]['fout_ghz']:.2f} GHz after {len(runs)} runs")
 
 
@@ -91,7 +100,7 @@ def main():
         print(f"reject: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        volts, figures = search(folder, header, netlist)
+        volts, figures = search(folder, header, netlist)[-1]
     except MeasurementError as error:
         print(f"reject: {error}", file=sys.stderr)
         return 1

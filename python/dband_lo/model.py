@@ -1,0 +1,307 @@
+"""Phase-noise model of the D-band LO at 1 MHz from the 140 GHz carrier."""
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+OFFSET_HZ = 1e6
+DOUBLING_DB = 20 * math.log10(2)
+
+
+def _number(name, value, positive=True, nonzero=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasurementError(f"{name} is {value!r}, not a number")
+    if not math.isfinite(value) or (positive and value < 0) or (nonzero and value == 0):
+        kind = "positive" if positive else "nonzero" if nonzero else "finite"
+        raise MeasurementError(f"{name} is {value!r}, not a {kind} number")
+    return float(value)
+
+
+# Thermal noise
+
+def thermal_density(ohms, kelvin):
+    """4kTR, in V^2/Hz."""
+    return 4 * BOLTZMANN * kelvin * ohms
+
+
+def noise_ohms(density, kelvin):
+    """A voltage noise density as the resistance that would make it, vn^2 / 4kT."""
+    return density / (4 * BOLTZMANN * kelvin)
+
+
+# Colpitts core
+#
+# "A Wide Tuning Range and Power Efficient Differential Colpitts VCO for D-Band Applications"
+# (diploma thesis), chapter 2, section 2.1.4 (phase noise of the Colpitts oscillator), gives
+# L = (in^2/df) / (4 (2 pi df)^2 C2^2 Vb^2) with only C1 and C2 at the base. We use the full form
+# with Cb all the capacitance at the base and n = C1/(C1 + C2) the share of the emitter current
+# that reaches it. With Cb = C1 C2/(C1 + C2), n/Cb = 1/C2 and the two agree.
+
+def colpitts_half(noise, n, cb, vb, offset=OFFSET_HZ):
+    """L(df) of one half at the fundamental, in 1/Hz: (in^2/df) n^2 / (4 (2 pi df)^2 Cb^2 Vb^2)."""
+    return noise * n ** 2 / (4 * (2 * math.pi * offset) ** 2 * cb ** 2 * vb ** 2)
+
+
+def at_output_dbc(half):
+    """One half's L at the fundamental, carried to the doubled output.
+
+    The two halves are independent, so the differential signal has half of one half's, and the
+    doubler adds 20 log10(2).
+    """
+    return 10 * math.log10(half / 2) + DOUBLING_DB
+
+
+# FM terms
+
+def fm(gain, density, offset=OFFSET_HZ):
+    """L(df) from a low-frequency noise voltage density vn^2 on a node that tunes the output with
+    gain K (Hz/V at the output): K^2 vn^2 / (2 df^2)."""
+    return gain ** 2 * density / (2 * offset ** 2)
+
+
+# Tuning slope
+
+def _tuning_points(points, least):
+    try:
+        array = np.asarray(points, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"tuning points {points!r} are not (vtune, fout) numbers") from None
+    if array.ndim != 2 or array.shape[1] != 2 or array.shape[0] < least:
+        raise MeasurementError(f"need at least {least} (vtune, fout) points, got {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError("a tuning point is NaN or infinite")
+    array = array[np.argsort(array[:, 0], kind="stable")]
+    if np.any(np.diff(array[:, 0]) <= 0):
+        raise MeasurementError("two tuning points share one Vtune")
+    return array[:, 0], array[:, 1]
+
+
+def local_slope(points, target):
+    """dfout/dVtune where the tuning curve crosses target, from sampled (vtune, fout) points.
+
+    A parabola is drawn through the three points nearest the crossing. A chord over a wide step
+    would read nearer the span's average, which understates K where the varactor is steepest.
+    """
+    volts, freqs = _tuning_points(points, 3)
+    offsets = freqs - target
+    crossings = []
+    for index in range(len(volts) - 1):
+        before, after = offsets[index], offsets[index + 1]
+        if before * after > 0 or before == after:
+            continue
+        where = volts[index] + before / (before - after) * (volts[index + 1] - volts[index])
+        if not crossings or where - crossings[-1] > 1e-9:
+            crossings.append(where)
+    if not crossings:
+        raise MeasurementError(
+            f"the points ({freqs.min():.6g} to {freqs.max():.6g}) never reach {target:.6g}")
+    if len(crossings) > 1:
+        raise MeasurementError(f"the tuning curve crosses {target:.6g} at {len(crossings)} places")
+
+    nearest = np.sort(np.argsort(np.abs(volts - crossings[0]), kind="stable")[:3])
+    parabola = np.polyfit(volts[nearest], freqs[nearest], 2)
+    slope = np.polyder(parabola)
+
+    # Newton steps from the straight-line crossing onto the parabola's
+    where = crossings[0]
+    for _ in range(5):
+        where -= (np.polyval(parabola, where) - target) / np.polyval(slope, where)
+    result = float(np.polyval(slope, where))
+    if not math.isfinite(result) or result == 0:
+        raise MeasurementError(f"no slope at {target:.6g}: the curve is flat there")
+    return result
+
+
+def span_average(points):
+    """Average slope from the lowest to the highest Vtune."""
+    volts, freqs = _tuning_points(points, 2)
+    return float((freqs[-1] - freqs[0]) / (volts[-1] - volts[0]))
+
+
+# Adding the terms
+
+def power_sum_dbc(terms):
+    """Power sum of terms given in dBc/Hz."""
+    if not terms:
+        raise MeasurementError("no phase-noise terms to add")
+    for name, value in terms.items():
+        _number(name, value, positive=False, nonzero=False)
+    return 10 * math.log10(sum(10 ** (value / 10) for value in terms.values()))
+
+
+# Inputs
+
+SCALARS = ("kelvin", "offset_hz", "emitter_a2hz", "base_a2hz", "n", "cb_f", "vb_v", "k_hz_per_v", "ct_ohm",
+           "vtune_ohm")
+TABLES = ("tune_ohm",)
+
+
+def check_inputs(values):
+    """The model's inputs, checked: every key there, every number finite and positive (K nonzero)."""
+    if not isinstance(values, dict):
+        raise MeasurementError(f"model inputs are {type(values).__name__}, not a table")
+    missing = [key for key in SCALARS + TABLES if key not in values]
+    unknown = [key for key in values if key not in SCALARS + TABLES]
+    if missing or unknown:
+        raise MeasurementError(f"model inputs lack {missing} or hold unknown {unknown}")
+    checked = {key: _number(key, values[key], positive=key != "k_hz_per_v") for key in SCALARS}
+    for key in TABLES:
+        table = values[key]
+        if not isinstance(table, dict) or not table:
+            raise MeasurementError(f"{key} is {table!r}, not a table of named values")
+        checked[key] = {name: _number(f"{key}.{name}", value) for name, value in table.items()}
+    return checked
+
+
+def load_inputs(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        values = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    return check_inputs(values)
+
+
+def phase_noise(inputs):
+    """Each term at the 140 GHz output in dBc/Hz, and their power sum as pn_1mhz_dbc.
+
+    emitter_a2hz is the core and tail noise current at the emitter of one half, and base_a2hz the
+    loaded tank's at its base. The FM terms come out at the output already, since K is taken there.
+    """
+    inputs = check_inputs(inputs)
+    kelvin, offset = inputs["kelvin"], inputs["offset_hz"]
+    cb, vb, gain = inputs["cb_f"], inputs["vb_v"], inputs["k_hz_per_v"]
+
+    # emitter sources reach the base through n; the tank's loss is at the base, n = 1
+    devices = colpitts_half(inputs["emitter_a2hz"], inputs["n"], cb, vb, offset)
+    tank = colpitts_half(inputs["base_a2hz"], 1.0, cb, vb, offset)
+
+    # ct and the vtune driver move every varactor, with K; each tune node moves its own share
+    ct = fm(gain, thermal_density(inputs["ct_ohm"], kelvin), offset)
+    driver = fm(gain, thermal_density(inputs["vtune_ohm"], kelvin), offset)
+    share = gain / len(inputs["tune_ohm"])
+    feeds = 0.0
+    for node, ohms in inputs["tune_ohm"].items():
+        own = ohms - inputs["vtune_ohm"]
+        if own <= 0:
+            raise MeasurementError(
+                f"tune node {node} ({ohms:.4g} ohm) is no noisier than vtune ({inputs['vtune_ohm']:.4g} ohm), "
+                "so its feed's own noise cannot be told apart")
+        feeds += fm(share, thermal_density(own, kelvin), offset)
+
+    terms = {
+        "pn_devices_dbc": at_output_dbc(devices),
+        "pn_tank_dbc": at_output_dbc(tank),
+        "pn_fm_ct_dbc": 10 * math.log10(ct),
+        "pn_fm_feeds_dbc": 10 * math.log10(feeds),
+        "pn_fm_driver_dbc": 10 * math.log10(driver),
+    }
+    return {"pn_1mhz_dbc": power_sum_dbc(terms), **terms}
+
+
+# Reading ngspice prints
+
+def read_print(path):
+    """The 'name = value' lines of an ngspice print at one point, as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.rpartition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name.strip() or not math.isfinite(value):
+            raise MeasurementError(f"{path}: line {number} does not parse: {line.strip()[:60]!r}")
+        values[name.strip()] = value
+    if not values:
+        raise MeasurementError(f"{path}: file is empty")
+    return values
+
+
+def read_noise_print(path, frequency):
+    """A 'print all' of a noise spectrum at one frequency; the spectrum plot, not the integrated one."""
+    values = read_print(path)
+    for name in ("frequency", "onoise_spectrum"):
+        if name not in values:
+            raise MeasurementError(f"{path}: no {name}, so this is not a noise spectrum")
+    if not math.isclose(values["frequency"], frequency, rel_tol=1e-6):
+        raise MeasurementError(f"{path}: spectrum at {values['frequency']:.6g} Hz, not {frequency:.6g} Hz")
+    return values
+
+
+def device_noise(values):
+    """Each device's output noise density (squared, so in V^2/Hz or A^2/Hz), from a noise print.
+
+    ngspice prints each device's total under onoise_DEVICE and its sources under onoise_DEVICE_SOURCE,
+    so a name that extends another by '_' is a source and is left out. The totals must add up to
+    the spectrum.
+    """
+    names = {name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {}
+    for name in names:
+        cuts = [match.start() for match in re.finditer("_", name)]
+        if any(name[:cut] in names for cut in cuts):
+            continue
+        devices[name[len("onoise_"):]] = values[name] ** 2
+    total = values["onoise_spectrum"] ** 2
+    found = sum(devices.values())
+    if not devices or not math.isclose(found, total, rel_tol=1e-3):
+        raise MeasurementError(f"the {len(devices)} device totals add to {found:.6g}, not the spectrum's {total:.6g}")
+    return devices
+
+
+def group_noise(devices, groups):
+    """Device densities summed into groups, given as (name, pattern) with the first match winning."""
+    sums = {name: 0.0 for name, _ in groups}
+    for device, density in devices.items():
+        for name, pattern in groups:
+            if re.search(pattern, device):
+                sums[name] += density
+                break
+        else:
+            raise MeasurementError(f"device {device} falls in no noise group")
+    return sums
+
+
+# Tank inductance
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * _SCALE.get(match[2], 1.0)
+
+
+def tank_inductance(path):
+    """The inductance of one tank half, in henry, from the xtank_p and xtank_n lines of the top level."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = re.findall(r"(?im)^xtank_[pn]\b.*$", path.read_text())
+    values = []
+    for line in lines:
+        found = re.findall(r"\bl\s*=\s*(\S+)", line, re.I)
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: no single l= on {line.strip()!r}")
+        values.append(spice_number(found[0]))
+    if len(values) != 2:
+        raise MeasurementError(f"{path}: {len(values)} tank halves, need xtank_p and xtank_n")
+    if not math.isclose(values[0], values[1], rel_tol=1e-9) or not values[0] > 0:
+        raise MeasurementError(f"{path}: the tank halves are {values[0]:.4g} and {values[1]:.4g} H")
+    return values[0]

@@ -1,0 +1,247 @@
+"""The model bench: phase-noise inputs from .noise and short transients near 140 GHz, then the terms."""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from .measure import MeasurementError  # noqa: E402
+from .model import (  # noqa: E402
+    OFFSET_HZ,
+    device_noise,
+    group_noise,
+    load_inputs,
+    local_slope,
+    noise_ohms,
+    phase_noise,
+    read_noise_print,
+    read_print,
+    tank_inductance,
+    thermal_density,
+)
+from .post import emit  # noqa: E402
+from .reject import ROOT, TARGET_GHZ, VTUNE_RANGE, run_deck, search, simulate  # noqa: E402
+
+TOP = ROOT / "spice" / "dband_lo.spice"
+LOW_HZ = 1e6
+SLOPE_STEP_V = 0.05  # one run each side of the 140 GHz point
+SHORT_LIMIT_A = 1e-6
+
+# Nets as the benches name them, with the LO instance xlo
+EMITTERS = {"emit_p": "xlo.emit_p", "emit_n": "xlo.emit_n"}
+PAIRS = {"emitter": tuple(EMITTERS.values()), "base": ("xlo.base_p", "xlo.base_n")}
+CT = "xlo.ct"
+VTUNE = "vtune"
+
+# Every varactor tune node of colpitts_core. A split varactor lists each section here, and each
+# node is taken to move an equal share of K.
+TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
+
+# Device groups for the noise shares, first match wins
+GROUPS = (
+    ("core", r"xlo\.xcore\.xq[12]\b"),
+    ("tail", r"xlo\.xtail\."),
+    ("tank", r"xlo\.xtank_"),
+    ("varactor", r"xlo\.xcore\.x(mv|cb)"),
+    ("feed", r"xlo\.xcore\.xrt"),
+    ("bias", r"xlo\.xcore\."),
+    ("doubler", r"xlo\.x(match|doubler|out)\."),
+    ("bench", r"^[^.]*$"),
+)
+EMITTER_GROUPS = ("core", "tail")
+
+
+# Decks
+
+def deck(title, vtune, header, netlist, probes, control):
+    """The lo bench's circuit at its operating point: enabled, vtune from 100 ohm, rfout into 50 ohm."""
+    lines = [
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TOP}",
+        "",
+        "vcc vcc 0 {vdd}",
+        f"vtune_drive tune_drive 0 dc {vtune:.6f} ac 1",
+        "rtune_drive tune_drive vtune 100",
+        "ven en 0 {vdd}",
+        "iref vcc iref 0.5m",
+        "xlo vcc 0 vtune en iref rfout dband_lo",
+        "rload rfout 0 50",
+        *probes,
+        "",
+        ".control",
+        "* KLU breaks .noise",
+        "option sparse",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def noise_lines(node, frequency, name):
+    # With one point there is no integrated plot, so the spectrum stays the current plot
+    return [f"noise v({node}) vtune_drive lin 1 {frequency:.9g} {frequency:.9g} 1", f"print all > {name}.txt"]
+
+
+def levels_deck(vtune, header, netlist):
+    nodes = {"ct": CT, "vtune": VTUNE, **TUNE_NODES}
+    control = ["op", "print " + " ".join(f"v({net})" for net in EMITTERS.values()) + " > levels.txt"]
+    for name, net in nodes.items():
+        control += noise_lines(net, LOW_HZ, f"low_{name}")
+    return deck("model: emitter levels and low-frequency noise at ct, vtune and the tune nodes",
+                vtune, header, netlist, [], control)
+
+
+def emitter_deck(vtune, levels, frequency, header, netlist):
+    # Each emitter is held at its own DC level, so the operating point does not move
+    probes = []
+    for name, net in EMITTERS.items():
+        probes += [f"vshort_{name} {net} 0 dc {levels[name]:.10g}", f"hsense_{name} sense_{name} 0 vshort_{name} 1"]
+    control = ["op", "print " + " ".join(f"i(vshort_{name})" for name in EMITTERS) + " > shorts.txt"]
+    for name in EMITTERS:
+        control += noise_lines(f"sense_{name}", frequency, name)
+    return deck("model: noise current into each emitter, short-circuited to ground at the fundamental",
+                vtune, header, netlist, probes, control)
+
+
+def across_deck(pair, vtune, frequency, header, netlist):
+    """A short across a symmetric pair of nets, whose DC levels are equal.
+
+    A short from each net to ground also holds the common mode, which the oscillation never sees:
+    at the bases it grounds ct through the other half's inductor. The short across the pair carries
+    the difference of the halves' own currents over two, so one half's density is twice the reading.
+    """
+    probes = [f"vshort {pair[0]} {pair[1]} dc 0", "hsense sense 0 vshort 1"]
+    control = ["op", "print i(vshort) > shorts.txt", *noise_lines("sense", frequency, "across")]
+    return deck(f"model: noise current across {pair[0]} and {pair[1]}, short-circuited at the fundamental",
+                vtune, header, netlist, probes, control)
+
+
+def check_shorts(path, count):
+    currents = read_print(path)
+    if len(currents) != count:
+        raise MeasurementError(f"{path}: {len(currents)} short currents, expected {count}")
+    for name, amps in currents.items():
+        if abs(amps) > SHORT_LIMIT_A:
+            raise MeasurementError(f"{name} carries {amps:.3g} A of DC, so the short moved the operating point")
+
+
+def shares(prefix, groups):
+    total = sum(groups.values())
+    return {f"{prefix}_{name}_pct": 100 * value / total for name, value in groups.items()}
+
+
+# Bench
+
+def tuning(folder, header, netlist):
+    """The 140 GHz run by the reject bench's search, and the local K from one more run each side."""
+    runs = search(folder, header, netlist, prefix="model")
+    vtune, found = runs[-1]
+    for index, step in enumerate((-SLOPE_STEP_V, SLOPE_STEP_V)):
+        volts = min(max(vtune + step, VTUNE_RANGE[0]), VTUNE_RANGE[1])
+        if all(abs(volts - done) > 1e-4 for done, _ in runs):
+            runs.append((volts, simulate(folder, f"model_slope_{index}", volts, header, netlist)))
+    gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
+    return vtune, found, gain
+
+
+def low_frequency(folder, vtune, header, netlist, kelvin):
+    """The emitters' DC levels, and the noise at ct, vtune and each tune node as ohms."""
+    place = folder / "model_levels"
+    run_deck(place, levels_deck(vtune, header, netlist), "in the levels and low-frequency noise deck")
+    levels = read_print(place / "levels.txt")
+    missing = [net for net in EMITTERS.values() if f"v({net})" not in levels]
+    if missing:
+        raise MeasurementError(f"{place / 'levels.txt'}: no DC level for {missing}")
+    ohms = {}
+    for name in ("ct", "vtune", *TUNE_NODES):
+        spectrum = read_noise_print(place / f"low_{name}.txt", LOW_HZ)["onoise_spectrum"]
+        ohms[name] = noise_ohms(spectrum ** 2, kelvin)
+    return {name: levels[f"v({net})"] for name, net in EMITTERS.items()}, ohms
+
+
+def each_emitter(folder, vtune, levels, frequency, header, netlist):
+    """Noise current into each emitter shorted to ground, with its groups' shares."""
+    place = folder / "model_emitters"
+    run_deck(place, emitter_deck(vtune, levels, frequency, header, netlist), "in the emitter noise deck")
+    check_shorts(place / "shorts.txt", len(EMITTERS))
+    figures = {}
+    for name in EMITTERS:
+        groups = group_noise(device_noise(read_noise_print(place / f"{name}.txt", frequency)), GROUPS)
+        figures[f"{name}_noise_a2hz"] = sum(groups.values())
+        figures.update(shares(name, groups))
+    return figures
+
+
+def one_half(folder, where, vtune, frequency, header, netlist):
+    """One half's noise current at its emitters or bases, by device group."""
+    place = folder / f"model_{where}"
+    run_deck(place, across_deck(PAIRS[where], vtune, frequency, header, netlist), f"in the {where} noise deck")
+    check_shorts(place / "shorts.txt", 1)
+    spectrum = read_noise_print(place / "across.txt", frequency)
+    return {name: 2 * value for name, value in group_noise(device_noise(spectrum), GROUPS).items()}
+
+
+def run(folder, header, netlist, kelvin):
+    vtune, found, gain = tuning(folder, header, netlist)
+
+    # base capacitance from the fundamental; the emitter sits on the C1, C2 divider, so Ve = n Vb
+    fundamental = found["f1_ghz"] * 1e9
+    inductance = tank_inductance(TOP)
+    cb = 1 / ((2 * math.pi * fundamental) ** 2 * inductance)
+    n = found["ve_v"] / found["vb_v"]
+    figures = {"vtune_v": vtune, "fout_ghz": found["fout_ghz"], "f0_ghz": found["f1_ghz"], "vb_v": found["vb_v"],
+               "ve_v": found["ve_v"], "n": n, "l_ph": inductance * 1e12, "cb_ff": cb * 1e15,
+               "k_local_ghz_per_v": gain / 1e9}
+
+    levels, ohms = low_frequency(folder, vtune, header, netlist, kelvin)
+    figures.update({f"{name}_noise_ohm": value for name, value in ohms.items()})
+    figures.update(each_emitter(folder, vtune, levels, fundamental, header, netlist))
+
+    # the model takes the core and tail at the emitter, and every other source at the base
+    half = {where: one_half(folder, where, vtune, fundamental, header, netlist) for where in PAIRS}
+    for where, groups in half.items():
+        figures[f"{where}_half_noise_a2hz"] = sum(groups.values())
+        figures.update(shares(f"{where}_half", groups))
+    emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
+    base = sum(value for name, value in half["base"].items() if name not in EMITTER_GROUPS)
+    figures["rp_ohm"] = thermal_density(1.0, kelvin) / base
+
+    # the model reads its inputs back as written
+    inputs = {
+        "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n,
+        "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
+        "vtune_ohm": ohms["vtune"], "tune_ohm": {name: ohms[name] for name in TUNE_NODES},
+    }
+    (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=2) + "\n")
+    return {**phase_noise(load_inputs(folder / "model_inputs.json")), **figures}
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+    except ValueError as error:
+        print(f"model: SIGNOFF_TEMP is not a number ({error})", file=sys.stderr)
+        return 2
+    try:
+        figures = run(folder, header, netlist, kelvin)
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

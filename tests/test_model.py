@@ -1,0 +1,292 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dband_lo.measure import MeasurementError
+from dband_lo.model import (
+    at_output_dbc,
+    colpitts_half,
+    device_noise,
+    fm,
+    group_noise,
+    load_inputs,
+    local_slope,
+    noise_ohms,
+    phase_noise,
+    power_sum_dbc,
+    read_noise_print,
+    spice_number,
+    span_average,
+    tank_inductance,
+    thermal_density,
+)
+from dband_lo.model_bench import GROUPS, across_deck, emitter_deck
+
+CASES = Path(__file__).parent / "cases"
+TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
+
+
+# Colpitts equation
+
+def test_one_half_by_hand():
+    # 4e-21 * 0.4^2 / (4 * (2 pi 1e6)^2 * (100f)^2 * 0.25^2)
+    #   = 6.4e-22 / (4 * 3.9478e13 * 1e-26 * 0.0625) = 6.4e-22 / 9.8696e-14 = 6.4846e-9
+    assert colpitts_half(4e-21, 0.4, 100e-15, 0.25) == pytest.approx(6.4846e-9, rel=1e-4)
+
+
+def test_full_form_is_the_thesis_form_when_cb_is_ceq():
+    # C1 = 100f, C2 = 150f: n = 0.4, Ceq = 60f, and n / Ceq = 1 / C2
+    # thesis: 4e-21 / (4 * 3.9478e13 * (150f)^2 * 0.25^2) = 4e-21 / 2.2207e-13 = 1.8013e-8
+    full = colpitts_half(4e-21, 0.4, 60e-15, 0.25)
+    thesis = 4e-21 / (4 * (2 * math.pi * 1e6) ** 2 * (150e-15) ** 2 * 0.25 ** 2)
+    assert full == pytest.approx(thesis, rel=1e-12)
+    assert full == pytest.approx(1.8013e-8, rel=1e-4)
+
+
+def test_output_halves_then_doubles():
+    # 1e-8 is -80 dBc/Hz; -3.0103 for the two halves, +6.0206 for doubling
+    assert at_output_dbc(1e-8) == pytest.approx(-76.9897, abs=1e-4)
+
+
+# FM terms
+
+def test_fm_check_value():
+    # K = 26 GHz/V, 100 ohm at 300 K: 6.76e20 * 1.6568e-18 / 2e12 = 5.600e-10, -92.52 dBc/Hz
+    density = thermal_density(100, 300.0)
+    assert density == pytest.approx(1.6568e-18, rel=1e-4)
+    assert 10 * math.log10(fm(26e9, density)) == pytest.approx(-92.52, abs=0.01)
+
+
+def test_noise_ohms_is_the_inverse_of_thermal_density():
+    assert noise_ohms(thermal_density(1500.0, 253.15), 253.15) == pytest.approx(1500.0)
+
+
+# The whole model
+
+def test_terms_and_total_by_hand():
+    terms = phase_noise(load_inputs(CASES / "model_inputs.json"))
+    # devices: one half 6.4846e-9 (above), at the output * 2 = 1.2969e-8, -78.871
+    assert terms["pn_devices_dbc"] == pytest.approx(-78.871, abs=0.002)
+    # tank: 2e-22 / 9.8696e-14 = 2.0264e-9, at the output 4.0528e-9, -83.922
+    assert terms["pn_tank_dbc"] == pytest.approx(-83.922, abs=0.002)
+    # ct: (4e10)^2 * 4kT * 1000 / 2e12 = 1.6e21 * 1.6568e-17 / 2e12 = 1.3254e-8, -78.776
+    assert terms["pn_fm_ct_dbc"] == pytest.approx(-78.776, abs=0.002)
+    # driver: a tenth of ct, -88.776
+    assert terms["pn_fm_driver_dbc"] == pytest.approx(-88.776, abs=0.002)
+    # feeds: 350 - 100 = 250 ohm of each node's own at K/2,
+    # 2 * (2e10)^2 * 4kT * 250 / 2e12 = 1.6568e-9, -87.807
+    assert terms["pn_fm_feeds_dbc"] == pytest.approx(-87.807, abs=0.002)
+    # 1.2969e-8 + 4.0528e-9 + 1.3254e-8 + 1.3254e-9 + 1.6568e-9 = 3.3258e-8, -74.781
+    assert terms["pn_1mhz_dbc"] == pytest.approx(-74.781, abs=0.002)
+
+
+def test_a_split_varactor_shares_k_among_its_nodes():
+    values = json.loads((CASES / "model_inputs.json").read_text())
+    values["tune_ohm"] = {f"tune_{index}": 350.0 for index in range(4)}
+    # four nodes of 250 ohm each at K/4: 4 * (1e10)^2 * 4kT * 250 / 2e12 = 8.2839e-10, -90.817
+    assert phase_noise(values)["pn_fm_feeds_dbc"] == pytest.approx(-90.817, abs=0.002)
+
+
+def test_tune_node_quieter_than_vtune_fails():
+    values = json.loads((CASES / "model_inputs.json").read_text())
+    values["tune_ohm"]["tune_n"] = 90.0
+    with pytest.raises(MeasurementError, match="tune_n"):
+        phase_noise(values)
+
+
+def test_power_sum():
+    assert power_sum_dbc({"a": -80.0, "b": -80.0}) == pytest.approx(-76.9897, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        power_sum_dbc({})
+    with pytest.raises(MeasurementError):
+        power_sum_dbc({"a": -80.0, "b": math.nan})
+
+
+# Inputs
+
+def write_inputs(path, change):
+    values = json.loads((CASES / "model_inputs.json").read_text())
+    change(values)
+    path.write_text(json.dumps(values))
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.pop("n"),
+    lambda values: values.pop("tune_ohm"),
+    lambda values: values.update(vb_v="0.25 V"),
+    lambda values: values.update(cb_f=0.0),
+    lambda values: values.update(emitter_a2hz=-4e-21),
+    lambda values: values.update(k_hz_per_v=0),
+    lambda values: values.update(tune_ohm={}),
+    lambda values: values.update(tune_ohm={"tune_p": None}),
+    lambda values: values.update(extra=1.0),
+])
+def test_missing_or_garbled_inputs_fail(tmp_path, change):
+    with pytest.raises(MeasurementError):
+        load_inputs(write_inputs(tmp_path / "inputs.json", change))
+
+
+def test_unreadable_inputs_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        load_inputs(tmp_path / "absent.json")
+    (tmp_path / "cut.json").write_text((CASES / "model_inputs.json").read_text()[:80])
+    with pytest.raises(MeasurementError):
+        load_inputs(tmp_path / "cut.json")
+    (tmp_path / "nan.json").write_text((CASES / "model_inputs.json").read_text().replace("0.25", "NaN"))
+    with pytest.raises(MeasurementError):
+        load_inputs(tmp_path / "nan.json")
+
+
+# Tuning slope
+
+L_TANK = 52e-12
+
+
+def tanh_curve(volts):
+    """Output frequency of a tank of 52 pH, 40 fF fixed and a varactor of 60 +- 25 fF around 0.7 V."""
+    varactor = 60e-15 - 25e-15 * np.tanh((np.asarray(volts) - 0.7) / 0.25)
+    return 2 / (2 * math.pi * np.sqrt(L_TANK * (40e-15 + varactor)))
+
+
+def tanh_slope_at(fout):
+    total = 1 / (L_TANK * (math.pi * fout) ** 2)
+    argument = (60e-15 - (total - 40e-15)) / 25e-15
+    volts = 0.7 + 0.25 * math.atanh(argument)
+    slope = fout / (2 * total) * 25e-15 / 0.25 * (1 - argument ** 2)
+    return volts, slope
+
+
+def test_local_slope_of_a_tanh_varactor():
+    volts, slope = tanh_slope_at(140e9)
+    grid = np.round(np.arange(0.0, 1.2001, 0.05), 6)
+    points = list(zip(grid, tanh_curve(grid)))
+    assert local_slope(points, 140e9) == pytest.approx(slope, rel=0.02)
+    # 140 GHz sits mid-curve, where the local K is well above the span's average (R3)
+    average = span_average(points)
+    assert average == pytest.approx((tanh_curve(1.2) - tanh_curve(0.0)) / 1.2, rel=1e-12)
+    assert local_slope(points, 140e9) / average > 2
+
+
+def test_local_slope_from_the_bench_runs_in_any_order():
+    volts, slope = tanh_slope_at(140e9)
+    runs = [0.6, 0.8, volts + 0.003, volts - 0.047, volts + 0.053]
+    points = [(run, float(tanh_curve(run))) for run in runs]
+    forward = local_slope(points, 140e9)
+    assert forward == pytest.approx(slope, rel=0.02)
+    assert local_slope(points[::-1], 140e9) == pytest.approx(forward, rel=1e-12)
+
+
+def test_falling_curve_gives_a_negative_slope():
+    grid = np.linspace(0.0, 1.2, 25)
+    points = list(zip(grid, tanh_curve(1.2 - grid)))
+    _, slope = tanh_slope_at(140e9)
+    assert local_slope(points, 140e9) == pytest.approx(-slope, rel=0.02)
+
+
+@pytest.mark.parametrize("points", [
+    [(0.6, 136e9), (0.8, 144e9)],
+    [(0.6, 136e9), (0.7, 138e9), (0.8, 139e9)],
+    [(0.6, 136e9), (0.6, 141e9), (0.8, 144e9)],
+    [(0.6, 136e9), (0.7, math.nan), (0.8, 144e9)],
+    [(0.5, 136e9), (0.6, 142e9), (0.7, 137e9), (0.8, 143e9)],
+    [(0.6, "x"), (0.7, 140e9), (0.8, 144e9)],
+])
+def test_local_slope_refuses_bad_points(points):
+    with pytest.raises(MeasurementError):
+        local_slope(points, 140e9)
+
+
+# Noise prints
+
+def test_device_totals_and_groups():
+    values = read_noise_print(CASES / "noise_print.txt", 70e9)
+    devices = device_noise(values)
+    # the sources under each device are left out: 16 + 0 + 4 + 4 + 1 + 0 = 25 (e-22), the spectrum squared
+    assert sum(devices.values()) == pytest.approx(2.5e-21, rel=1e-9)
+    assert devices["q.xlo.xcore.xq1[1].qnpn13g2"] == pytest.approx(1.6e-21, rel=1e-9)
+    groups = group_noise(devices, GROUPS)
+    # core 16, tail 4, tank 4, feed 1 (e-22)
+    assert groups["core"] == pytest.approx(1.6e-21, rel=1e-9)
+    assert groups["tail"] == pytest.approx(4e-22, rel=1e-9)
+    assert groups["tank"] == pytest.approx(4e-22, rel=1e-9)
+    assert groups["feed"] == pytest.approx(1e-22, rel=1e-9)
+    assert groups["bench"] == 0 and groups["doubler"] == 0
+
+
+def test_garbled_noise_print_fails():
+    with pytest.raises(MeasurementError, match="line 10"):
+        read_noise_print(CASES / "noise_garbled.txt", 70e9)
+
+
+def test_noise_print_missing_a_device_fails(tmp_path):
+    text = (CASES / "noise_print.txt").read_text()
+    path = tmp_path / "short.txt"
+    path.write_text("".join(line for line in text.splitlines(True) if "xtank_p" not in line))
+    with pytest.raises(MeasurementError, match="add to"):
+        device_noise(read_noise_print(path, 70e9))
+
+
+def test_noise_print_from_the_wrong_plot_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="not 1e"):
+        read_noise_print(CASES / "noise_print.txt", 1e6)
+    path = tmp_path / "integrated.txt"
+    path.write_text("inoise_total = 1.0e-06\nonoise_total = 5.0e-11\n")
+    with pytest.raises(MeasurementError, match="not a noise spectrum"):
+        read_noise_print(path, 70e9)
+    with pytest.raises(MeasurementError, match="not found"):
+        read_noise_print(tmp_path / "absent.txt", 70e9)
+
+
+def test_unknown_device_fails():
+    with pytest.raises(MeasurementError, match="no noise group"):
+        group_noise({"q.xlo.xnew.xq9.qnpn13g2": 1e-22}, GROUPS)
+
+
+# Tank inductance
+
+def test_tank_inductance_from_the_top_level():
+    assert tank_inductance(TOP) == pytest.approx(52e-12)
+
+
+@pytest.mark.parametrize("lines", [
+    "xtank_p base_p ct ind_q15 l=52p f0=70g\n",
+    "xtank_p base_p ct ind_q15 l=52p f0=70g\nxtank_n ct base_n ind_q15 l=50p f0=70g\n",
+    "xtank_p base_p ct ind_q15 l=5x2p f0=70g\nxtank_n ct base_n ind_q15 l=5x2p f0=70g\n",
+    "xtank_p base_p ct ind_q15 f0=70g\nxtank_n ct base_n ind_q15 f0=70g\n",
+])
+def test_tank_inductance_refuses_bad_lines(tmp_path, lines):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt dband_lo a b\n" + lines + ".ends\n")
+    with pytest.raises(MeasurementError):
+        tank_inductance(path)
+
+
+def test_spice_numbers():
+    assert spice_number("52p") == pytest.approx(52e-12)
+    assert spice_number("1.5Meg") == pytest.approx(1.5e6)
+    assert spice_number("3M") == pytest.approx(3e-3)
+    assert spice_number("70g") == pytest.approx(70e9)
+    assert spice_number("52pH") == pytest.approx(52e-12)
+    with pytest.raises(MeasurementError):
+        spice_number("p52")
+
+
+# Decks
+
+def test_emitter_deck_holds_each_emitter_at_its_level():
+    text = emitter_deck(0.7, {"emit_p": 0.2765, "emit_n": 0.2766}, 70e9, "/run/h.spice", "/run/c.spice")
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/h.spice", ".include /run/c.spice"]
+    assert "vshort_emit_p xlo.emit_p 0 dc 0.2765" in lines
+    assert "vshort_emit_n xlo.emit_n 0 dc 0.2766" in lines
+    assert "option sparse" in lines
+
+
+def test_across_deck_shorts_the_pair_to_each_other():
+    lines = across_deck(("xlo.base_p", "xlo.base_n"), 0.7, 70e9, "h", "c").splitlines()
+    assert "vshort xlo.base_p xlo.base_n dc 0" in lines
+    assert any(line.startswith("noise v(sense) vtune_drive lin 1 7e+10 7e+10 1") for line in lines)
