@@ -2,7 +2,7 @@ CELLS := colpitts_core tail_mirror interstage_match push_push_doubler output_mat
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists setup lo test clean
+.PHONY: all netlists layout setup lo test clean
 
 all: netlists
 
@@ -14,6 +14,20 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/push_push_doubler.gds
+
+layout: $(LAYOUTS)
+
+# Magic exits 0 after a Tcl error, so the GDS is removed first and must exist afterwards
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
+
+build/layout/push_push_doubler.gds: layout/doubler_pcells.py
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 setup:
@@ -23,7 +37,7 @@ setup:
 lo: setup netlists
 	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

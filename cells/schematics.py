@@ -138,9 +138,6 @@ DOUBLER = [
     mos("pmos", "M3", "4u", "0.13u", 2, "feed", "en_b", "vcc", "vcc", "bias switch"),
     mos("pmos", "M2", "2u", "0.13u", 1, "en_b", "en", "vcc", "vcc", "en inverter"),
     mos("nmos", "M1", "1u", "0.13u", 1, "en_b", "en", "vss", "vss"),
-    wire("C2", "5f", "col", note="collector bus"),
-    wire("C3", "2f", "base_p"),
-    wire("C4", "2f", "base_n"),
 ]
 
 OUTPUT = [

@@ -203,3 +203,36 @@ def test_startup_fails_when_the_emitters_swing_in_phase(monkeypatch, capsys, tmp
     status, figures, err = run_post(monkeypatch, capsys, tmp_path, "startup", "--cases", "cm_vt0")
     assert status == 1 and not figures
     assert "case cm_vt0" in err
+
+
+# doubler
+
+def write_doubler(path, drive=0.2, rfout_amplitudes=(0.001, 0.1), base_phase_deg=180.0):
+    time = time_grid(1.2e-9)
+    first, second = rfout_amplitudes
+    rfout = tone(time, first, F1, 25.0) + tone(time, second, 2 * F1, 60.0)
+    columns = {"v(base_p)": 0.8 + tone(time, drive, F1), "v(base_n)": 0.8 + tone(time, drive, F1, base_phase_deg),
+               "v(rfout)": rfout}
+    return write_wrdata(path, time, columns)
+
+
+def test_doubler_prints_figures(monkeypatch, capsys, tmp_path):
+    write_doubler(tmp_path / "doubler.dat")
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "doubler", "--start", "0.2e-9", "--drive", "0.2")
+    assert status == 0
+    assert figures["p2_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["p1_dbm"] == pytest.approx(-50.0, abs=0.05)
+    assert figures["vdrive_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["phase_deg"] == pytest.approx(180.0, abs=0.05)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"drive": 0.19}, "not the 0.2 V"),
+    ({"base_phase_deg": 150.0}, "differential mode"),
+    ({"rfout_amplitudes": (0.1, 0.01)}, "not below the second harmonic"),
+])
+def test_doubler_refuses(monkeypatch, capsys, tmp_path, options, message):
+    write_doubler(tmp_path / "doubler.dat", **options)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "doubler", "--start", "0.2e-9", "--drive", "0.2")
+    assert status == 1 and not figures
+    assert message in err

@@ -1,4 +1,4 @@
-"""Post-processing of the lo, tune and startup benches."""
+"""Post-processing of the lo, tune, startup and doubler benches."""
 
 import argparse
 import os
@@ -27,6 +27,8 @@ from .measure import (  # noqa: E402
 # The benches name the LO instance xlo, so its inner nets carry that prefix
 LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(rfout)", "base_p": "v(xlo.base_p)",
              "base_n": "v(xlo.base_n)", "dbase_p": "v(xlo.dbase_p)", "dbase_n": "v(xlo.dbase_n)"}
+# The doubler bench drives the doubler alone, so its nets are at the top level
+DOUBLER_PROBES = {"base_p": "v(base_p)", "base_n": "v(base_n)", "rfout": "v(rfout)"}
 # The start-up deck runs three copies of the LO; a case named cm_* or dm_* is read off
 # the copy that took the common-mode or the differential kick.
 STARTUP_COPIES = {"cm": "xlo_cm", "dm": "xlo_dm"}
@@ -38,6 +40,7 @@ def startup_probes(case):
 
 
 DRIFT_LIMIT = 1e-3
+DRIVE_TOLERANCE = 0.01
 PHASE_TOLERANCE_DEG = 5.0
 SPAN_GHZ = (134.0, 146.0)
 FINAL_PERIODS = 20
@@ -79,13 +82,38 @@ def lo_figures(path, start):
     }
 
 
+def check_doubled(p1, p2):
+    if p1 >= p2:
+        raise MeasurementError(
+            f"the output fundamental ({p1:.2f} dBm) is not below the second harmonic "
+            f"({p2:.2f} dBm) and rfout does not carry the doubled tone")
+
+
 def run_lo(folder, args):
     figures = lo_figures(folder / "lo.dat", args.start)
-    if figures["p1_dbm"] >= figures["p2_dbm"]:
-        raise MeasurementError(
-            f"the output fundamental ({figures['p1_dbm']:.2f} dBm) is not below the second harmonic "
-            f"({figures['p2_dbm']:.2f} dBm) and rfout does not carry the doubled tone")
+    check_doubled(figures["p1_dbm"], figures["p2_dbm"])
     return figures
+
+
+def run_doubler(folder, args):
+    wave = read_probes(folder / "doubler.dat", DOUBLER_PROBES)
+    time = wave["time"]
+    base_p, base_n = wave["base_p"], wave["base_n"]
+    bases = base_p - base_n
+
+    f1 = frequency(time, bases, args.start)
+    phase = check_phase(phase_deg(time, base_p, base_n, f1, args.start), 180.0, PHASE_TOLERANCE_DEG)
+    drive = harmonic_amplitude(time, bases, f1, 1, args.start) / 2
+    if abs(drive / args.drive - 1) > DRIVE_TOLERANCE:
+        raise MeasurementError(
+            f"each base swings {drive:.4f} V peak, not the {args.drive:g} V that the row is defined at "
+            f"(tolerance {100 * DRIVE_TOLERANCE:g}%)")
+
+    rfout = wave["rfout"]
+    p1 = harmonic_power_dbm(time, rfout, f1, 1, args.start)
+    p2 = harmonic_power_dbm(time, rfout, f1, 2, args.start)
+    check_doubled(p1, p2)
+    return {"p2_dbm": p2, "p1_dbm": p1, "vdrive_v": drive, "phase_deg": phase}
 
 
 def run_tune(folder, args):
@@ -168,6 +196,11 @@ def main(argv=None):
     startup = benches.add_parser("startup", parents=[common], help="start-up from the enable edge")
     startup.add_argument("--cases", required=True, help="comma-separated case names, as in startup_CASE.dat")
     startup.set_defaults(run=run_startup)
+
+    doubler = benches.add_parser("doubler", parents=[common], help="the doubler alone at a set base drive")
+    doubler.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
+    doubler.add_argument("--drive", type=float, required=True, help="peak fundamental at each base, volts")
+    doubler.set_defaults(run=run_doubler)
 
     args = parser.parse_args(argv)
     folder = args.dir or os.environ.get("SIGNOFF_DIR")
