@@ -30,7 +30,6 @@ set ring_top 3.58
 set ring_width 0.5
 set collector_bar {-0.925 1.01 0.925 1.25}
 set base_bar {-0.975 -1.26 0.975 -1.02}
-# metal 2 over the base bar keeps 0.24 um (M2.e) from the emitter plate
 set emitter_plate {-0.925 -0.785 0.925 0.77}
 
 # placement
@@ -68,6 +67,10 @@ proc pin {name layer x y} {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
     port make
+}
+
+proc active_width {length fingers} {
+    return [expr {0.68 + $length + ($fingers - 1) * ($length + 0.38)}]
 }
 
 proc shifted {corners dx dy} {
@@ -129,6 +132,7 @@ foreach entry $rows {
     set collector_y1 [expr {$y + [lindex $collector_bar 1]}]
     set collector_y2 [expr {$y + [lindex $collector_bar 3]}]
     set base_y1 [expr {$y + [lindex $base_bar 1]}]
+    # metal 2 over the base bar stops 0.24 um (M2.e) from the emitter plate
     set base_y2 [expr {$y + [lindex $base_bar 3] - 0.005}]
     foreach side {-1 1} device [list $left $right] {
         set x [expr {$side * $column_x}]
@@ -223,8 +227,14 @@ foreach side {-1 1} {
     via via4 m4 m5 [expr {$x - 0.75}] [expr {$plate_bottom - 1.8}] [expr {$x + 0.75}] [expr {$plate_bottom - 0.2}]
 }
 
+# enable switch along the bottom, with en, vcc and vss crossing the axis
+set m2_x 0.9
+set m1_x [expr {$m2_x - 1.59 - [active_width $m1_length $m1_fingers]}]
+set m3_x [expr {$m2_x + [active_width $m2_length $m2_fingers] + 1.39}]
+set ntap_x [expr {$m3_x + [active_width $m3_length $m3_fingers] + 0.5}]
+
 # bias resistor R1 to the right of C1, top contact on bias
-set r1_x [expr {$column_x + $ring_half + 0.7}]
+set r1_x [expr {max($column_x + $ring_half + 0.7, $ntap_x + 2.05)}]
 set r1_top [expr {$island_y2 - 0.6}]
 set r1_y [expr {$r1_top - $r1_length - 0.43}]
 place doubler_r1 R1 $r1_x $r1_y
@@ -258,27 +268,25 @@ proc mos {name child x top width length fingers} {
     rect poly [expr {$x - 0.9}] [expr {$top + 0.18}] $last_gate [expr {$top + 0.48}]
     rect m1 [expr {$x - 1.2}] [expr {$top + 0.2}] [expr {$x - 0.54}] [expr {$top + 0.46}]
     rect pc [expr {$x - 0.75}] [expr {$top + 0.25}] [expr {$x - 0.59}] [expr {$top + 0.41}]
-    set stripes {}
+    set sources {}
+    set drains {}
     for {set index 0} {$index <= $fingers} {incr index} {
         set left [expr {$x + 0.07 + $index * $pitch}]
-        lappend stripes $left
         if {$index % 2} {
+            lappend drains $left
             rect m1 $left $top [expr {$left + 0.16}] [expr {$top + 0.96}]
+        } else {
+            lappend sources $left
         }
     }
-    if {$fingers > 1} {
-        rect m1 [lindex $stripes 1] [expr {$top + 0.7}] [expr {[lindex $stripes end-1] + 0.16}] [expr {$top + 0.96}]
-    }
-    return [list [expr {$top - $finger}] $stripes]
+    rect m1 [lindex $drains 0] [expr {$top + 0.7}] [expr {[lindex $drains end] + 0.16}] [expr {$top + 0.96}]
+    return [list [expr {$top - $finger}] $sources $drains]
 }
 
 set switch_top [expr {$r1_y - 0.28 - 0.83}]
-set m1_x -1.5
-set m2_x 0.9
-set m3_x 3.1
-lassign [mos M1 doubler_m1 $m1_x $switch_top $m1_width $m1_length $m1_fingers] m1_bottom m1_stripes
-lassign [mos M2 doubler_m2 $m2_x $switch_top $m2_width $m2_length $m2_fingers] m2_bottom m2_stripes
-lassign [mos M3 doubler_m3 $m3_x $switch_top $m3_width $m3_length $m3_fingers] m3_bottom m3_stripes
+lassign [mos M1 doubler_m1 $m1_x $switch_top $m1_width $m1_length $m1_fingers] m1_bottom m1_sources m1_drains
+lassign [mos M2 doubler_m2 $m2_x $switch_top $m2_width $m2_length $m2_fingers] m2_bottom m2_sources m2_drains
+lassign [mos M3 doubler_m3 $m3_x $switch_top $m3_width $m3_length $m3_fingers] m3_bottom m3_sources m3_drains
 set pmos_bottom [expr {min($m2_bottom, $m3_bottom)}]
 set drain_y1 [expr {$switch_top + 0.7}]
 set drain_y2 [expr {$switch_top + 0.96}]
@@ -292,18 +300,17 @@ foreach x [list $m1_x $m2_x] {
 rect m2 [expr {$m1_x - 1.2}] $gate_y1 [expr {$m2_x - 0.54}] $gate_y2
 
 # en_b: drains of M1 and M2 to the gate of M3
-rect m1 [lindex $m1_stripes 1] $drain_y1 [expr {$m3_x - 0.9}] $drain_y2
+rect m1 [lindex $m1_drains 0] $drain_y1 [expr {$m3_x - 0.9}] $drain_y2
 rect m1 [expr {$m3_x - 1.2}] $gate_y1 [expr {$m3_x - 0.9}] $drain_y2
 
 # feed: drain of M3 to the bottom of R1
-set x [lindex $m3_stripes 1]
+set x [lindex $m3_drains 0]
 rect m1 [expr {$x - 0.08}] $drain_y1 [expr {$x + 0.24}] $drain_y2
 rect via1 [expr {$x - 0.07}] [expr {$drain_y1 + 0.03}] [expr {$x + 0.23}] [expr {$drain_y2 - 0.03}]
 rect via1 [expr {$r1_x + 0.1}] [expr {$drain_y1 + 0.03}] [expr {$r1_right - 0.1}] [expr {$drain_y2 - 0.03}]
 rect m2 [expr {$x - 0.08}] $drain_y1 [expr {$r1_right - 0.1}] $drain_y2
 
 # n-well tie for M2 and M3, 1 um wide
-set ntap_x [expr {$m3_x + [lindex $m3_stripes end] - $m3_x + 0.16 + 0.07 + 0.5}]
 place doubler_ntap NTAP $ntap_x [expr {$switch_top - $ntap_length}]
 rect nwell [expr {$m2_x - 0.31}] [expr {$pmos_bottom - 0.31}] [expr {$ntap_x + 1.24}] [expr {$switch_top + 0.31}]
 
@@ -319,13 +326,14 @@ set vcc_y1 [expr {$vcc_y2 - 0.4}]
 set vss_y2 [expr {$vcc_y1 - 0.4}]
 set vss_y1 [expr {$vss_y2 - 0.8}]
 rect m1 -0.3 $vcc_y1 [expr {$ntap_x + 0.92}] $vcc_y2
-foreach x [list [lindex $m2_stripes 0] [lindex $m3_stripes 0] [lindex $m3_stripes 2]] {
+foreach x [concat $m2_sources $m3_sources] {
     rect m1 $x $vcc_y1 [expr {$x + 0.16}] $switch_top
 }
 rect m1 [expr {$ntap_x + 0.08}] $vcc_y1 [expr {$ntap_x + 0.92}] [expr {$switch_top - 0.2}]
 rect m1 [expr {-$column_x - 0.925}] $vss_y1 [expr {$column_x + 0.925}] $vss_y2
-set x [lindex $m1_stripes 0]
-rect m1 $x $vss_y1 [expr {$x + 0.16}] $switch_top
+foreach x $m1_sources {
+    rect m1 $x $vss_y1 [expr {$x + 0.16}] $switch_top
+}
 set x [expr {$m1_x - 1.25}]
 rect m1 [expr {$x - 0.13}] $vss_y1 [expr {$x + 0.13}] [expr {$m1_bottom + 0.3}]
 
@@ -345,7 +353,7 @@ pin bias metal3 0 [expr {$replica_top - 1.0}]
 set y [expr {$pair_rows * $row_pitch / 2}]
 pin base_p metal3 [expr {([lindex $left_rail(base_p) 0] + [lindex $left_rail(base_p) 1]) / 2}] $y
 pin base_n metal3 [expr {([lindex $right_rail(base_n) 0] + [lindex $right_rail(base_n) 1]) / 2}] $y
-pin en metal2 [expr {$m2_x - 0.7}] [expr {($gate_y1 + $gate_y2) / 2}]
+pin en metal2 0 [expr {($gate_y1 + $gate_y2) / 2}]
 pin vcc metal1 0 [expr {($vcc_y1 + $vcc_y2) / 2}]
 pin vss metal1 0 [expr {($vss_y1 + $vss_y2) / 2}]
 
