@@ -37,7 +37,7 @@ set column_x [expr {$ring_half}]
 set row_pitch [expr {$ring_top - $ring_bottom}]
 set bus_half 0.42
 set rail_width 0.6
-set rail_gap 0.3
+set rail_gap 2.0
 set strap_width 0.6
 
 proc um {value} { return [format %.3fum $value] }
@@ -109,8 +109,9 @@ load $cell
 set left_rail(base_p) [list [expr {-$column_x - $ring_half - 0.4 - $rail_width}] [expr {-$column_x - $ring_half - 0.4}]]
 set left_rail(base_n) [list [expr {[lindex $left_rail(base_p) 0] - $rail_gap - $rail_width}] [expr {[lindex $left_rail(base_p) 0] - $rail_gap}]]
 foreach net {base_p base_n} other {base_n base_p} {
+    set rail_x(left,$net) $left_rail($net)
     lassign $left_rail($net) x1 x2
-    set right_rail($other) [list [expr {-$x2}] [expr {-$x1}]]
+    set rail_x(right,$other) [list [expr {-$x2}] [expr {-$x1}]]
 }
 
 set count(Q3) 0
@@ -150,11 +151,9 @@ foreach entry $rows {
         } else {
             set outer [expr {$x + $side * 0.775}]
             rect via1 [expr {$outer - 0.15}] [expr {$base_y1 + 0.01}] [expr {$outer + 0.15}] [expr {$base_y2 - 0.01}]
-            if {$side < 0} {
-                lassign $left_rail($base_net($device)) rail_x1 rail_x2
-            } else {
-                lassign $right_rail($base_net($device)) rail_x1 rail_x2
-            }
+            set rail [expr {$side < 0 ? "left" : "right"}],$base_net($device)
+            lassign $rail_x($rail) rail_x1 rail_x2
+            lappend rail_y($rail) $base_y1 $base_y2
             rect m2 [expr {min($outer - 0.2, $rail_x1 + 0.1)}] $base_y1 [expr {max($outer + 0.2, $rail_x2 - 0.1)}] $base_y2
             rect via2 [expr {$rail_x1 + 0.1}] [expr {$base_y1 + 0.01}] [expr {$rail_x2 - 0.1}] [expr {$base_y2 - 0.01}]
         }
@@ -174,7 +173,6 @@ foreach entry $rows {
 
 set array_top [expr {($pair_rows - 1) * $row_pitch + $ring_top}]
 set array_bottom [expr {-$replica_rows * $row_pitch + $ring_bottom}]
-set pair_base_high [expr {($pair_rows - 1) * $row_pitch + [lindex $base_bar 3]}]
 set col_top [expr {($pair_rows - 1) * $row_pitch + [lindex $collector_bar 3] + 0.5}]
 set replica_top [expr {-$row_pitch + [lindex $collector_bar 3]}]
 
@@ -188,18 +186,21 @@ foreach side {-1 1} {
     rect psc [expr {$x - 0.08}] [expr {$array_bottom + 0.25}] [expr {$x + 0.08}] [expr {$array_top - 0.25}]
 }
 
-# base rails, joined across the axis just below the pair in metal 5
-set strap_y(base_p) [expr {[lindex $base_bar 1] - 0.35}]
-set strap_y(base_n) [expr {$strap_y(base_p) - $strap_width - 0.3}]
-set rail_bottom [expr {$strap_y(base_n) - $strap_width}]
+# Base rails, joined across the axis in metal 5 at the middle of the pair, which every rail
+# passes anyway. The two rails on a side keep 2 um apart, since a capacitance between the
+# bases loads the tank twice over.
+set middle [expr {($pair_rows - 1) * $row_pitch / 2}]
+set strap_y(base_p) [list [expr {$middle - $rail_gap / 2 - $strap_width}] [expr {$middle - $rail_gap / 2}]]
+set strap_y(base_n) [list [expr {$middle + $rail_gap / 2}] [expr {$middle + $rail_gap / 2 + $strap_width}]]
 foreach net {base_p base_n} {
-    set y2 $strap_y($net)
-    set y1 [expr {$y2 - $strap_width}]
-    lassign $left_rail($net) left_x1 left_x2
-    lassign $right_rail($net) right_x1 right_x2
+    lassign $strap_y($net) y1 y2
+    lassign $rail_x(left,$net) left_x1
+    lassign $rail_x(right,$net) right_x1 right_x2
     rect m5 $left_x1 $y1 $right_x2 $y2
-    foreach {x1 x2} [list $left_x1 $left_x2 $right_x1 $right_x2] {
-        rect m3 $x1 $rail_bottom $x2 [expr {$pair_base_high + 0.1}]
+    foreach side {left right} {
+        lassign $rail_x($side,$net) x1 x2
+        set ends [lsort -real [concat $rail_y($side,$net) $y1 $y2]]
+        rect m3 $x1 [lindex $ends 0] $x2 [lindex $ends end]
         via via3 m3 m4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}] 0.1
         rect via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     }
@@ -350,9 +351,10 @@ foreach side {-1 1} {
 # ports
 pin col metal3 0 [expr {$col_top - 0.3}]
 pin bias metal3 0 [expr {$replica_top - 1.0}]
-set y [expr {$pair_rows * $row_pitch / 2}]
-pin base_p metal3 [expr {([lindex $left_rail(base_p) 0] + [lindex $left_rail(base_p) 1]) / 2}] $y
-pin base_n metal3 [expr {([lindex $right_rail(base_n) 0] + [lindex $right_rail(base_n) 1]) / 2}] $y
+foreach side {left right} net {base_p base_n} {
+    lassign $rail_x($side,$net) x1 x2
+    pin $net metal3 [expr {($x1 + $x2) / 2}] [expr {$middle - $rail_gap / 2 - $strap_width / 2}]
+}
 pin en metal2 0 [expr {($gate_y1 + $gate_y2) / 2}]
 pin vcc metal1 0 [expr {($vcc_y1 + $vcc_y2) / 2}]
 pin vss metal1 0 [expr {($vss_y1 + $vss_y2) / 2}]
