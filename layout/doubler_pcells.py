@@ -1,17 +1,21 @@
-# Kit PCells for push_push_doubler, one GDS each, for Magic to read
-#
-# Run by layout/push_push_doubler.tcl as
-#   klayout -zz -r layout/doubler_pcells.py -rd folder=DIR -rd devices="NAME PCELL key=value ...;..."
-# with KLAYOUT_PATH on the kit's klayout folder, so that library SG13_dev is loaded.
+# SG13_dev PCells of push_push_doubler, one GDS each, for layout/push_push_doubler.tcl
+# (klayout -zz -r layout/doubler_pcells.py -rd folder=DIR -rd devices="NAME PCELL key=value ...;...")
 
 import os
 import sys
 
 import pya
 
+
+# KLayout exits 0 on sys.exit with a message, so print it and exit 1
+def fail(message):
+    print(f"doubler_pcells: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    sys.exit("doubler_pcells: no SG13_dev library; set KLAYOUT_PATH to the kit's klayout folder")
+    fail("no SG13_dev library; set KLAYOUT_PATH to the kit's klayout folder")
 
 os.makedirs(folder, exist_ok=True)  # noqa: F821 (set by -rd)
 
@@ -26,16 +30,16 @@ for entry in devices.split(";"):  # noqa: F821 (set by -rd)
     layout.technology_name = "sg13g2"
     declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
-        sys.exit(f"doubler_pcells: SG13_dev has no PCell {pcell}")
+        fail(f"SG13_dev has no PCell {pcell}")
     known = {param.name for param in declaration.get_parameters()}
     unknown = set(params) - known
     if unknown:
-        sys.exit(f"doubler_pcells: {pcell} has no parameter {', '.join(sorted(unknown))}")
+        fail(f"{pcell} has no parameter {', '.join(sorted(unknown))}")
 
     top = layout.create_cell(name)
     variant = layout.create_cell(pcell, "SG13_dev", params)
     if variant is None or variant.bbox().empty():
-        sys.exit(f"doubler_pcells: {pcell} {params} drew nothing")
+        fail(f"{pcell} {params} drew nothing")
     top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
 
     # Flatten, so that no inner cell name can clash with another GDS that Magic reads

@@ -1,9 +1,6 @@
-# push_push_doubler layout, drawn by Magic from the kit's npn13G2 cell and its SG13_dev PCells
-#
-# Run from the project root with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/push_push_doubler.tcl
+# push_push_doubler in Magic; make layout runs it from the project root with the kit's magicrc
 
-# device sizes, in um
+# device counts and sizes (um)
 set pair_rows 6
 set replica_rows 2
 set r1_width 1.0
@@ -53,13 +50,9 @@ proc via {cut below above x1 y1 x2 y2 {grow 0.06}} {
     rect $cut $x1 $y1 $x2 $y2
 }
 
-proc place {child name x y {orientation ""}} {
+proc place {child name x y} {
     box [um $x] [um $y] [um $x] [um $y]
-    if {$orientation eq ""} {
-        getcell $child child 0 0
-    } else {
-        getcell $child $orientation child 0 0
-    }
+    getcell $child child 0 0
     identify $name
 }
 
