@@ -7,7 +7,7 @@ ren en_drive en 1k
 
 * Balanced 70 GHz source, 10 ohm per side. The core drives the match from a low impedance
 * (1 - j19.5 ohm per base in the common mode at 140 GHz), and with 10 ohm this bench gives
-* 0.6 dB less second harmonic than the whole LO does at the LO's own drive.
+* 0.5 dB less second harmonic than the whole LO does at the LO's own drive.
 * vamp holds the open-circuit peak of each side.
 vamp amp 0 0.3
 bsrc_p src_p 0 v = v(amp) * sin(2 * 3.141592653589793 * 70e9 * time)
