@@ -85,16 +85,10 @@ CORE = [
         "bias feed, 1.3 kohm; at 2.6 kohm the bias settled too slowly and fout drifted 0.14% at slow_cold"),
     mos("pmos", "MB", "320e-6", "0.13e-6", 160, "diode", "diode", "vbias", "vbias",
         "pmos diode in its own well, wide so the larger feed current does not lift the base"),
-    npn("QB", 8, "diode", "diode", "vss", "Vbe diode; with MB it holds the base near 1.16 V, not tied to vcc"),
+    npn("QB[8:1]", 1, "diode", "diode", "vss", "Vbe diode, eight Nx = 1 as drawn; with MB it holds the base near 1.16 V, not tied to vcc"),
     cap("CD", "10e-6", "vbias", "vss", "bias decoupling, 150 fF"),
     res("RC", "1e-6", "1e-6", "vbias", "ct",
         "centre tap feed, 300 ohm, undecoupled: common-mode loss; larger values squegged"),
-    wire("CW1", "5f", "base_p", note="base wiring"),
-    wire("CW2", "5f", "base_n"),
-    wire("CW3", "5f", "emit_p", note="emitter wiring"),
-    wire("CW4", "5f", "emit_n"),
-    wire("CW5", "2f", "tune_p", note="tune wiring"),
-    wire("CW6", "2f", "tune_n"),
 ]
 
 TAIL = [

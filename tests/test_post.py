@@ -115,6 +115,29 @@ def test_missing_signoff_dir(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
+# core
+
+def write_core(path, emitter_phase_deg=180.0):
+    time = time_grid(1.2e-9)
+    columns = lo_columns(time, tone(time, 0.1, 2 * F1), emitter_phase_deg=emitter_phase_deg)
+    return write_wrdata(path, time, {name.replace("xlo.", ""): value for name, value in columns.items()})
+
+
+def test_core_reads_top_level_nets(monkeypatch, capsys, tmp_path):
+    write_core(tmp_path / "core.dat")
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "core", "--start", "0.2e-9")
+    assert status == 0
+    assert figures["fout_ghz"] == pytest.approx(140.0, abs=1e-3)
+    assert figures["phase_deg"] == pytest.approx(180.0, abs=0.05)
+
+
+def test_core_fails_on_wrong_mode(monkeypatch, capsys, tmp_path):
+    write_core(tmp_path / "core.dat", emitter_phase_deg=170.0)
+    status, figures, err = run_post(monkeypatch, capsys, tmp_path, "core", "--start", "0.2e-9")
+    assert status == 1 and not figures
+    assert err.startswith("core: ") and "differential mode" in err
+
+
 # tune
 
 FOUT_GHZ = [131, 133, 137, 140, 143, 147, 149]

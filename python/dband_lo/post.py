@@ -1,4 +1,4 @@
-"""Post-processing of the lo, tune and startup benches."""
+"""Post-processing of the lo, tune, startup and core benches."""
 
 import argparse
 import os
@@ -27,6 +27,8 @@ from .measure import (  # noqa: E402
 # The benches name the LO instance xlo, so its inner nets carry that prefix
 LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(rfout)", "base_p": "v(xlo.base_p)",
              "base_n": "v(xlo.base_n)", "dbase_p": "v(xlo.dbase_p)", "dbase_n": "v(xlo.dbase_n)"}
+# The core bench has no LO instance, so its nets are at the top
+CORE_PROBES = {net: f"v({net})" for net in LO_PROBES}
 # The start-up deck runs three copies of the LO; a case named cm_* or dm_* is read off
 # the copy that took the common-mode or the differential kick.
 STARTUP_COPIES = {"cm": "xlo_cm", "dm": "xlo_dm"}
@@ -49,9 +51,9 @@ def read_probes(path, probes):
     return {"time": wave["time"], **{net: wave[column.lower()] for net, column in probes.items()}}
 
 
-def lo_figures(path, start):
+def lo_figures(path, start, probes=LO_PROBES):
     """Figures of one oscillating run, after its drift and phase checks."""
-    wave = read_probes(path, LO_PROBES)
+    wave = read_probes(path, probes)
     time = wave["time"]
     emit_p, emit_n = wave["emit_p"], wave["emit_n"]
     emitters = emit_p - emit_n
@@ -86,6 +88,11 @@ def run_lo(folder, args):
             f"the output fundamental ({figures['p1_dbm']:.2f} dBm) is not below the second harmonic "
             f"({figures['p2_dbm']:.2f} dBm) and rfout does not carry the doubled tone")
     return figures
+
+
+def run_core(folder, args):
+    # The doubler is only the core's load here, so its output is printed but not judged
+    return lo_figures(folder / "core.dat", args.start, CORE_PROBES)
 
 
 def run_tune(folder, args):
@@ -164,6 +171,10 @@ def main(argv=None):
     tune.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
     tune.add_argument("--points", type=int, default=7, help="number of tune_N.dat files (default 7)")
     tune.set_defaults(run=run_tune)
+
+    core = benches.add_parser("core", parents=[common], help="the drawn core with its tank, tail and doubler load")
+    core.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
+    core.set_defaults(run=run_core)
 
     startup = benches.add_parser("startup", parents=[common], help="start-up from the enable edge")
     startup.add_argument("--cases", required=True, help="comma-separated case names, as in startup_CASE.dat")
