@@ -2,9 +2,9 @@ CELLS := colpitts_core tail_mirror interstage_match push_push_doubler output_mat
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists setup lo test clean
+.PHONY: all netlists layout setup lo test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -12,6 +12,19 @@ netlists: $(NETLISTS)
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+# Magic draws each cell from its script, with the kit's npn13G2 and the PCells that
+# layout/pcells.py has KLayout write
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/colpitts_core.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/pcells.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -23,7 +36,7 @@ setup:
 lo: setup netlists
 	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

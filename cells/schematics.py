@@ -83,7 +83,7 @@ CORE = [
     cap("CV", "26e-6", "vtune", "vss", "vtune decoupling, 1 pF"),
     res("RF", "0.5e-6", "2.5e-6", "vcc", "vbias",
         "bias feed, 1.3 kohm; at 2.6 kohm the bias settled too slowly and fout drifted 0.14% at slow_cold"),
-    mos("pmos", "MB", "320e-6", "0.13e-6", 160, "diode", "diode", "vbias", "vbias",
+    mos("pmos", "MB", "320e-6", "0.13e-6", 32, "diode", "diode", "vbias", "vbias",
         "pmos diode in its own well, wide so the larger feed current does not lift the base"),
     npn("QB[8:1]", 1, "diode", "diode", "vss", "Vbe diode, eight Nx = 1 as drawn; with MB it holds the base near 1.16 V, not tied to vcc"),
     cap("CD", "10e-6", "vbias", "vss", "bias decoupling, 150 fF"),

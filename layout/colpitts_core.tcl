@@ -20,8 +20,8 @@ set rf_w 0.5u
 set rf_l 2.5u
 set mb_w 320u
 set mb_l 0.13u
-set mb_ng 160
-set mb_rows 4
+set mb_ng 32
+set mb_rows 2
 set qb_count 8
 set cd_side 10u
 set rc_w 1u
@@ -31,6 +31,7 @@ set rc_l 1u
 set npn_pitch_x 7.1
 set npn_pitch_y 7.5
 set side_gap 1.6
+set bus_width 0.4
 set ring_gap 2.0
 
 set root [pwd]
@@ -86,11 +87,6 @@ proc pcell {name device args} {
     uplevel #0 [list source $::out/pcells/$name.tcl]
 }
 
-proc size {name} {
-    lassign $::pcell($name,bbox) x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
 proc um {value} { string map {u ""} $value }
 
 # A left-half x, or its mirror image for the right half (side 1)
@@ -98,7 +94,7 @@ proc mx {side x} { expr {$side < 0 ? $x : -$x} }
 proc mirror {side} { expr {$side < 0 ? "" : "h"} }
 
 proc draw {} {
-    global pcell pair_count qb_count mb_rows npn_pitch_x npn_pitch_y side_gap ring_gap
+    global pcell pair_count qb_count mb_rows npn_pitch_x npn_pitch_y side_gap ring_gap bus_width
 
     # devices
     gds readonly true
@@ -118,6 +114,7 @@ proc draw {} {
     # for the left column from the outside in: base_p, emit_p, emit_n, base_n, and the mirror
     # image on the right. Metal4 straps below the array join each net's two buses.
     set column [expr {$npn_pitch_x / 2}]
+    set bus [expr {$bus_width / 2}]
     set top [expr {($pair_count - 1) * $npn_pitch_y}]
     foreach side {-1 1} {
         set cx [expr {$side * $column}]
@@ -136,8 +133,8 @@ proc draw {} {
             rect via2 [expr {$base_x - 0.1}] [expr {$y - 1.265}] [expr {$base_x + 0.1}] [expr {$y - 1.065}]
 
             # emitter: the cell's Metal2 pad, widened to the bus
-            rect m2 [expr {min($cx - 0.925, $emit_x - 0.4)}] [expr {$y - 0.5}] [expr {max($cx + 0.925, $emit_x + 0.4)}] [expr {$y + 0.5}]
-            rect via2 [expr {$emit_x - 0.305}] [expr {$y - 0.305}] [expr {$emit_x + 0.305}] [expr {$y + 0.305}]
+            rect m2 [expr {min($cx - 0.925, $emit_x - $bus)}] [expr {$y - 0.5}] [expr {max($cx + 0.925, $emit_x + $bus)}] [expr {$y + 0.5}]
+            rect via2 [expr {$emit_x - 0.1}] [expr {$y - 0.305}] [expr {$emit_x + 0.1}] [expr {$y + 0.305}]
 
             # collector: Metal1 strap to the vcc spine on the axis
             rect m1 [expr {min(0, $cx - 0.925)}] [expr {$y + 1.01}] [expr {max(0, $cx + 0.925)}] [expr {$y + 1.40}]
@@ -154,11 +151,11 @@ proc draw {} {
     foreach pair $bus_x y $strap_y {
         lassign $pair left right
         foreach x $pair {
-            rect m3 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$top + 0.5}]
+            rect m3 [expr {$x - $bus}] [expr {$y - 0.5}] [expr {$x + $bus}] [expr {$top + 0.5}]
         }
-        rect m4 [expr {$left - 0.4}] [expr {$y - 0.5}] [expr {$right + 0.4}] [expr {$y + 0.5}]
+        rect m4 [expr {$left - $bus}] [expr {$y - 0.5}] [expr {$right + $bus}] [expr {$y + 0.5}]
         foreach x $pair {
-            rect via3 [expr {$x - 0.305}] [expr {$y - 0.305}] [expr {$x + 0.305}] [expr {$y + 0.305}]
+            rect via3 [expr {$x - 0.1}] [expr {$y - 0.305}] [expr {$x + 0.1}] [expr {$y + 0.305}]
         }
     }
 
@@ -173,7 +170,9 @@ proc draw {} {
     set c2_x [expr {-$c2_side / 2}]
     set c2_y [expr {[lindex $strap_y 3] + 0.55 - $c2_m5_top}]
     place core_c2 $c2_x $c2_y
-    rect via4 -3.0 [expr {[lindex $strap_y 3] + 0.15}] 3.0 [expr {[lindex $strap_y 3] + 0.35}]
+    lassign [lindex $bus_x 3] strap_left strap_right
+    rect via4 [expr {max($c2_x, $strap_left - $bus + 0.15)}] [expr {[lindex $strap_y 3] + 0.15}] \
+        [expr {min($c2_x + $c2_side, $strap_right + $bus - 0.15)}] [expr {[lindex $strap_y 3] + 0.35}]
     stack 0 [lindex $strap_y 2] 4 6
     lassign [lindex $pcell(c2,topmetal1) 0] - - - c2_tm1_top
     rect m6 -0.82 [expr {$c2_y + $c2_tm1_top - 0.5}] 0.82 [lindex $strap_y 2]
@@ -217,9 +216,9 @@ proc draw {} {
 
         # CB: bottom plate to the emitter bus on Metal4
         place core_cb [mx $side $cb_x] $cb_y [mirror $side]
-        rect m4 [mx $side [expr {$edge - 0.5}]] [expr {$emit_stub_y - 0.5}] [expr {$emit_bus - $side * 0.4}] [expr {$emit_stub_y + 0.5}]
+        rect m4 [mx $side [expr {$edge - 0.5}]] [expr {$emit_stub_y - 0.5}] [expr {$emit_bus - $side * $bus}] [expr {$emit_stub_y + 0.5}]
         rect via4 [mx $side [expr {$edge - 0.4}]] [expr {$emit_stub_y - 0.4}] [mx $side [expr {$edge - 0.2}]] [expr {$emit_stub_y + 0.4}]
-        rect via3 [expr {$emit_bus - 0.305}] [expr {$emit_stub_y - 0.305}] [expr {$emit_bus + 0.305}] [expr {$emit_stub_y + 0.305}]
+        rect via3 [expr {$emit_bus - 0.1}] [expr {$emit_stub_y - 0.305}] [expr {$emit_bus + 0.1}] [expr {$emit_stub_y + 0.305}]
         label_at [expr {$side < 0 ? "emit_p" : "emit_n"}] m4 [mx $side [expr {$edge + 0.8}]] $emit_stub_y
 
         # MV: every strip down to the tune bar, every finger up to the gate bar
@@ -240,7 +239,7 @@ proc draw {} {
             rect pc [mx $side [expr {$xc - 0.08}]] [expr {$gate_y - 0.08}] [mx $side [expr {$xc + 0.08}]] [expr {$gate_y + 0.08}]
         }
         stack [mx $side [expr {$edge - 0.9}]] $gate_y 1 3
-        rect m3 [mx $side [expr {$edge - 1.3}]] [expr {$gate_y - 0.4}] [expr {$base_bus - $side * 0.4}] [expr {$gate_y + 0.4}]
+        rect m3 [mx $side [expr {$edge - 1.3}]] [expr {$gate_y - 0.4}] [expr {$base_bus - $side * $bus}] [expr {$gate_y + 0.4}]
         label_at [expr {$side < 0 ? "base_p" : "base_n"}] m3 [mx $side [expr {$edge + 0.8}]] $gate_y
 
         # substrate tie along MV, Metal1 out to the ring
