@@ -198,17 +198,23 @@ proc draw {} {
     set cb_y [expr {-9.0 - $cb_m5_bottom}]
     set mv_y [expr {$cb_y + $cb_m5_top + 1.5}]
     lassign [lindex $pcell(mv,activ) 0] mv_left mv_bottom mv_right mv_top
-    set mv_x [expr {$edge - 1.5 - $mv_right}]
     set fingers $pcell(mv,poly)
     set strips $pcell(mv,metal1)
     set gate_y [expr {$mv_y + $mv_top + 0.33}]
-    set tune_x [expr {max($mv_x + $mv_left - 1.0, $cb_x + $cb_tm1_left + 0.82)}]
+
+    # The tune node's TopMetal1 pad lines up with the edge of CB's top plate: any smaller
+    # overhang breaks the TopMetal1 width rule. The pad may sit under the tune bar of MV.
+    set mv_x [expr {$edge - 1.5 - $mv_right}]
+    set tune_x [expr {$cb_x + $cb_tm1_left + 0.82}]
     set tune_y [expr {$mv_y - 0.36}]
-    set rt_x [expr {$tune_x - 0.4 - 1.3}]
+    set rt_x [expr {min($tune_x, $mv_x + $mv_left) - 0.4 - 1.3}]
     set rt_y [expr {$tune_y + 0.2}]
     lassign [lindex $pcell(rt,metal1) 0] - rt_pin_bottom - rt_pin_top
-    set vtune_x [expr {$tune_x - 3.4}]
-    set tie_y [expr {$mv_y + $mv_top + 1.05}]
+    lassign [lindex $pcell(rt,metal1) end] - rt_top_bottom - rt_top_top
+    lassign $pcell(rt,bbox) - - - rt_extent
+    set vtune_pin_y [expr {$rt_y + ($rt_top_bottom + $rt_top_top) / 2}]
+    set vtune_x [expr {$rt_x - 1.7}]
+    set tie_y [expr {max($mv_y + $mv_top + 1.05, $rt_y + $rt_extent + 0.6, $vtune_pin_y + 1.1)}]
     set emit_stub_y 0.0
     foreach side {-1 1} {
         set base_bus [expr {$side * ($column + 2.4)}]
@@ -228,7 +234,8 @@ proc draw {} {
             rect m1 [mx $side [expr {$mv_x + $x1}]] [expr {$mv_y - 0.5}] [mx $side [expr {$mv_x + $x2}]] $mv_y
         }
         lassign [lindex $strips end] - - last_strip
-        rect m1 [mx $side [expr {$tune_x - 0.4}]] [expr {$mv_y - 0.5}] [mx $side [expr {$mv_x + $last_strip}]] [expr {$mv_y - 0.22}]
+        lassign [lindex $strips 0] first_strip
+        rect m1 [mx $side [expr {min($tune_x - 0.4, $mv_x + $first_strip)}]] [expr {$mv_y - 0.5}] [mx $side [expr {$mv_x + $last_strip}]] [expr {$mv_y - 0.22}]
         lassign [lindex $fingers 0] first_finger
         lassign [lindex $fingers end] - - last_finger
         rect poly [mx $side [expr {$mv_x + $first_finger}]] [expr {$mv_y + $mv_top + 0.18}] [mx $side [expr {$mv_x + $last_finger}]] [expr {$mv_y + $mv_top + 0.48}]
@@ -253,8 +260,6 @@ proc draw {} {
         rect m6 [mx $side [expr {$tune_x - 0.82}]] [expr {$cb_y + $cb_tm1_top}] [mx $side [expr {$tune_x + 0.82}]] $tune_y
         place core_rt [mx $side $rt_x] $rt_y [mirror $side]
         rect m1 [mx $side [expr {$rt_x + 0.02}]] [expr {$rt_y + $rt_pin_bottom}] [mx $side $tune_x] [expr {$rt_y + $rt_pin_top}]
-        lassign [lindex $pcell(rt,metal1) end] - rt_top_bottom - rt_top_top
-        set vtune_pin_y [expr {$rt_y + ($rt_top_bottom + $rt_top_top) / 2}]
         rect m1 [mx $side $vtune_x] [expr {$vtune_pin_y - 0.2}] [mx $side [expr {$rt_x + 0.98}]] [expr {$vtune_pin_y + 0.2}]
         stack [mx $side $vtune_x] $vtune_pin_y 1 6
         rect m6 [mx $side [expr {$vtune_x - 0.82}]] [expr {$vtune_y - 0.82}] [mx $side [expr {$vtune_x + 0.82}]] $vtune_pin_y
@@ -371,7 +376,7 @@ proc draw {} {
                                 [expr {-$ring_x}] $ring_bottom [expr {-$ring_x}] $ring_top \
                                 $ring_x $ring_bottom $ring_x $ring_top] {
         rect psc [expr {$x1 - 0.43}] [expr {$y1 - 0.43}] [expr {$x2 + 0.43}] [expr {$y2 + 0.43}]
-        rect m1 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+        rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
     label_at vss m1 0 $ring_bottom
 

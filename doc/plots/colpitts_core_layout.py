@@ -12,6 +12,12 @@ view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(layers)
 view.max_hier()
+
+# the kit cells' own device names would cover the port labels
+hidden = {(63, 0), (51, 0), (52, 0)}
+for layer in view.each_layer():
+    if (layer.source_layer, layer.source_datatype) in hidden:
+        layer.visible = False
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
