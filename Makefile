@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists layout setup lo test clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -14,8 +14,10 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
 
+# Magic draws each cell from its script, with the kit's npn13G2 and the PCells that
+# KLayout writes for it
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/push_push_doubler.gds
+LAYOUTS := build/layout/colpitts_core.gds build/layout/push_push_doubler.gds
 
 layout: $(LAYOUTS)
 
@@ -26,6 +28,7 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
+build/layout/colpitts_core.gds: layout/pcells.py
 build/layout/push_push_doubler.gds: layout/doubler_pcells.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

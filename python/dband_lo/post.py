@@ -1,4 +1,4 @@
-"""Post-processing of the lo, tune, startup and doubler benches."""
+"""Post-processing of the lo, tune, startup, core and doubler benches."""
 
 import argparse
 import os
@@ -29,6 +29,8 @@ LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(r
              "base_n": "v(xlo.base_n)", "dbase_p": "v(xlo.dbase_p)", "dbase_n": "v(xlo.dbase_n)"}
 # The doubler bench drives the doubler alone, so its nets are at the top level
 DOUBLER_PROBES = {"base_p": "v(base_p)", "base_n": "v(base_n)", "rfout": "v(rfout)"}
+# The core bench has no LO instance, so its nets are at the top
+CORE_PROBES = {net: f"v({net})" for net in LO_PROBES}
 # The start-up deck runs three copies of the LO; a case named cm_* or dm_* is read off
 # the copy that took the common-mode or the differential kick.
 STARTUP_COPIES = {"cm": "xlo_cm", "dm": "xlo_dm"}
@@ -52,9 +54,9 @@ def read_probes(path, probes):
     return {"time": wave["time"], **{net: wave[column.lower()] for net, column in probes.items()}}
 
 
-def lo_figures(path, start):
+def lo_figures(path, start, probes=LO_PROBES):
     """Figures of one oscillating run, after its drift and phase checks."""
-    wave = read_probes(path, LO_PROBES)
+    wave = read_probes(path, probes)
     time = wave["time"]
     emit_p, emit_n = wave["emit_p"], wave["emit_n"]
     emitters = emit_p - emit_n
@@ -114,6 +116,11 @@ def run_doubler(folder, args):
     p2 = harmonic_power_dbm(time, rfout, f1, 2, args.start)
     check_doubled(p1, p2)
     return {"p2_dbm": p2, "p1_dbm": p1, "vdrive_v": drive, "phase_deg": phase}
+
+
+def run_core(folder, args):
+    # The doubler is only the core's load here, so its output is printed but not judged
+    return lo_figures(folder / "core.dat", args.start, CORE_PROBES)
 
 
 def run_tune(folder, args):
@@ -193,6 +200,10 @@ def main(argv=None):
     tune.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
     tune.add_argument("--points", type=int, default=7, help="number of tune_N.dat files (default 7)")
     tune.set_defaults(run=run_tune)
+
+    core = benches.add_parser("core", parents=[common], help="the drawn core with its tank, tail and doubler load")
+    core.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
+    core.set_defaults(run=run_core)
 
     startup = benches.add_parser("startup", parents=[common], help="start-up from the enable edge")
     startup.add_argument("--cases", required=True, help="comma-separated case names, as in startup_CASE.dat")
