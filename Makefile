@@ -2,7 +2,7 @@ CELLS := colpitts_core tail_mirror interstage_match push_push_doubler output_mat
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout setup lo test clean
+.PHONY: all netlists layout setup lo test crossings mismatch clean
 
 all: netlists layout
 
@@ -43,6 +43,16 @@ lo: setup netlists
 test: netlists layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Outside CI: the corner crossings, and the mismatch samples at the extreme corners
+JOBS ?= 7
+CROSSINGS := slow_hot_low,fast_cold_low,hbt_slow_passives_fast,hbt_fast_passives_slow
+
+crossings: netlists layout
+	signoff sim signoff/sweeps/crossings.toml lo tune --corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
+
+mismatch: netlists layout
+	signoff sim signoff/dband_lo.toml reject --corner slow_cold,fast_hot --samples 16 -j $(JOBS) --out build/sweeps/mismatch
 
 clean:
 	rm -rf build

@@ -259,3 +259,36 @@ def test_doubler_refuses(monkeypatch, capsys, tmp_path, options, message):
     status, figures, err = run_post(monkeypatch, capsys, tmp_path, "doubler", "--start", "0.2e-9", "--drive", "0.2")
     assert status == 1 and not figures
     assert message in err
+
+
+# Tuning gain and band-edge power of the tune bench
+
+def test_tuning_gain_of_a_straight_curve():
+    # 128 to 152 GHz in six 0.2 V steps: 20 GHz/V everywhere, so the ratio is exactly 1
+    fout = [128 + 4 * index for index in range(7)]
+    figures = post.tuning_gain(fout, 0.2)
+    assert figures["k_140_ghz_per_v"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["k_average_ghz_per_v"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["k_140_over_average"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_tuning_gain_steep_in_the_middle():
+    # 10 GHz/V outside, 40 GHz/V across 140 GHz: the local figure must not read the average
+    fout = [128, 130, 132, 140, 148, 150, 152]
+    figures = post.tuning_gain(fout, 0.2)
+    assert figures["k_140_ghz_per_v"] == pytest.approx(40.0, rel=0.05)
+    assert figures["k_average_ghz_per_v"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_band_edge_power_takes_the_lower_pass_in_either_order():
+    # The curve passes 146 GHz twice (folding back at the top): -3 dBm and -6 dBm there
+    fout = [130, 138, 146, 150, 146]
+    for p2, worst in (([0, -1, -3, -4, -6], -6), ([0, -1, -6, -4, -3], -6)):
+        figures = post.band_edge_power(fout, p2)
+        assert figures["p2_high_edge_dbm"] == pytest.approx(worst)
+    assert post.band_edge_power(fout, [0, -1, -3, -4, -6])["p2_low_edge_dbm"] == pytest.approx(-0.5)
+
+
+def test_band_edge_power_fails_short_of_the_band():
+    with pytest.raises(post.MeasurementError, match="never passes 146"):
+        post.band_edge_power([130, 135, 140], [0, -1, -2])

@@ -273,6 +273,20 @@ def worst(figures, largest=True):
     return name, figures[name]
 
 
+def edge_values(frequencies, values, edge):
+    """Values interpolated linearly against frequency wherever the curve passes edge."""
+    found = []
+    for index in range(len(frequencies) - 1):
+        f0, f1 = frequencies[index], frequencies[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        if min(f0, f1) <= edge <= max(f0, f1):
+            if f0 == f1:
+                found.append(min(v0, v1))
+            else:
+                found.append(v0 + (edge - f0) / (f1 - f0) * (v1 - v0))
+    return found
+
+
 def span_minimum(frequencies, values, low, high):
     """Lowest value over the points inside [low, high] and at both band edges.
 
@@ -283,16 +297,8 @@ def span_minimum(frequencies, values, low, high):
     values = np.asarray(values, dtype=float)
     inside = (frequencies >= low) & (frequencies <= high)
     candidates = list(values[inside])
-
-    for index in range(len(frequencies) - 1):
-        f0, f1 = frequencies[index], frequencies[index + 1]
-        v0, v1 = values[index], values[index + 1]
-        for edge in (low, high):
-            if min(f0, f1) <= edge <= max(f0, f1):
-                if f0 == f1:
-                    candidates.append(min(v0, v1))
-                else:
-                    candidates.append(v0 + (edge - f0) / (f1 - f0) * (v1 - v0))
+    for edge in (low, high):
+        candidates += edge_values(frequencies, values, edge)
 
     if not candidates:
         raise MeasurementError(

@@ -8,6 +8,7 @@ from pathlib import Path
 # One BLAS thread, because the command runs beside the simulations on shared cores
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
+from .model import local_slope, span_average  # noqa: E402
 from .measure import (  # noqa: E402
     MeasurementError,
     check_drift,
@@ -21,6 +22,7 @@ from .measure import (  # noqa: E402
     read_wrdata,
     settling_time,
     span_minimum,
+    edge_values,
     worst,
 )
 
@@ -45,6 +47,7 @@ DRIFT_LIMIT = 1e-3
 DRIVE_TOLERANCE = 0.01
 PHASE_TOLERANCE_DEG = 5.0
 SPAN_GHZ = (134.0, 146.0)
+TARGET_GHZ = 140.0
 FINAL_PERIODS = 20
 
 
@@ -141,7 +144,27 @@ def run_tune(folder, args):
 
     # The span rows still hold when the power row cannot be measured
     emit({"fout_min_ghz": min(fout), "fout_max_ghz": max(fout)})
-    return {"p2_min_dbm": span_minimum(fout, p2, *SPAN_GHZ)}
+    emit({"p2_min_dbm": span_minimum(fout, p2, *SPAN_GHZ)})
+    return {**band_edge_power(fout, p2), **tuning_gain(fout, args.step)}
+
+
+def band_edge_power(fout, p2):
+    """Second-harmonic power where the tuning curve passes each band edge (the lower if twice)."""
+    figures = {}
+    for name, edge in zip(("low", "high"), SPAN_GHZ):
+        found = edge_values(fout, p2, edge)
+        if not found:
+            raise MeasurementError(f"the tuning curve never passes {edge:g} GHz")
+        figures[f"p2_{name}_edge_dbm"] = min(found)
+    return figures
+
+
+def tuning_gain(fout, step):
+    """Local K where the curve passes 140 GHz, against the average over the whole Vtune range."""
+    points = [(index * step, ghz) for index, ghz in enumerate(fout)]
+    local = local_slope(points, TARGET_GHZ)
+    average = span_average(points)
+    return {"k_140_ghz_per_v": local, "k_average_ghz_per_v": average, "k_140_over_average": local / average}
 
 
 def run_startup(folder, args):
@@ -199,6 +222,7 @@ def main(argv=None):
     tune = benches.add_parser("tune", parents=[common], help="the Vtune sweep")
     tune.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
     tune.add_argument("--points", type=int, default=7, help="number of tune_N.dat files (default 7)")
+    tune.add_argument("--step", type=float, default=0.2, help="Vtune step between the files, volts (default 0.2)")
     tune.set_defaults(run=run_tune)
 
     core = benches.add_parser("core", parents=[common], help="the drawn core with its tank, tail and doubler load")
