@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the five leaf-cell xschem schematics from the device tables below."""
+"""Types out the leaf-cell xschem schematics not yet drawn by hand, from the device tables below."""
 
 import sys
 from pathlib import Path
@@ -68,29 +68,6 @@ def sheet(ports, devices):
     return "\n".join(lines) + "\n"
 
 
-CORE = [
-    npn("Q1[8:1]", 1, "vcc", "base_p", "emit_p", "eight Nx = 1 devices keep rb low enough for start-up at 8 mA"),
-    npn("Q2[8:1]", 1, "vcc", "base_n", "emit_n"),
-    mos("nmos", "MV1", "20e-6", "0.3e-6", 20, "tune_p", "base_p", "tune_p", "vss",
-        "inversion varactor, gate on the base, about 75 fF to 22 fF; l = 0.3u for a ratio of 3"),
-    mos("nmos", "MV2", "20e-6", "0.3e-6", 20, "tune_n", "base_n", "tune_n", "vss"),
-    cap("CB1", "16.3e-6", "tune_p", "emit_p", "DC block, 400 fF, five times the varactor maximum"),
-    cap("CB2", "16.3e-6", "tune_n", "emit_n"),
-    cap("C2", "8.2e-6", "emit_p", "emit_n",
-        "floating tap cap, 100 fF: 200 fF per emitter in the differential mode, none in the common mode"),
-    res("RT1", "1e-6", "0.7e-6", "vtune", "tune_p", "tune feed, 250 ohm"),
-    res("RT2", "1e-6", "0.7e-6", "vtune", "tune_n"),
-    cap("CV", "26e-6", "vtune", "vss", "vtune decoupling, 1 pF"),
-    res("RF", "0.5e-6", "2.5e-6", "vcc", "vbias",
-        "bias feed, 1.3 kohm; at 2.6 kohm the bias settled too slowly and fout drifted 0.14% at slow_cold"),
-    mos("pmos", "MB", "320e-6", "0.13e-6", 32, "diode", "diode", "vbias", "vbias",
-        "pmos diode in its own well, wide so the larger feed current does not lift the base"),
-    npn("QB[8:1]", 1, "diode", "diode", "vss", "Vbe diode, eight Nx = 1 as drawn; with MB it holds the base near 1.16 V, not tied to vcc"),
-    cap("CD", "10e-6", "vbias", "vss", "bias decoupling, 150 fF"),
-    res("RC", "1e-6", "1e-6", "vbias", "ct",
-        "centre tap feed, 300 ohm, undecoupled: common-mode loss; larger values squegged"),
-]
-
 TAIL = [
     mos("pmos", "MP1", "1e-6", "0.13e-6", 1, "en_b", "en", "vcc", "vcc", "enable inverter"),
     mos("nmos", "MN1", "0.5e-6", "0.13e-6", 1, "en_b", "en", "vss", "vss"),
@@ -147,7 +124,6 @@ OUTPUT = [
 ]
 
 CELLS = {
-    "colpitts_core": (["vcc", "vss", "vtune", "base_p", "base_n", "ct", "emit_p", "emit_n"], CORE),
     "tail_mirror": (["vcc", "vss", "iref", "en", "tail_p", "tail_n"], TAIL),
     "interstage_match": (["in_p", "in_n", "out_p", "out_n", "bias"], INTERSTAGE),
     "push_push_doubler": (["vcc", "vss", "en", "base_p", "base_n", "bias", "col"], DOUBLER),
