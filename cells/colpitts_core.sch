@@ -59,7 +59,7 @@ of 20 um} -560 -120 0 0 0.25 0.25 {}
 T {Vbe diode, eight Nx = 1
 as drawn in the pair} -560 100 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RC w=2e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RC w=2.3e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -360 60 0 0 {name=CM model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N -640 -180 -240 -180 {lab=ct}
 N -360 -180 -360 -130 {lab=ct}
@@ -104,8 +104,8 @@ N 780 40 620 40 {lab=emit_n}
 T {DC block, so vtune sets
 the varactor's bias} 420 -40 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} 100 -120 0 1 {name=RT1 w=1e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=RT2 w=1e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -120 0 1 {name=RT1 w=1.16e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=RT2 w=1.16e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 100 -90 220 -90 {lab=tune_p}
 N 900 -90 780 -90 {lab=tune_n}
 C {lab_wire.sym} 160 -90 0 0 {name=l7 lab=tune_p}

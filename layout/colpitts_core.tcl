@@ -1,38 +1,53 @@
-# colpitts_core, drawn about the axis x = 0: p half on the left, n half on the right
+# colpitts_core in Magic, the p half left of the axis x = 0 and the n half its mirror image
 
-# pair (npn13G2, Nx = 1 instances per side, an even count)
-set pair_count 8
+# pair (npn13G2, Nx = 1), one Q1 and one Q2 in each row
+set pair_rows 8
 
-# tap capacitor
+# varactor, DC block and tune feed, one of each per side
+set mv_w 16u
+set mv_l 1u
+set mv_ng 16
+set cb_side 20u
+set rt_w 1.16u
+set rt_l 0.5u
+
+# tap capacitor and vtune decoupling on the axis
 set c2_side 8.2u
+set cv_side 10u
 
-# varactor part
-set mv_w 20u
-set mv_l 0.3u
-set mv_ng 20
-set cb_side 16.3u
-set rt_w 1u
-set rt_l 0.7u
-set cv_side 26u
-
-# base bias
-set rf_w 0.5u
+# gated base bias
+set mi1_w 1u
+set mi1_l 0.13u
+set mi2_w 0.5u
+set mi2_l 0.13u
+set ms_w 20u
+set ms_l 0.13u
+set ms_ng 10
+set rf_w 3u
 set rf_l 2.5u
-set mb_w 320u
-set mb_l 0.13u
-set mb_ng 32
+set mb_w 1920u
+set mb_l 0.3u
+set mb_ng 96
 set mb_rows 2
 set qb_count 8
-set cd_side 10u
-set rc_w 1u
-set rc_l 1u
+set rc_w 2.3u
+set rc_l 0.5u
+set cm_side 12u
 
-# placement pitches and clearances, um
-set npn_pitch_x 7.1
-set npn_pitch_y 7.5
-set side_gap 1.6
-set bus_width 0.4
+# pair routing, um
+set axis_gap 1.0
+set emit_reach 1.55
+set base_inner 1.0
+set base_clear 0.8
+set base_width 0.3
+set emit_width 0.4
+set strap_width 0.8
 set ring_gap 2.0
+
+# kit cell npn13G2 about its emitter
+set ring_half 3.15
+set ring_bottom -3.13
+set ring_top 3.58
 
 set root [pwd]
 set pdk $env(PDK_ROOT)/ihp-sg13g2
@@ -42,7 +57,8 @@ set env(KLAYOUT_PATH) $pdk/libs.tech/klayout
 proc fmt {value} { format %.3f $value }
 
 proc rect {type x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
+        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
     paint $type
 }
 
@@ -80,9 +96,16 @@ proc stack {x y low high {nx 2} {ny 2}} {
     }
 }
 
+# A PCell of SG13_dev as cell core_NAME; turn=1 among the arguments turns it a quarter turn
+# anticlockwise, and its shapes land in pcell(NAME,LAYER)
 proc pcell {name device args} {
+    set turn 0
+    set params {}
+    foreach word $args {
+        if {$word eq "turn=1"} { set turn 1 } else { lappend params $word }
+    }
     exec klayout -zz -r $::root/layout/pcells.py -rd out=$::out/pcells -rd name=$name -rd device=$device \
-        -rd params=[join $args] >@ stdout 2>@ stderr
+        -rd params=[join $params] -rd turn=$turn >@ stdout 2>@ stderr
     gds read $::out/pcells/$name.gds
     uplevel #0 [list source $::out/pcells/$name.tcl]
 }
@@ -93,186 +116,249 @@ proc um {value} { string map {u ""} $value }
 proc mx {side x} { expr {$side < 0 ? $x : -$x} }
 proc mirror {side} { expr {$side < 0 ? "" : "h"} }
 
+# A MOS with its gates joined by a poly bar above the active and contacted at its left end,
+# drains (odd stripes) rising to a bar above that and sources (even stripes) left for the caller.
+# Returns the device's bottom, and the left edges of its source and drain stripes.
+proc mos {cell x top width length fingers} {
+    set finger [expr {double($width) / $fingers}]
+    set pitch [expr {$length + 0.38}]
+    place $cell $x [expr {$top - $finger}]
+    set last_gate [expr {$x + 0.34 + ($fingers - 1) * $pitch + $length}]
+    rect poly [expr {$x - 0.9}] [expr {$top + 0.18}] $last_gate [expr {$top + 0.48}]
+    rect m1 [expr {$x - 1.2}] [expr {$top + 0.2}] [expr {$x - 0.54}] [expr {$top + 0.46}]
+    rect pc [expr {$x - 0.75}] [expr {$top + 0.25}] [expr {$x - 0.59}] [expr {$top + 0.41}]
+    set sources {}
+    set drains {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        set left [expr {$x + 0.07 + $index * $pitch}]
+        if {$index % 2} {
+            lappend drains $left
+            rect m1 $left $top [expr {$left + 0.16}] [expr {$top + 0.96}]
+        } else {
+            lappend sources $left
+        }
+    }
+    rect m1 [lindex $drains 0] [expr {$top + 0.7}] [expr {[lindex $drains end] + 0.16}] [expr {$top + 0.96}]
+    return [list [expr {$top - $finger}] $sources $drains]
+}
+
 proc draw {} {
-    global pcell pair_count qb_count mb_rows npn_pitch_x npn_pitch_y side_gap ring_gap bus_width
+    global pcell pair_rows ring_half ring_bottom ring_top axis_gap emit_reach base_inner base_clear \
+        base_width emit_width strap_width ring_gap qb_count mb_rows
 
     # devices
     gds readonly true
     gds read $::pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-    pcell mv nmos w=$::mv_w l=$::mv_l ng=$::mv_ng
+    pcell mv pmos w=$::mv_w l=$::mv_l ng=$::mv_ng turn=1
     pcell cb cmim w=$::cb_side l=$::cb_side
     pcell c2 cmim w=$::c2_side l=$::c2_side
     pcell cv cmim w=$::cv_side l=$::cv_side
-    pcell cd cmim w=$::cd_side l=$::cd_side
+    pcell cm cmim w=$::cm_side l=$::cm_side
     pcell rt rppd w=$::rt_w l=$::rt_l b=0
     pcell rf rppd w=$::rf_w l=$::rf_l b=0
     pcell rc rppd w=$::rc_w l=$::rc_l b=0
     pcell mb pmos w=[expr {[um $::mb_w] / $mb_rows}]u l=$::mb_l ng=[expr {$::mb_ng / $mb_rows}]
+    pcell ms pmos w=$::ms_w l=$::ms_l ng=$::ms_ng
+    pcell mi1 pmos w=$::mi1_w l=$::mi1_l ng=1
+    pcell mi2 nmos w=$::mi2_w l=$::mi2_l ng=1
+    lassign [lindex $pcell(mv,activ) 0] - - - mv_length
+    pcell tune_tap ntap1 w=1u l=${mv_length}u
     load colpitts_core
 
-    # pair: two columns beside the axis, ABBA along it. Each column carries four buses on Metal3;
-    # for the left column from the outside in: base_p, emit_p, emit_n, base_n, and the mirror
-    # image on the right. Metal4 straps below the array join each net's two buses.
-    set column [expr {$npn_pitch_x / 2}]
-    set bus [expr {$bus_width / 2}]
-    set top [expr {($pair_count - 1) * $npn_pitch_y}]
+    # Pair: two columns beside the axis, rings abutting along each column, ABBA along it. A cell
+    # of its own half (Q1 on the left, Q2 on the right) takes its base and emitter outwards to
+    # the outer buses, the other kind inwards to the buses beside the axis, so no bus runs over a
+    # cell of the other half. Bases run on Metal2 and emitters on Metal4, a pair of levels apart.
+    set column [expr {$ring_half + $axis_gap / 2}]
+    set pitch [expr {$ring_top - $ring_bottom}]
+    set top_row [expr {($pair_rows - 1) * $pitch}]
+    set array_top [expr {$top_row + $ring_top}]
+    set base_far [expr {$column + $ring_half + $base_clear}]
+    set emit_far [expr {$column + $emit_reach}]
+    set emit_near [expr {$column - $emit_reach}]
+    set half_base [expr {$base_width / 2}]
+    set half_emit [expr {$emit_width / 2}]
     foreach side {-1 1} {
         set cx [expr {$side * $column}]
-        for {set row 0} {$row < $pair_count} {incr row} {
-            set y [expr {$row * $npn_pitch_y}]
+        for {set row 0} {$row < $pair_rows} {incr row} {
+            set y [expr {$row * $pitch}]
             set own [expr {($row % 4) == 0 || ($row % 4) == 3}]
+            set net [expr {($side < 0) == $own ? "p" : "n"}]
             place npn13G2 $cx $y [mirror $side]
+            set base_x [expr {$side * ($own ? $base_far : $base_inner)}]
+            set emit_x [expr {$side * ($own ? $emit_far : $emit_near)}]
             set outward [expr {$own ? $side : -$side}]
-            set base_x [expr {$cx + $outward * 2.4}]
-            set emit_x [expr {$cx + $outward * 0.8}]
+            lappend base_rows($net,$base_x) [expr {$y - 1.26}]
+            lappend emit_rows($net,$emit_x) [expr {$y + 0.3}]
 
-            # base: Via1 on the base strip, Metal2 to the bus
-            rect m1 [expr {$cx - 0.2}] [expr {$y - 1.26}] [expr {$cx + 0.2}] [expr {$y - 1.02}]
-            rect m2 [expr {min($cx, $base_x) - 0.2}] [expr {$y - 1.30}] [expr {max($cx, $base_x) + 0.2}] [expr {$y - 1.03}]
-            rect via1 [expr {$cx - 0.1}] [expr {$y - 1.24}] [expr {$cx + 0.1}] [expr {$y - 1.04}]
-            rect via2 [expr {$base_x - 0.1}] [expr {$y - 1.265}] [expr {$base_x + 0.1}] [expr {$y - 1.065}]
+            # base: Metal1 along the base bar out to the bus
+            rect m1 $cx [expr {$y - 1.26}] [expr {$base_x + $outward * 0.2}] [expr {$y - 1.02}]
+            rect via1 [expr {$base_x - 0.1}] [expr {$y - 1.24}] [expr {$base_x + 0.1}] [expr {$y - 1.04}]
 
-            # emitter: the cell's Metal2 pad, widened to the bus
-            rect m2 [expr {min($cx - 0.925, $emit_x - $bus)}] [expr {$y - 0.5}] [expr {max($cx + 0.925, $emit_x + $bus)}] [expr {$y + 0.5}]
-            rect via2 [expr {$emit_x - 0.1}] [expr {$y - 0.305}] [expr {$emit_x + 0.1}] [expr {$y + 0.305}]
+            # emitter: a narrow Metal2 tongue from the plate, up to Metal4 past its edge
+            rect m2 $cx [expr {$y - 0.3}] [expr {$emit_x + $outward * 0.3}] [expr {$y + 0.3}]
+            rect m3 [expr {$emit_x - 0.3}] [expr {$y - 0.3}] [expr {$emit_x + 0.3}] [expr {$y + 0.3}]
+            rect via2 [expr {$emit_x - 0.2}] [expr {$y - 0.2}] [expr {$emit_x + 0.2}] [expr {$y + 0.2}]
+            rect via3 [expr {$emit_x - 0.2}] [expr {$y - 0.2}] [expr {$emit_x + 0.2}] [expr {$y + 0.2}]
 
             # collector: Metal1 strap to the vcc spine on the axis
-            rect m1 [expr {min(0, $cx - 0.925)}] [expr {$y + 1.01}] [expr {max(0, $cx + 0.925)}] [expr {$y + 1.40}]
-            rect via1 -0.305 [expr {$y + 1.105}] 0.305 [expr {$y + 1.315}]
+            rect m1 0 [expr {$y + 1.01}] [expr {$cx + $side * 0.925}] [expr {$y + 1.40}]
         }
     }
 
-    # buses and straps, in the order base_p, base_n, emit_p, emit_n
-    set strap_y {-2.2 -3.8 -5.4 -7.0}
-    set bus_x [list [list [expr {-$column - 2.4}] [expr {$column - 2.4}]] \
-                    [list [expr {-$column + 2.4}] [expr {$column + 2.4}]] \
-                    [list [expr {-$column - 0.8}] [expr {$column - 0.8}]] \
-                    [list [expr {-$column + 0.8}] [expr {$column + 0.8}]]]
-    foreach pair $bus_x y $strap_y {
-        lassign $pair left right
-        foreach x $pair {
-            rect m3 [expr {$x - $bus}] [expr {$y - 0.5}] [expr {$x + $bus}] [expr {$top + 0.5}]
-        }
-        rect m4 [expr {$left - $bus}] [expr {$y - 0.5}] [expr {$right + $bus}] [expr {$y + 0.5}]
-        foreach x $pair {
-            rect via3 [expr {$x - 0.1}] [expr {$y - 0.305}] [expr {$x + 0.1}] [expr {$y + 0.305}]
-        }
+    # vcc spine: Metal1 along the axis, Metal5 above it, a via stack at each row
+    rect m1 -0.35 1.01 0.35 [expr {$top_row + 1.40}]
+    for {set row 0} {$row < $pair_rows} {incr row} {
+        stack 0 [expr {$row * $pitch + 1.205}] 1 5 2 1
     }
 
-    # vcc spine: Metal2 along the array, Metal4 above it
-    rect m2 -0.4 0.9 0.4 [expr {$top + 2.6}]
-    stack 0 [expr {$top + 2.2}] 2 4
+    # Bases join above the array in Metal3, emitters below it in Metal5, each pair of buses by one
+    # strap across the axis. C2 and CV hang below the emitter straps on the axis.
+    set strap_y(p,base) [expr {$array_top + 0.8}]
+    set strap_y(n,base) [expr {$strap_y(p,base) + 1.6}]
+    set strap_y(p,emit) [expr {$ring_bottom - 1.2}]
+    set strap_y(n,emit) [expr {$strap_y(p,emit) - 1.8}]
+    foreach net {p n} {
+        set y $strap_y($net,base)
+        set ends {}
+        foreach key [array names base_rows $net,*] {
+            set x [lindex [split $key ,] 1]
+            lappend ends $x
+            set low [tcl::mathfunc::min {*}$base_rows($key)]
+            rect m2 [expr {$x - $half_base}] $low [expr {$x + $half_base}] [expr {$y + 0.25}]
+            rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+        set ends [lsort -real $ends]
+        rect m3 [expr {[lindex $ends 0] - $half_base}] [expr {$y - 0.25}] [expr {[lindex $ends end] + $half_base}] [expr {$y + 0.25}]
+        set base_strap($net) $ends
 
-    # tap capacitor C2 on the axis below the straps: its bottom plate (emit_n) reaches up to the
-    # emit_n strap, and its top plate (emit_p) to the emit_p strap through TopVia1
-    lassign [lindex $pcell(c2,metal5) 0] - - - c2_m5_top
+        set y $strap_y($net,emit)
+        set ends {}
+        foreach key [array names emit_rows $net,*] {
+            set x [lindex [split $key ,] 1]
+            lappend ends $x
+            set high [tcl::mathfunc::max {*}$emit_rows($key)]
+            rect m4 [expr {$x - $half_emit}] [expr {$y - $strap_width / 2}] [expr {$x + $half_emit}] $high
+            rect via4 [expr {$x - 0.1}] [expr {$y - 0.25}] [expr {$x + 0.1}] [expr {$y + 0.25}]
+        }
+        set emit_strap($net) [lsort -real $ends]
+    }
+    set array_bottom [expr {$strap_y(n,emit) - $strap_width / 2}]
+
+    # varactor part, one per side: MV turned along the array with its gate bar under the outer
+    # base bus, its n-well tie on the tune node beside it, then the tune stack and CB
+    lassign [lindex $pcell(mv,activ) 0] mv_left - mv_right
+    set active_right [expr {-$base_far - 0.31}]
+    set active_left [expr {$active_right - ($mv_right - $mv_left)}]
+    set mv_x [expr {$active_right - $mv_right}]
+    set mv_y 0.0
+    set tap_x [expr {$active_left - 1.7}]
+    set tune_x [expr {$tap_x - 1.0}]
+    set tune_y [expr {$mv_y + $mv_length / 2}]
+    lassign [lindex $pcell(cb,metal5) 0] cb_m5_left cb_m5_bottom cb_m5_right cb_m5_top
+    lassign [lindex $pcell(cb,topmetal1) 0] - - cb_tm1_right
+    set cb_x [expr {$tune_x - 1.01 - $cb_m5_right}]
+    set cb_y [expr {$strap_y(n,emit) - $strap_width / 2 - $cb_m5_bottom}]
+    set cb_edge [expr {$cb_x + $cb_m5_right}]
+    lassign [lindex $pcell(rt,metal1) 0] - rt_low_bottom - rt_low_top
+    lassign [lindex $pcell(rt,metal1) end] - rt_high_bottom - rt_high_top
+    lassign $pcell(rt,bbox) rt_bbox_left - rt_bbox_right
+    set rt_x [expr {$tap_x + 0.5 - ($rt_bbox_left + $rt_bbox_right) / 2}]
+    set rt_y [expr {$mv_y - 1.0 - $rt_high_top}]
+    set vtune_drop_y [expr {$rt_y + ($rt_low_bottom + $rt_low_top) / 2}]
+    lassign [lindex $pcell(mv,poly) 0] - first_gate
+    lassign [lindex $pcell(mv,poly) end] - - - last_gate
+    foreach side {-1 1} {
+        place core_mv [mx $side $mv_x] $mv_y [mirror $side]
+
+        # Gates: each finger runs on past the active to a contact of its own under a Metal1 bar,
+        # with one via to the base bus per finger. A poly bar joining the fingers would add about
+        # 2 fF on the base, most of it to the n-well.
+        set bar [expr {$active_right + 0.31}]
+        rect m1 [mx $side [expr {$bar - 0.13}]] [expr {$mv_y + $first_gate}] [mx $side [expr {$bar + 0.13}]] [expr {$mv_y + $last_gate}]
+        foreach finger $pcell(mv,poly) {
+            lassign $finger - y1 - y2
+            set y [expr {$mv_y + ($y1 + $y2) / 2}]
+            rect poly [mx $side $active_right] [expr {$mv_y + $y1}] [mx $side [expr {$bar + 0.15}]] [expr {$mv_y + $y2}]
+            rect pc [mx $side [expr {$bar - 0.08}]] [expr {$y - 0.08}] [mx $side [expr {$bar + 0.08}]] [expr {$y + 0.08}]
+            set clear 1
+            foreach base_y $base_rows(p,[expr {-$base_far}]) {
+                if {abs($base_y + 0.12 - $y) < 0.45} { set clear 0 }
+            }
+            if {$clear} {
+                rect via1 [mx $side [expr {$bar - 0.1}]] [expr {$y - 0.1}] [mx $side [expr {$bar + 0.1}]] [expr {$y + 0.1}]
+            }
+        }
+
+        # sources and drains out to the tune column over the n-well tie
+        foreach strip $pcell(mv,metal1) {
+            lassign $strip - y1 - y2
+            rect m1 [mx $side [expr {$active_left - 0.5}]] [expr {$mv_y + $y1}] [mx $side $active_left] [expr {$mv_y + $y2}]
+        }
+        place core_tune_tap [mx $side [expr {$side < 0 ? $tap_x : $tap_x + 1.0}]] $mv_y
+        rect m1 [mx $side [expr {$tap_x + 0.08}]] [expr {$mv_y + 0.16}] [mx $side [expr {$active_left - 0.22}]] [expr {$mv_y + $mv_length - 0.16}]
+        rect nwell [mx $side [expr {$tap_x - 0.24}]] [expr {$mv_y - 0.31}] [mx $side [expr {$active_right + 0.31}]] [expr {$mv_y + $mv_length + 0.31}]
+
+        # tune node up to CB's top plate, and RT below the column
+        stack [mx $side $tune_x] $tune_y 1 6
+        rect m1 [mx $side [expr {$tune_x - 0.4}]] [expr {$tune_y - 0.4}] [mx $side [expr {$tap_x + 0.5}]] [expr {$tune_y + 0.4}]
+        place core_cb [mx $side $cb_x] $cb_y [mirror $side]
+        rect m6 [mx $side [expr {$cb_x + $cb_tm1_right - 1.0}]] [expr {$tune_y - 0.82}] [mx $side $tune_x] [expr {$tune_y + 0.82}]
+        place core_rt [mx $side $rt_x] $rt_y [mirror $side]
+        rect m1 [mx $side [expr {$tap_x + 0.2}]] [expr {$rt_y + $rt_high_bottom}] [mx $side [expr {$tap_x + 0.8}]] [expr {$mv_y + 0.5}]
+
+        # vtune leaves RT's far end on Metal3, down to CV on the axis
+        stack [mx $side [expr {$tap_x + 0.5}]] $vtune_drop_y 1 3
+        set vtune_x($side) [mx $side [expr {$tap_x + 0.5}]]
+    }
+
+    # emitter straps, each out to its own DC block's bottom plate
+    set y $strap_y(p,emit)
+    rect m5 [expr {$cb_edge - 0.5}] [expr {$y - $strap_width / 2}] [expr {[lindex $emit_strap(p) end] + 0.3}] [expr {$y + $strap_width / 2}]
+    set y $strap_y(n,emit)
+    rect m5 [expr {[lindex $emit_strap(n) 0] - 0.3}] [expr {$y - $strap_width / 2}] [expr {-$cb_edge + 0.5}] [expr {$y + $strap_width / 2}]
+
+    # C2 on the axis: bottom plate (emit_n) on the lower strap, top plate up to the emit_p strap
+    lassign [lindex $pcell(c2,metal5) 0] - c2_m5_bottom - c2_m5_top
     lassign [lindex $pcell(c2,mim) 0] - - c2_side
-    set c2_x [expr {-$c2_side / 2}]
-    set c2_y [expr {[lindex $strap_y 3] + 0.55 - $c2_m5_top}]
-    place core_c2 $c2_x $c2_y
-    lassign [lindex $bus_x 3] strap_left strap_right
-    rect via4 [expr {max($c2_x, $strap_left - $bus + 0.15)}] [expr {[lindex $strap_y 3] + 0.15}] \
-        [expr {min($c2_x + $c2_side, $strap_right + $bus - 0.15)}] [expr {[lindex $strap_y 3] + 0.35}]
-    stack 0 [lindex $strap_y 2] 4 6
     lassign [lindex $pcell(c2,topmetal1) 0] - - - c2_tm1_top
-    rect m6 -0.82 [expr {$c2_y + $c2_tm1_top - 0.5}] 0.82 [lindex $strap_y 2]
+    set c2_x [expr {-$c2_side / 2}]
+    set c2_y [expr {$strap_y(n,emit) + $strap_width / 2 - $c2_m5_top}]
+    place core_c2 $c2_x $c2_y
+    stack 0 $strap_y(p,emit) 5 6
+    rect m6 -0.82 [expr {$c2_y + $c2_tm1_top - 0.5}] 0.82 $strap_y(p,emit)
 
-    # vtune decoupling CV below C2
-    lassign [lindex $pcell(c2,metal5) 0] - c2_m5_bottom
+    # CV below C2, vtune reaching its top plate from both sides
     lassign [lindex $pcell(cv,metal5) 0] cv_m5_left cv_m5_bottom cv_m5_right cv_m5_top
     lassign [lindex $pcell(cv,mim) 0] - - cv_side
-    lassign [lindex $pcell(cv,topmetal1) 0] - - - cv_tm1_top
+    lassign [lindex $pcell(cv,topmetal1) 0] cv_tm1_left
     set cv_x [expr {-$cv_side / 2}]
-    set cv_y [expr {$c2_y + $c2_m5_bottom - 1.0 - $cv_m5_top}]
+    set cv_y [expr {$c2_y + $c2_m5_bottom - 1.5 - $cv_m5_top}]
     place core_cv $cv_x $cv_y
-    set vtune_y [expr {$cv_y + $cv_tm1_top - 1.0}]
-    label_at vtune m6 0 [expr {$cv_y + $cv_side / 2}]
-
-    # varactor part, one per side: CB beside the array, MV above it, RT and the tune node at
-    # MV's outer end, and vtune on TopMetal1 round the outside down to CV
-    lassign [lindex $pcell(cb,metal5) 0] cb_m5_left cb_m5_bottom cb_m5_right cb_m5_top
-    lassign [lindex $pcell(cb,mim) 0] - - cb_side
-    lassign [lindex $pcell(cb,topmetal1) 0] cb_tm1_left - - cb_tm1_top
-    set edge [expr {-$column - 3.35 - $side_gap}]
-    set cb_x [expr {$edge - $cb_m5_right}]
-    set cb_y [expr {-9.0 - $cb_m5_bottom}]
-    set mv_y [expr {$cb_y + $cb_m5_top + 1.5}]
-    lassign [lindex $pcell(mv,activ) 0] mv_left mv_bottom mv_right mv_top
-    set fingers $pcell(mv,poly)
-    set strips $pcell(mv,metal1)
-    set gate_y [expr {$mv_y + $mv_top + 0.33}]
-
-    # The tune node's TopMetal1 pad lines up with the edge of CB's top plate: any smaller
-    # overhang breaks the TopMetal1 width rule. The pad may sit under the tune bar of MV.
-    set mv_x [expr {$edge - 1.5 - $mv_right}]
-    set tune_x [expr {$cb_x + $cb_tm1_left + 0.82}]
-    set tune_y [expr {$mv_y - 0.36}]
-    set rt_x [expr {min($tune_x, $mv_x + $mv_left) - 0.4 - 1.3}]
-    set rt_y [expr {$tune_y + 0.2}]
-    lassign [lindex $pcell(rt,metal1) 0] - rt_pin_bottom - rt_pin_top
-    lassign [lindex $pcell(rt,metal1) end] - rt_top_bottom - rt_top_top
-    lassign $pcell(rt,bbox) - - - rt_extent
-    set vtune_pin_y [expr {$rt_y + ($rt_top_bottom + $rt_top_top) / 2}]
-    set vtune_x [expr {$rt_x - 1.7}]
-    set tie_y [expr {max($mv_y + $mv_top + 1.05, $rt_y + $rt_extent + 0.6, $vtune_pin_y + 1.1)}]
-    set emit_stub_y 0.0
+    set cv_middle [expr {$cv_y + $cv_side / 2}]
     foreach side {-1 1} {
-        set base_bus [expr {$side * ($column + 2.4)}]
-        set emit_bus [expr {$side * ($column + 0.8)}]
-
-        # CB: bottom plate to the emitter bus on Metal4
-        place core_cb [mx $side $cb_x] $cb_y [mirror $side]
-        rect m4 [mx $side [expr {$edge - 0.5}]] [expr {$emit_stub_y - 0.5}] [expr {$emit_bus - $side * $bus}] [expr {$emit_stub_y + 0.5}]
-        rect via4 [mx $side [expr {$edge - 0.4}]] [expr {$emit_stub_y - 0.4}] [mx $side [expr {$edge - 0.2}]] [expr {$emit_stub_y + 0.4}]
-        rect via3 [expr {$emit_bus - 0.1}] [expr {$emit_stub_y - 0.305}] [expr {$emit_bus + 0.1}] [expr {$emit_stub_y + 0.305}]
-        label_at [expr {$side < 0 ? "emit_p" : "emit_n"}] m4 [mx $side [expr {$edge + 0.8}]] $emit_stub_y
-
-        # MV: every strip down to the tune bar, every finger up to the gate bar
-        place core_mv [mx $side $mv_x] $mv_y [mirror $side]
-        foreach strip $strips {
-            lassign $strip x1 - x2
-            rect m1 [mx $side [expr {$mv_x + $x1}]] [expr {$mv_y - 0.5}] [mx $side [expr {$mv_x + $x2}]] $mv_y
-        }
-        lassign [lindex $strips end] - - last_strip
-        lassign [lindex $strips 0] first_strip
-        rect m1 [mx $side [expr {min($tune_x - 0.4, $mv_x + $first_strip)}]] [expr {$mv_y - 0.5}] [mx $side [expr {$mv_x + $last_strip}]] [expr {$mv_y - 0.22}]
-        lassign [lindex $fingers 0] first_finger
-        lassign [lindex $fingers end] - - last_finger
-        rect poly [mx $side [expr {$mv_x + $first_finger}]] [expr {$mv_y + $mv_top + 0.18}] [mx $side [expr {$mv_x + $last_finger}]] [expr {$mv_y + $mv_top + 0.48}]
-        rect m1 [mx $side [expr {$mv_x + $first_finger}]] [expr {$gate_y - 0.13}] [mx $side [expr {$edge - 0.5}]] [expr {$gate_y + 0.13}]
-        foreach finger $fingers {
-            lassign $finger x1 - x2
-            set xc [expr {$mv_x + ($x1 + $x2) / 2}]
-            rect pc [mx $side [expr {$xc - 0.08}]] [expr {$gate_y - 0.08}] [mx $side [expr {$xc + 0.08}]] [expr {$gate_y + 0.08}]
-        }
-        stack [mx $side [expr {$edge - 0.9}]] $gate_y 1 3
-        rect m3 [mx $side [expr {$edge - 1.3}]] [expr {$gate_y - 0.4}] [expr {$base_bus - $side * $bus}] [expr {$gate_y + 0.4}]
-        label_at [expr {$side < 0 ? "base_p" : "base_n"}] m3 [mx $side [expr {$edge + 0.8}]] $gate_y
-
-        # substrate tie along MV, Metal1 out to the ring
-        rect psd [mx $side [expr {$mv_x + $mv_left - 0.3}]] [expr {$tie_y - 0.3}] [mx $side [expr {$mv_x + $mv_right}]] [expr {$tie_y + 0.3}]
-        rect psc [mx $side [expr {$mv_x + $mv_left - 0.23}]] [expr {$tie_y - 0.23}] [mx $side [expr {$mv_x + $mv_right - 0.07}]] [expr {$tie_y + 0.23}]
-        rect m1 [mx $side [expr {$mv_x + $mv_left - 0.23}]] [expr {$tie_y - 0.23}] [mx $side [expr {$mv_x + $mv_right - 0.07}]] [expr {$tie_y + 0.23}]
-        set tie_end($side) [mx $side [expr {$mv_x + $mv_left - 0.23}]]
-
-        # tune node: CB's top plate through TopVia1 to the tune bar and RT
-        stack [mx $side $tune_x] $tune_y 1 6
-        rect m6 [mx $side [expr {$tune_x - 0.82}]] [expr {$cb_y + $cb_tm1_top}] [mx $side [expr {$tune_x + 0.82}]] $tune_y
-        place core_rt [mx $side $rt_x] $rt_y [mirror $side]
-        rect m1 [mx $side [expr {$rt_x + 0.02}]] [expr {$rt_y + $rt_pin_bottom}] [mx $side $tune_x] [expr {$rt_y + $rt_pin_top}]
-        rect m1 [mx $side $vtune_x] [expr {$vtune_pin_y - 0.2}] [mx $side [expr {$rt_x + 0.98}]] [expr {$vtune_pin_y + 0.2}]
-        stack [mx $side $vtune_x] $vtune_pin_y 1 6
-        rect m6 [mx $side [expr {$vtune_x - 0.82}]] [expr {$vtune_y - 0.82}] [mx $side [expr {$vtune_x + 0.82}]] $vtune_pin_y
-        rect m6 [mx $side [expr {$vtune_x - 0.82}]] [expr {$vtune_y - 0.82}] [mx $side [expr {$cv_x + 1.0}]] [expr {$vtune_y + 0.82}]
+        set x [mx $side [expr {$cv_x + $cv_m5_left - 1.01}]]
+        rect m3 [expr {$vtune_x($side) - 0.2}] $cv_middle [expr {$vtune_x($side) + 0.2}] $vtune_drop_y
+        rect m3 $vtune_x($side) [expr {$cv_middle - 0.2}] $x [expr {$cv_middle + 0.2}]
+        stack $x $cv_middle 3 6
+        rect m6 $x [expr {$cv_middle - 0.82}] [mx $side [expr {$cv_x + $cv_tm1_left + 0.5}]] [expr {$cv_middle + 0.82}]
     }
+    label_at vtune m6 0 $cv_middle
 
-    # base bias above the array: the QB diodes in one row, the MB rows, then RF and RC on the axis
-    set qb_y [expr {$top + $npn_pitch_y + 1.0}]
+    # pair ports
+    label_at base_p m3 [expr {-$base_far / 2}] $strap_y(p,base)
+    label_at base_n m3 [expr {$base_far / 2}] $strap_y(n,base)
+    label_at emit_p m5 [expr {($cb_edge - $base_far) / 2}] $strap_y(p,emit)
+    label_at emit_n m5 [expr {-($cb_edge - $base_far) / 2}] $strap_y(n,emit)
+
+    # Base bias above the array: the QB diodes in one row with rings abutting, the MB rows, then
+    # RF and RC on the axis and the en switch on top
+    set qb_y [expr {$strap_y(n,base) + 0.25 + 1.2 - $ring_bottom}]
     set qb_half [expr {$qb_count / 2}]
-    set qb_far [expr {$column + ($qb_half - 1) * $npn_pitch_x + 0.925}]
+    set qb_far [expr {(2 * $qb_half - 1) * $ring_half + 0.925}]
     foreach side {-1 1} {
         for {set index 0} {$index < $qb_half} {incr index} {
-            set cx [expr {-$column - $index * $npn_pitch_x}]
+            set cx [expr {-(2 * $index + 1) * $ring_half}]
             place npn13G2 [mx $side $cx] $qb_y [mirror $side]
             rect m1 [mx $side [expr {$cx + 0.6}]] [expr {$qb_y - 1.26}] [mx $side [expr {$cx + 0.925}]] [expr {$qb_y + 1.25}]
             rect via2 [mx $side [expr {$cx - 0.305}]] [expr {$qb_y - 0.305}] [mx $side [expr {$cx + 0.305}]] [expr {$qb_y + 0.305}]
@@ -283,12 +369,12 @@ proc draw {} {
     lassign [lindex $pcell(mb,activ) 0] - - mb_length mb_width
     set mb_x [expr {-$mb_length / 2}]
     set mb_pitch [expr {$mb_width + 1.8}]
-    set mb_y0 [expr {$qb_y + 3.78 + 2.5}]
+    set mb_y0 [expr {$qb_y + $ring_top + 2.5}]
     set mb_last [expr {$mb_y0 + ($mb_rows - 1) * $mb_pitch}]
-    set tap_x [expr {$mb_length / 2 + 1.7}]
+    set mb_tap_x [expr {$mb_length / 2 + 1.7}]
     set tap_bottom [expr {$mb_y0 - 0.5}]
     set tap_length [expr {$mb_last + $mb_width + 0.78 - $tap_bottom}]
-    pcell tap ntap1 w=1u l=${tap_length}u
+    pcell ct_tap ntap1 w=1u l=${tap_length}u
     lassign [lindex $pcell(mb,poly) 0] first_finger
     lassign [lindex $pcell(mb,poly) end] - - last_finger
     lassign [lindex $pcell(mb,metal1) 1] first_drain
@@ -298,7 +384,7 @@ proc draw {} {
         set y_top [expr {$y + $mb_width}]
         place core_mb $mb_x $y
 
-        # sources down to the vbias bar; drains up over the poly bar, which they contact
+        # sources down to the ct bar; drains up over the poly bar, which they contact
         set index 0
         foreach strip $pcell(mb,metal1) {
             lassign $strip x1 - x2
@@ -312,7 +398,7 @@ proc draw {} {
             }
             incr index
         }
-        rect m1 [expr {-$tap_x}] [expr {$y - 0.5}] $tap_x [expr {$y - 0.22}]
+        rect m1 [expr {-$mb_tap_x}] [expr {$y - 0.5}] $mb_tap_x [expr {$y - 0.22}]
         rect poly [expr {$mb_x + $first_finger}] [expr {$y_top + 0.18}] [expr {$mb_x + $last_finger}] [expr {$y_top + 0.48}]
         rect m1 [expr {$mb_x + $first_drain}] [expr {$y_top + 0.5}] [expr {$mb_x + $last_drain}] [expr {$y_top + 0.78}]
         stack 0 [expr {$y_top + 0.64}] 1 2 1 1
@@ -320,79 +406,141 @@ proc draw {} {
     rect m2 -0.3 [expr {$qb_y + 1.0}] 0.3 [expr {$mb_last + $mb_width + 0.84}]
     stack 0 [expr {$qb_y + 1.205}] 1 2 1 1
     foreach side {-1 1} {
-        place core_tap [expr {$side * $tap_x - 0.5}] $tap_bottom
+        place core_ct_tap [expr {$side * $mb_tap_x - 0.5}] $tap_bottom
     }
-    rect nwell [expr {-$tap_x - 0.8}] [expr {$tap_bottom - 0.5}] [expr {$tap_x + 0.8}] [expr {$tap_bottom + $tap_length + 0.5}]
+    rect nwell [expr {-$mb_tap_x - 0.8}] [expr {$tap_bottom - 0.5}] [expr {$mb_tap_x + 0.8}] [expr {$tap_bottom + $tap_length + 0.5}]
 
-    # RF from the vcc spine, RC to ct, and the vbias bar to both taps
-    lassign [lindex $pcell(rf,metal1) 0] rf_left - rf_right
-    lassign [lindex $pcell(rf,metal1) end] - rf_top_bottom - rf_top
-    lassign [lindex $pcell(rc,metal1) 0] rc_left rc_bottom rc_right rc_bottom_top
-    lassign [lindex $pcell(rc,metal1) end] - rc_top_bottom - rc_top
-    set rf_y [expr {$mb_last + $mb_width + 2.4}]
-    place core_rf [expr {-($rf_left + $rf_right) / 2}] $rf_y
-    stack 0 [expr {$rf_y - 0.78}] 1 4
-    rect m4 -0.4 [expr {$top + 2.2}] 0.4 [expr {$rf_y - 0.78}]
-    set rc_y [expr {$rf_y + $rf_top - $rc_bottom + 1.0}]
-    place core_rc [expr {-($rc_left + $rc_right) / 2}] $rc_y
-    set vbias_y [expr {$rf_y + $rf_top + 0.3}]
-    rect m1 [expr {-($rc_right - $rc_left) / 2}] [expr {$rf_y + $rf_top_bottom}] [expr {($rc_right - $rc_left) / 2}] [expr {$rc_y + $rc_bottom_top}]
-    stack 0 $vbias_y 1 2 1 1
-    rect m2 [expr {-$tap_x - 0.3}] [expr {$vbias_y - 0.2}] [expr {$tap_x + 0.3}] [expr {$vbias_y + 0.2}]
+    # ct bar over the last MB row, from tap to tap, with RF and RC standing on it
+    set ct_y [expr {$mb_last + $mb_width + 1.5}]
+    rect m2 [expr {-$mb_tap_x - 0.3}] [expr {$ct_y - 0.2}] [expr {$mb_tap_x + 0.3}] [expr {$ct_y + 0.2}]
     foreach side {-1 1} {
-        rect m1 [expr {$side * $tap_x - 0.42}] [expr {$tap_bottom + $tap_length - 0.2}] [expr {$side * $tap_x + 0.42}] [expr {$vbias_y + 0.2}]
-        stack [expr {$side * $tap_x}] $vbias_y 1 2 1 1
+        rect m1 [expr {$side * $mb_tap_x - 0.42}] [expr {$tap_bottom + $tap_length - 0.2}] [expr {$side * $mb_tap_x + 0.42}] [expr {$ct_y + 0.2}]
+        stack [expr {$side * $mb_tap_x}] $ct_y 1 2 1 1
     }
-    label_at ct m1 0 [expr {$rc_y + ($rc_top_bottom + $rc_top) / 2}]
+    label_at ct m2 [expr {$mb_tap_x / 2}] $ct_y
+    foreach resistor {rf rc} {
+        lassign [lindex $pcell($resistor,metal1) 0] head_left($resistor) low_bottom($resistor) head_right($resistor) low_top($resistor)
+        lassign [lindex $pcell($resistor,metal1) end] - high_bottom($resistor) - high_top($resistor)
+        set res_y($resistor) [expr {$ct_y - ($low_bottom($resistor) + $low_top($resistor)) / 2}]
+    }
+    set rf_x [expr {-($head_left(rf) + $head_right(rf)) / 2}]
+    set rc_x [expr {$rf_x + $head_left(rf) - 1.2 - $head_right(rc)}]
+    foreach resistor {rf rc} x [list $rf_x $rc_x] {
+        place core_$resistor $x $res_y($resistor)
+        rect via1 [expr {$x + $head_left($resistor) + 0.1}] [expr {$ct_y - 0.1}] [expr {$x + $head_right($resistor) - 0.1}] [expr {$ct_y + 0.1}]
+    }
 
-    # CD left of the MB rows: top plate to the left tap through TopVia1
-    lassign [lindex $pcell(cd,metal5) 0] cd_m5_left cd_m5_bottom cd_m5_right cd_m5_top
-    lassign [lindex $pcell(cd,mim) 0] - - cd_side
-    set cd_x [expr {-$tap_x - 0.5 - 2.6 - $cd_m5_right}]
-    set cd_y [expr {$mb_y0 - $cd_m5_bottom}]
-    place core_cd $cd_x $cd_y
-    set cd_stack_x [expr {$cd_x + $cd_m5_right + 1.2}]
-    set cd_stack_y [expr {$cd_y + $cd_side / 2}]
-    stack $cd_stack_x $cd_stack_y 1 6
-    rect m6 [expr {$cd_x + $cd_side / 2}] [expr {$cd_stack_y - 0.82}] [expr {$cd_stack_x + 0.82}] [expr {$cd_stack_y + 0.82}]
-    rect m1 [expr {$cd_stack_x - 0.4}] [expr {$cd_stack_y - 0.4}] [expr {-$tap_x}] [expr {$cd_stack_y + 0.4}]
+    # cmdamp: RC's far end up to CM's top plate on the left
+    lassign [lindex $pcell(cm,metal5) 0] cm_m5_left cm_m5_bottom cm_m5_right cm_m5_top
+    lassign [lindex $pcell(cm,mim) 0] - - cm_side
+    lassign [lindex $pcell(cm,topmetal1) 0] - - cm_tm1_right
+    set rc_far_y [expr {$res_y(rc) + ($high_bottom(rc) + $high_top(rc)) / 2}]
+    set rc_middle [expr {$rc_x + ($head_left(rc) + $head_right(rc)) / 2}]
+    set damp_x [expr {$rc_middle - 1.2}]
+    stack $damp_x [expr {$rc_far_y + 1.2}] 1 6
+    rect m1 [expr {$damp_x - 0.4}] [expr {$res_y(rc) + $high_bottom(rc)}] [expr {$rc_x + $head_right(rc) - 0.02}] [expr {$rc_far_y + 1.6}]
+    set cm_x [expr {$damp_x - 0.41 - 0.8 - $cm_m5_right}]
+    set cm_y [expr {$ct_y + 0.6 - $cm_m5_bottom}]
+    place core_cm $cm_x $cm_y
+    rect m6 [expr {$cm_x + $cm_tm1_right - 1.0}] [expr {$rc_far_y + 1.2 - 0.82}] $damp_x [expr {$rc_far_y + 1.2 + 0.82}]
 
-    label_at vcc m4 0 [expr {$top + 4.0}]
+    # en switch on top: MI2 and MI1 invert en, MS feeds RF from vcc
+    set switch_top [expr {$res_y(rf) + $high_top(rf) + 4.5}]
+    set mi1_x 0.9
+    set mi2_x [expr {$mi1_x - 1.59 - 0.68 - [um $::mi2_l]}]
+    set ms_x [expr {$mi1_x + 0.68 + [um $::mi1_l] + 1.39}]
+    lassign [mos core_mi2 $mi2_x $switch_top [um $::mi2_w] [um $::mi2_l] 1] mi2_bottom mi2_sources mi2_drains
+    lassign [mos core_mi1 $mi1_x $switch_top [um $::mi1_w] [um $::mi1_l] 1] mi1_bottom mi1_sources mi1_drains
+    lassign [mos core_ms $ms_x $switch_top [um $::ms_w] [um $::ms_l] $::ms_ng] ms_bottom ms_sources ms_drains
+    set pmos_bottom [expr {min($mi1_bottom, $ms_bottom)}]
+    set drain_y1 [expr {$switch_top + 0.7}]
+    set drain_y2 [expr {$switch_top + 0.96}]
+    set gate_y1 [expr {$switch_top + 0.2}]
+    set gate_y2 [expr {$switch_top + 0.46}]
+    set ms_right [expr {$ms_x + 0.68 + [um $::ms_l] + ($::ms_ng - 1) * ([um $::ms_l] + 0.38)}]
+
+    # en to the gates of MI1 and MI2 in Metal2
+    foreach x [list $mi2_x $mi1_x] {
+        rect via1 [expr {$x - 1.15}] [expr {$gate_y1 + 0.03}] [expr {$x - 0.85}] [expr {$gate_y2 - 0.03}]
+    }
+    rect m2 [expr {$mi2_x - 1.2}] $gate_y1 [expr {$mi1_x - 0.54}] $gate_y2
+    label_at en m2 0 [expr {($gate_y1 + $gate_y2) / 2}]
+
+    # en_b: drains of MI1 and MI2 to the gate of MS
+    rect m1 [lindex $mi2_drains 0] $drain_y1 [expr {$ms_x - 0.9}] $drain_y2
+    rect m1 [expr {$ms_x - 1.2}] $gate_y1 [expr {$ms_x - 0.9}] $drain_y2
+
+    # feed: MS drains over to the right and down to RF's far end in Metal2
+    set feed_x [expr {$ms_right + 0.8}]
+    rect m1 [lindex $ms_drains end] $drain_y1 [expr {$feed_x + 0.2}] $drain_y2
+    stack $feed_x [expr {($drain_y1 + $drain_y2) / 2}] 1 2 1 1
+    set rf_far_y [expr {$res_y(rf) + ($high_bottom(rf) + $high_top(rf)) / 2}]
+    stack [expr {$rf_x + ($head_left(rf) + $head_right(rf)) / 2}] $rf_far_y 1 2 1 1
+    rect m2 [expr {$rf_x + ($head_left(rf) + $head_right(rf)) / 2 - 0.2}] [expr {$rf_far_y - 0.2}] [expr {$feed_x + 0.2}] [expr {$rf_far_y + 0.2}]
+    rect m2 [expr {$feed_x - 0.2}] [expr {$rf_far_y - 0.2}] [expr {$feed_x + 0.2}] [expr {($drain_y1 + $drain_y2) / 2}]
+
+    # n-well of MI1 and MS on vcc, and a p tie beside MI2
+    pcell vcc_tap ntap1 w=1u l=2u
+    set vcc_tap_x [expr {$ms_right + 0.5 + 1.5}]
+    place core_vcc_tap $vcc_tap_x [expr {$switch_top - 2.0}]
+    rect nwell [expr {$mi1_x - 0.31}] [expr {$pmos_bottom - 0.31}] [expr {$vcc_tap_x + 1.24}] [expr {$switch_top + 0.31}]
+    set x [expr {$mi2_x - 1.25}]
+    rect psd [expr {$x - 0.25}] [expr {$switch_top - 1.3}] [expr {$x + 0.25}] [expr {$switch_top - 0.2}]
+    rect m1 [expr {$x - 0.13}] [expr {$switch_top - 1.25}] [expr {$x + 0.13}] [expr {$switch_top - 0.25}]
+    rect psc [expr {$x - 0.08}] [expr {$switch_top - 1.2}] [expr {$x + 0.08}] [expr {$switch_top - 0.3}]
+
+    # supply rails under the switch, vcc up from the spine
+    set vcc_y2 [expr {$pmos_bottom - 0.31}]
+    set vcc_y1 [expr {$vcc_y2 - 0.4}]
+    set vss_y2 [expr {$vcc_y1 - 0.4}]
+    set vss_y1 [expr {$vss_y2 - 0.6}]
+    rect m1 -0.3 $vcc_y1 [expr {$vcc_tap_x + 0.92}] $vcc_y2
+    foreach x [concat $mi1_sources $ms_sources] {
+        rect m1 $x $vcc_y1 [expr {$x + 0.16}] $switch_top
+    }
+    rect m1 [expr {$vcc_tap_x + 0.08}] $vcc_y1 [expr {$vcc_tap_x + 0.92}] [expr {$switch_top - 0.2}]
+    foreach x $mi2_sources {
+        rect m1 $x $vss_y1 [expr {$x + 0.16}] $switch_top
+    }
+    set x [expr {$mi2_x - 1.25}]
+    rect m1 [expr {$x - 0.13}] $vss_y1 [expr {$x + 0.13}] [expr {$switch_top - 1.0}]
+    rect m5 -0.5 0.8 0.5 [expr {($vcc_y1 + $vcc_y2) / 2 + 0.4}]
+    stack 0 [expr {($vcc_y1 + $vcc_y2) / 2}] 1 5 2 1
+    label_at vcc m5 0 [expr {$qb_y - 2.0}]
 
     # substrate ring round everything, tied to vss
     select top cell
     lassign [box values] left bottom right top_edge
     set ring_x [expr {max(-$left, $right) + $ring_gap + 0.5}]
-    set ring_bottom [expr {$bottom - $ring_gap - 0.5}]
-    set ring_top [expr {$top_edge + $ring_gap + 0.5}]
-    foreach {x1 y1 x2 y2} [list [expr {-$ring_x}] $ring_bottom $ring_x $ring_bottom \
-                                [expr {-$ring_x}] $ring_top $ring_x $ring_top \
-                                [expr {-$ring_x}] $ring_bottom [expr {-$ring_x}] $ring_top \
-                                $ring_x $ring_bottom $ring_x $ring_top] {
+    set ring_bottom_y [expr {$bottom - $ring_gap - 0.5}]
+    set ring_top_y [expr {$top_edge + $ring_gap + 0.5}]
+    set sides [list [expr {-$ring_x}] $ring_bottom_y $ring_x $ring_bottom_y \
+                    [expr {-$ring_x}] $ring_top_y $ring_x $ring_top_y \
+                    [expr {-$ring_x}] $ring_bottom_y [expr {-$ring_x}] $ring_top_y \
+                    $ring_x $ring_bottom_y $ring_x $ring_top_y]
+    foreach {x1 y1 x2 y2} $sides {
         rect psd [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
-    foreach {x1 y1 x2 y2} [list [expr {-$ring_x}] $ring_bottom $ring_x $ring_bottom \
-                                [expr {-$ring_x}] $ring_top $ring_x $ring_top \
-                                [expr {-$ring_x}] $ring_bottom [expr {-$ring_x}] $ring_top \
-                                $ring_x $ring_bottom $ring_x $ring_top] {
+    foreach {x1 y1 x2 y2} $sides {
         rect psc [expr {$x1 - 0.43}] [expr {$y1 - 0.43}] [expr {$x2 + 0.43}] [expr {$y2 + 0.43}]
         rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
-    label_at vss m1 0 $ring_bottom
+    label_at vss m1 0 $ring_bottom_y
 
-    # vss taps: MV ties, QB emitters, CV and CD bottom plates
+    # vss taps: QB emitters, the switch's rail, CV and CM bottom plates
+    rect m3 [expr {-$ring_x}] [expr {$qb_y - 0.5}] $ring_x [expr {$qb_y + 0.5}]
+    rect m1 [expr {-$ring_x}] $vss_y1 [expr {$mi2_x + 0.23}] $vss_y2
     foreach side {-1 1} {
-        rect m1 [expr {$side * $ring_x}] [expr {$tie_y - 0.23}] $tie_end($side) [expr {$tie_y + 0.23}]
-        rect m3 [expr {$side * $ring_x}] [expr {$qb_y - 0.5}] 0 [expr {$qb_y + 0.5}]
         stack [expr {$side * $ring_x}] $qb_y 1 3
     }
     set cv_bottom [expr {$cv_y + $cv_m5_bottom}]
-    rect m5 [expr {$cv_x + $cv_m5_left}] $ring_bottom [expr {$cv_x + $cv_m5_right}] $cv_bottom
-    foreach x {-8 0 8} {
-        stack $x $ring_bottom 1 5
+    rect m5 [expr {$cv_x + $cv_m5_left}] $ring_bottom_y [expr {$cv_x + $cv_m5_right}] $cv_bottom
+    foreach x {-3 3} {
+        stack $x $ring_bottom_y 1 5
     }
-    rect m5 [expr {-$ring_x}] [expr {$cd_y + $cd_m5_bottom}] [expr {$cd_x + $cd_m5_left}] [expr {$cd_y + $cd_m5_top}]
-    stack [expr {-$ring_x}] $cd_stack_y 1 5
+    set cm_middle [expr {$cm_y + $cm_side / 2}]
+    rect m5 [expr {-$ring_x}] [expr {$cm_middle - 1.0}] [expr {$cm_x + $cm_m5_left + 0.5}] [expr {$cm_middle + 1.0}]
+    stack [expr {-$ring_x}] $cm_middle 1 5
 }
 
 if {[catch draw problem]} {

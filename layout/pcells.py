@@ -1,4 +1,5 @@
-# One SG13_dev PCell as a flat cell core_NAME in OUT/NAME.gds, and its shapes in um in OUT/NAME.tcl
+# One SG13_dev PCell as a flat cell core_NAME in OUT/NAME.gds, and its shapes in um in OUT/NAME.tcl;
+# -rd turn=1 turns it a quarter turn anticlockwise first
 
 import os
 import sys
@@ -7,7 +8,6 @@ import pya
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "metal1": (8, 0), "nwell": (31, 0), "metal5": (67, 0), "mim": (36, 0),
           "topmetal1": (126, 0), "polyres": (128, 0)}
-
 
 
 def fail(message):
@@ -19,6 +19,7 @@ out, name, device = (globals().get(key) for key in ("out", "name", "device"))
 if not (out and name and device):
     fail("give -rd out=FOLDER -rd name=NAME -rd device=PCELL -rd params='KEY=VALUE ...'")
 params = dict(word.split("=", 1) for word in (globals().get("params") or "").split())
+turn = pya.Trans.R90 if globals().get("turn") == "1" else pya.Trans.R0
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None or library.layout().pcell_declaration(device) is None:
@@ -31,7 +32,7 @@ top = layout.create_cell(f"core_{name}")
 device_cell = layout.create_cell(device, "SG13_dev", params)
 if device_cell is None or device_cell.bbox().empty():
     fail(f"{device} {params} drew nothing")
-top.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans()))
+top.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(turn)))
 top.flatten(True)
 
 os.makedirs(out, exist_ok=True)
