@@ -2,10 +2,10 @@
 .subckt dband_lo vcc vss vtune en iref rfout
 
 * tank halves, centre tap ct
-xtank_p base_p ct ind_q15 l=52p f0=70g
-xtank_n ct base_n ind_q15 l=52p f0=70g
+xtank_p base_p ct ind_q15 l=40p f0=70g
+xtank_n ct base_n ind_q15 l=40p f0=70g
 
-xcore vcc vss vtune base_p base_n ct emit_p emit_n colpitts_core
+xcore vcc vss en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc vss iref en emit_p emit_n tail_mirror
 * The doubler is driven from the bases. An emitter tap delivered a third of the swing
 * and its resonant match split the tank into two modes that the core hopped between.

@@ -249,7 +249,7 @@ def test_unknown_device_fails():
 # Tank inductance
 
 def test_tank_inductance_from_the_top_level():
-    assert tank_inductance(TOP) == pytest.approx(52e-12)
+    assert tank_inductance(TOP) == pytest.approx(40e-12)
 
 
 @pytest.mark.parametrize("lines", [
