@@ -36,7 +36,8 @@ set cm_side 12u
 
 # pair routing, um
 set axis_gap 1.0
-set emit_reach 1.55
+set emit_inward 1.55
+set emit_outward 2.05
 set base_inner 1.0
 set base_clear 0.8
 set base_width 0.3
@@ -143,7 +144,7 @@ proc mos {cell x top width length fingers} {
 }
 
 proc draw {} {
-    global pcell pair_rows ring_half ring_bottom ring_top axis_gap emit_reach base_inner base_clear \
+    global pcell pair_rows ring_half ring_bottom ring_top axis_gap emit_inward emit_outward base_inner base_clear \
         base_width emit_width strap_width ring_gap qb_count mb_rows
 
     # devices
@@ -174,8 +175,8 @@ proc draw {} {
     set top_row [expr {($pair_rows - 1) * $pitch}]
     set array_top [expr {$top_row + $ring_top}]
     set base_far [expr {$column + $ring_half + $base_clear}]
-    set emit_far [expr {$column + $emit_reach}]
-    set emit_near [expr {$column - $emit_reach}]
+    set emit_far [expr {$column + $emit_outward}]
+    set emit_near [expr {$column - $emit_inward}]
     set half_base [expr {$base_width / 2}]
     set half_emit [expr {$emit_width / 2}]
     foreach side {-1 1} {
@@ -188,7 +189,7 @@ proc draw {} {
             set base_x [expr {$side * ($own ? $base_far : $base_inner)}]
             set emit_x [expr {$side * ($own ? $emit_far : $emit_near)}]
             set outward [expr {$own ? $side : -$side}]
-            lappend base_rows($net,$base_x) [expr {$y - 1.26}]
+            lappend base_rows($net,$base_x) [expr {$y - 1.26}] [expr {$y - 1.02}]
             lappend emit_rows($net,$emit_x) [expr {$y + 0.3}]
 
             # base: Metal1 along the base bar out to the bus
@@ -212,10 +213,12 @@ proc draw {} {
         stack 0 [expr {$row * $pitch + 1.205}] 1 5 2 1
     }
 
-    # Bases join above the array in Metal3, emitters below it in Metal5, each pair of buses by one
-    # strap across the axis. C2 and CV hang below the emitter straps on the axis.
-    set strap_y(p,base) [expr {$array_top + 0.8}]
-    set strap_y(n,base) [expr {$strap_y(p,base) + 1.6}]
+    # Bases join at the middle of the array in Metal3, which every base bus passes anyway, and
+    # emitters below it in Metal5, each pair of buses by one strap across the axis. C2 and CV hang
+    # below the emitter straps on the axis.
+    set middle [expr {($pair_rows / 2 - 0.5) * $pitch}]
+    set strap_y(p,base) [expr {$middle - 0.65}]
+    set strap_y(n,base) [expr {$middle + 0.65}]
     set strap_y(p,emit) [expr {$ring_bottom - 1.2}]
     set strap_y(n,emit) [expr {$strap_y(p,emit) - 1.8}]
     foreach net {p n} {
@@ -224,13 +227,13 @@ proc draw {} {
         foreach key [array names base_rows $net,*] {
             set x [lindex [split $key ,] 1]
             lappend ends $x
-            set low [tcl::mathfunc::min {*}$base_rows($key)]
-            rect m2 [expr {$x - $half_base}] $low [expr {$x + $half_base}] [expr {$y + 0.25}]
+            set low [tcl::mathfunc::min {*}$base_rows($key) [expr {$y - 0.25}]]
+            set high [tcl::mathfunc::max {*}$base_rows($key) [expr {$y + 0.25}]]
+            rect m2 [expr {$x - $half_base}] $low [expr {$x + $half_base}] $high
             rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
         set ends [lsort -real $ends]
         rect m3 [expr {[lindex $ends 0] - $half_base}] [expr {$y - 0.25}] [expr {[lindex $ends end] + $half_base}] [expr {$y + 0.25}]
-        set base_strap($net) $ends
 
         set y $strap_y($net,emit)
         set ends {}
@@ -243,7 +246,6 @@ proc draw {} {
         }
         set emit_strap($net) [lsort -real $ends]
     }
-    set array_bottom [expr {$strap_y(n,emit) - $strap_width / 2}]
 
     # varactor part, one per side: MV turned along the array with its gate bar under the outer
     # base bus, its n-well tie on the tune node beside it, then the tune stack and CB
@@ -353,7 +355,7 @@ proc draw {} {
 
     # Base bias above the array: the QB diodes in one row with rings abutting, the MB rows, then
     # RF and RC on the axis and the en switch on top
-    set qb_y [expr {$strap_y(n,base) + 0.25 + 1.2 - $ring_bottom}]
+    set qb_y [expr {$array_top + 1.5 - $ring_bottom}]
     set qb_half [expr {$qb_count / 2}]
     set qb_far [expr {(2 * $qb_half - 1) * $ring_half + 0.925}]
     foreach side {-1 1} {

@@ -35,6 +35,14 @@ if device_cell is None or device_cell.bbox().empty():
 top.insert(pya.CellInstArray(device_cell.cell_index(), pya.Trans(turn)))
 top.flatten(True)
 
+# The rppd PCell draws its shortest body, 0.5 um, for any l below that and only prints a note
+if device == "rppd":
+    body = pya.Region(top.shapes(layout.layer(*LAYERS["polyres"]))).bbox()
+    asked = float(params["l"].rstrip("u"))
+    drawn = (body.width() if turn == pya.Trans.R90 else body.height()) / 1000
+    if abs(drawn - asked) > 0.001:
+        fail(f"rppd drew a body {drawn:g} um long for l={params['l']}")
+
 os.makedirs(out, exist_ok=True)
 layout.write(os.path.join(out, f"{name}.gds"))
 
