@@ -37,7 +37,7 @@ setup:
 	bash .ci/setup
 
 # the whole LO at typical: frequency, output power and DC power
-lo: setup netlists
+lo: setup netlists layout
 	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
 test: netlists layout

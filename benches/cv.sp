@@ -8,14 +8,14 @@ vdrive vtune_src 0 0
 rdrive vtune_src vtune 100
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc 0 iref en emit_p emit_n tail_mirror
-xtank_p base_p ct ind_q15 l=52p f0=70g
-xtank_n ct base_n ind_q15 l=52p f0=70g
+xtank_p base_p ct ind_q15 l=36p f0=70g
+xtank_n ct base_n ind_q15 l=36p f0=70g
 
 * varactor and DC block as placed in colpitts_core
 vgate gate 0 1.2 ac 1
 XMV tune gate tune tune sg13_lv_pmos w=16e-6 l=1.0e-6 ng=16 m=1
 XCB tune emit cap_cmim w=20e-6 l=20e-6 m=1
-XRT vset tune 0 rppd w=1.16e-6 l=0.5e-6 m=1 b=0
+XRT vset tune 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
 vset vset 0 0
 vemit emit 0 0.4
 
@@ -64,13 +64,9 @@ while index < points
   let index = index + 1
 end
 
-* gate oxide at the base peak, 0.3 V amplitude, Vtune = 0
-let vox_peak_v = base_dc + 0.3
-
 print vtune_pts cap_pts
 print cv_mid_v
 print cv_ratio
 print cv_monotonic
-print vox_peak_v
 .endc
 .end

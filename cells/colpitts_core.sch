@@ -37,14 +37,15 @@ N -640 -480 -640 -360 {lab=vcc}
 T {gated bias: the stack
 is off with en low} -560 -400 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} -640 -250 0 1 {name=RF w=3e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -640 -250 0 1 {name=RF w=5.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N -640 -330 -640 -280 {lab=feed}
 C {lab_wire.sym} -640 -305 3 0 {name=l2 lab=feed}
-T {bias feed: sets the
-stack current from vcc} -610 -260 0 0 0.25 0.25 {}
+T {bias feed: about 1.5 mA,
+so the stack charges ct
+quickly after en} -610 -260 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -660 -100 0 0 {name=MB w=1920e-6 l=0.3e-6 ng=96 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} -660 120 0 0 {name=QB[8:1] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -660 -100 0 0 {name=MB w=2880e-6 l=0.13e-6 ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} -660 120 0 0 {name=QB[16:1] model=npn13G2 spiceprefix=X Nx=1}
 N -640 -220 -640 -100 {lab=ct}
 N -640 -70 -640 90 {lab=diode}
 N -680 -100 -700 -100 {lab=diode}
@@ -54,20 +55,22 @@ N -700 0 -640 0 {lab=diode}
 C {lab_wire.sym} -670 0 0 0 {name=l3 lab=diode}
 N -640 120 -640 420 {lab=vss}
 T {pmos diode in its own
-well on ct, 96 fingers
-of 20 um} -560 -120 0 0 0.25 0.25 {}
-T {Vbe diode, eight Nx = 1
+well on ct, 144 fingers of
+20 um: its 1/f noise at ct
+sets one FM term} -560 -120 0 0 0.25 0.25 {}
+T {Vbe diode, sixteen Nx = 1
 as drawn in the pair} -560 100 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/rppd.sym} -360 -100 0 0 {name=RC w=2.3e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -360 60 0 0 {name=CM model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -360 60 0 0 {name=CM model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 N -640 -180 -240 -180 {lab=ct}
 N -360 -180 -360 -130 {lab=ct}
 N -360 -70 -360 30 {lab=cmdamp}
 C {lab_wire.sym} -360 -20 3 0 {name=l4 lab=cmdamp}
 N -360 90 -360 420 {lab=vss}
 T {RC and CM damp the
-common mode at ct} -340 140 0 0 0.25 0.25 {}
+common mode at ct; CM
+kept small so ct settles fast} -340 140 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/npn13G2.sym} 360 -300 0 0 {name=Q1[8:1] model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 640 -300 0 1 {name=Q2[8:1] model=npn13G2 spiceprefix=X Nx=1}
@@ -104,8 +107,8 @@ N 780 40 620 40 {lab=emit_n}
 T {DC block, so vtune sets
 the varactor's bias} 420 -40 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} 100 -120 0 1 {name=RT1 w=1.16e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=RT2 w=1.16e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -120 0 1 {name=RT1 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -120 0 0 {name=RT2 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 100 -90 220 -90 {lab=tune_p}
 N 900 -90 780 -90 {lab=tune_n}
 C {lab_wire.sym} 160 -90 0 0 {name=l7 lab=tune_p}
@@ -114,8 +117,8 @@ N 100 -150 100 -180 {lab=vtune}
 N 900 -150 900 -180 {lab=vtune}
 C {lab_pin.sym} 100 -180 0 0 {name=l9 lab=vtune}
 C {lab_pin.sym} 900 -180 0 1 {name=l10 lab=vtune}
-T {tune feed: its noise
-moves the varactor} -20 -50 0 0 0.25 0.25 {}
+T {tune feed, 100 ohm:
+its noise moves the varactor} -20 -50 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/cap_cmim.sym} 500 120 3 0 {name=C2 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 N 380 120 470 120 {lab=emit_p}

@@ -1,27 +1,186 @@
 Design notes
 ============
 
-These notes keep each failure we met while building the first cut, with its cause and the fix.
-Figures come from ngspice on the schematic. Where a figure came from a scratch run of one block
-or of a variant that was not kept, the note says so, because such runs are not in the repository
-and cannot be repeated from it.
+These notes keep each failure we met, with its cause and the fix, and the attempts behind every
+row that is still open. Figures come from ngspice. Each names its run: ``signoff run`` and
+``signoff sim`` runs of the committed configurations can be repeated from the repository, while
+a scratch run (a variant that was not kept, or a block on its own) cannot, and says so.
 
 Varactor choice
 ---------------
 
-C1 is an ``sg13_lv_nmos`` inversion varactor (W = 20 um, L = 0.3 um, 20 fingers) with its gate on
-the base and its source and drain tied together on the tune node. Its bulk is the substrate. It
-sits in series with a 16.3 um square cap_cmim DC block of about 400 fF, more than four times the
-varactor's largest capacitance. We chose it for three reasons:
+C1 is now an ``sg13_lv_pmos`` accumulation varactor (W = 16 um, L = 1 um, 16 fingers per side)
+with its gate on the base and its source, drain and n-well all on the tune node, in series with a
+20 um square cap_cmim DC block of about 600 fF. The first cut used an ``sg13_lv_nmos`` inversion
+varactor (20 um / 0.3 um) with its bulk on the substrate. We changed it for three reasons, all
+from scratch AC runs of one device at 70 GHz with its gate at the base level:
 
-* The base sits near 1.16 V at typical, so Vgs runs from about 1.16 V at Vtune = 0 down to about
-  0 V at Vtune = 1.2 V. The inversion edge falls inside that range and the curve is monotonic.
-* The C(V) midpoint is 0.716 V at typical with a ratio of 3.01
-  (``signoff sim signoff/dband_lo.toml cv --corner tt``), inside the 0.4 to 0.8 V window.
-* A pmos accumulation varactor was tried first in a scratch run of the core alone. Its midpoint
-  came out near 0.3 V, too close to the bottom of the tuning range.
+* The nmos varactor's Q is about 14 where its capacitance is high and 47 where it is low, at any
+  finger count and at L = 0.13 um too. The pmos varactor's Q is 217 to 860. The model bench of the
+  first cut put the varactor's loss at 132 ohm in parallel with the base, the largest loss of the
+  loaded tank.
+* The nmos edge is steep (63 to 27 fF between Vtune = 0.6 and 0.8 V), which put 140 GHz on a local
+  K of 43 GHz/V. The pmos curve falls gradually from 0 to about 0.7 V.
+* The nmos bulk is the substrate, so its gate oxide sees the whole base voltage at any Vtune. The
+  pmos n-well is the tune node, so the oxide sees the base minus the tune node, as does the ``vce``
+  bench since this change.
 
-The oxide still sees the whole base peak at Vtune = 0, which is the open item below.
+The pmos varactor's C(V) midpoint at typical sits near the bottom of the 0.4 to 0.8 V window
+(row ``cv_midpoint``), and the curve is flat above about 0.8 V. At fast_hot the base sits lower
+(about 1.09 V) and the swing is largest, so above Vtune = 1.0 V the gate swings far enough below the
+tune node to start inverting the channel, and the tuning curve folds back by about 3.5 GHz between
+1.0 and 1.2 V (``tune`` at fast_hot). The span rows are not affected, since 134 to 146 GHz lies
+well below the fold at that corner, but a PLL using the top 0.2 V at fast_hot would see the slope
+change sign. The datasheet must state it.
+
+Base bias and start-up
+----------------------
+
+The base is held by a pmos diode (MB) over sixteen diode-connected npn13G2 (QB), fed from vcc
+through a 4.5 um wide rppd (RF) and a pmos switch (MS) on ``en``. The centre tap ``ct`` is the top
+of that stack itself, with a small series RC (RC, CM) for the common mode, so the base sees the
+stack's low impedance instead of the first cut's 300 ohm feed. Four things set this bias, and they
+pull against each other:
+
+* Noise. At 1 MHz the stack's noise is mostly MB's 1/f noise, which falls with its gate area.
+  In scratch ``.noise`` runs of the stack alone at tt, MB at 1920 / 0.13 um gave 200 to 300 ohm
+  of noise, 1920 / 0.3 um about 90 ohm and 3840 / 0.3 um about 70 ohm. The npn diodes alone give
+  about 35 ohm. No stack of npn diodes reaches the base level without a MOS or a resistor, and an
+  RC filter at 1 MHz needs nanofarads, so we found no way to the plan's 50 ohm at ``ct``.
+* Start-up. MB's gate capacitance must be charged from the feed after ``en``. With MB at
+  1920 / 0.3 um the slow_cold start-up took 2.2 to 2.5 ns in scratch ``startup`` runs; with
+  2880 / 0.13 um and a 4.5 um feed it takes 1.8 to 2.0 ns. At Vtune = 1.2 V the oscillation only
+  grows once the base is high enough for the tail to leave saturation.
+* Gating. With the stack always on (as in the first cut), start-up took 1.0 ns at slow_cold, but
+  the ``en`` edge stepped the emitters from about 0.85 to 0.35 V. That step reached the tune nodes
+  through the DC blocks and pulled them to -0.27 V just as the amplitude overshot, and the varactor
+  oxide read 1.57 to 1.59 V at slow_cold (scratch ``vce``). Gating the stack with ``en`` makes the
+  base and the emitters rise together, the tune node is pushed up instead of down, and the oxide
+  reads 1.47 V. It also makes ``en`` gate every bias current, which the first cut's stack did not.
+  A soft start of the tail (a 0.2 to 0.6 pF cap on its base line) did not cure the kick (1.53 to
+  1.56 V) and slowed start-up, so it was not kept.
+* Temperature and corners. The stack's voltage falls with temperature like a Vbe and a Vgs, so the
+  base sits at about 1.32 V at slow_cold, 1.22 V at tt and 1.09 V at fast_hot. The plan asked for
+  a flat base. We measured the budget both ways: a flat base at 1.17 V leaves the tail about 0.16 V
+  at the slow_cold trough, while the tracking base leaves it 0.34 V, and the varactor oxide still
+  stays under 1.5 V, because the slow_cold swing is the smallest. The price is a corner spread of
+  the tuning curve, since the varactor sees the base level (the curve moves by about K times
+  0.1 V between corners).
+
+Tail mirror
+-----------
+
+The plan (review case T4) blamed the tail for the 17% drop in DC power at the HBT corner. A
+scratch operating-point run of the first cut's tail alone says otherwise: 8.04 mA at tt, 7.75 mA
+at HBT wcs (-3.6%) and 8.04 mA at slow_cold. The DC power falls because the doubler's average
+current follows its drive, and the drive falls with the core's amplitude at that corner. The
+tail is now a reference at the output units' current density (Nx = 2 at 0.5 mA, 0.25 mA per Nx)
+with eight Nx = 4 units per side (7.8 mA per side) and about 38 mV across every degeneration
+resistor. The HBT corner still takes 3.7% of its current, which is the units' base current.
+
+The plan also asked for a beta helper. An npn follower needs the reference node at two Vbe plus
+the degeneration, about 1.9 V at slow_cold. An nmos follower (scratch run, W = 20 um) put the
+reference node at 1.51 V at tt and 1.65 V at slow_cold, above the 1.425 V supply, because its
+source sits 0.9 V above the substrate. An inverting helper would be a second feedback loop to
+stabilise for a 3.7% error, so the tail has none. The tail's lowest collector-emitter voltage
+over a cycle (``lo`` prints ``tail_vce_min_v``) is about 0.34 V at slow_cold.
+
+Phase noise
+-----------
+
+The model bench (``python -m dband_lo.model_bench``) read the first cut at -73.34 dBc/Hz at tt:
+devices and tail -78.59, tank -84.17, FM from ``ct`` -75.99 (1598 ohm of noise at 1 MHz), feeds
+-87.06 and driver -88.02 at a local K of 43.6 GHz/V (``signoff sim signoff/dband_lo.toml model
+--corner tt`` on the first cut). Against the review's -74 dBc/Hz, the devices term is 2.5 dB
+worse (the tail, n = 0.36 from the swings) and the tank 4.5 dB worse, because the nmos varactor's
+loss was left out of the review's loaded Rp (76 ohm, not about 170).
+
+The row stays open. The attempts, each a scratch ``model`` run at tt on the schematic:
+
+==========================================================  ======  =======  =====  ======  =========
+variant                                                     total   devices  ct     K       ct noise
+==========================================================  ======  =======  =====  ======  =========
+first cut                                                   -73.3   -78.6    -76.0  43.6    1598 ohm
+C2 200 fF, pmos and nmos varactor, stack always on, MB
+3840 / 0.3 um                                               -81.4   -84.4    -90.3  34.9    93 ohm
+pmos varactor only, stack gated, MB 1920 / 0.13 um          -79.5   -84.3    -84.1  42.9    255 ohm
+the same with 100 ohm tune feeds and a smaller varactor     -79.7   -83.5    -84.7  38.6    274 ohm
+twelve core devices a side instead of eight                 -79.3   -81.4    -86.3  32.1    272 ohm
+==========================================================  ======  =======  =====  ======  =========
+
+The second variant met the row but failed three others: its nmos gate oxide saw 1.6 V, the
+doubler collector reached 1.63 V at fast_hot and its ungated stack gave the ``en`` kick above.
+What holds the row out of reach with this topology is the trade in the base-bias section: a
+bias with ``ct`` near 90 ohm starts too slowly at slow_cold, and the faster one puts 200 to 300 ohm
+on ``ct``, whose FM term alone is about -84.5 dBc/Hz at the K that the span needs. The figure of
+the committed design is in the pending list and the README.
+
+Tuning range and the corners
+----------------------------
+
+The span is won by the pmos varactor's share of the tank, the 200 fF per emitter of C2 (one
+floating 100 fF cap_cmim) and a 36 pH tank, re-centred after extraction. Drawing the core and the
+doubler added about 10% of fixed capacitance at the base: the LO fell from 151.7 to 141.6 GHz at
+tt when the core's layout key was added (40 pH tank), and the extracted tuning range shrank from
+26 to 22 GHz. Between slow_cold and fast_hot the curve moves by about 6.5%, of which about half is
+the base level moving the varactor. With a 22 GHz range that leaves about 1 GHz at each end of the
+span rows. The local K at 140 GHz is about 29 GHz/V against an average of 18 GHz/V over the whole
+range (ratio 1.56, the plan asked for 1.1), because the pmos curve is flat above 0.8 V.
+
+Spread by cause
+---------------
+
+Each corner variable alone at Vtune = 0.6 V, ``lo`` on the schematic (scratch configuration with
+one corner per cause, not committed). The first cut is commit 5d365fe. The figures after the
+resize are in the table below the first.
+
+First cut:
+
+==================  =========  ========  ==========
+corner              fout, GHz  P2, dBm   DC power, mW
+==================  =========  ========  ==========
+tt                  136.59     -1.53     47.35
+HBT wcs             132.12     -6.82     39.34
+HBT bcs             140.50     +1.48     58.00
+MIM wcs             134.89     -1.95     46.30
+MIM bcs             138.43     -1.15     48.51
+MOS ss              137.05     -1.52     47.03
+MOS ff              135.96     -1.64     47.20
+rppd wcs            136.80     -1.56     46.76
+rppd bcs            136.37     -1.51     48.04
+-20 C, 1.425 V      136.25     +0.37     49.80
+85 C, 1.575 V       137.14     -5.75     42.85
+slow_cold           131.28     -4.03     39.85
+fast_hot            143.23     +0.11     55.39
+==================  =========  ========  ==========
+
+@SPREAD_AFTER@
+
+Drawn cells
+-----------
+
+Both drawn cells pass DRC and LVS in their own configurations. Notes from drawing them:
+
+* The doubler's first bench measured before its bias had settled. The replica's bias recovers
+  from the drive through R1 (3.4 kohm) in about 1.8 ns at slow_cold, so the bench now runs 2.7 ns
+  and measures over 2.1 to 2.7 ns.
+* Rails 0.3 um apart put 13.4 fF between the doubler's bases and pulled the LO from 136.7 to
+  125.5 GHz. The rails now keep 2 um apart and join across the axis at the middle of the pair
+  (1.7 fF).
+* Metal2 over the doubler's base bar ran 0.235 um from the emitter plate (M2.e), and the collector
+  metal beside the emitter plate put 14.3 fF on ``col``. Vias now sit at the bars' ends (8.6 fF).
+* The first core drawing lowered the LO by 9% through its wiring (base to emitter 7.5 fF, emitter
+  to emitter 7.2 fF). Each pair cell now sends its base and emitter outwards or inwards so that no
+  bus passes over a cell of the other half: 2.3 fF and 3.7 fF.
+* Magic's rules count the pmos varactor's gate over its n-well again as poly-to-well capacitance,
+  about 5 fF from base to tune node per side, which no wiring change removes.
+* rppd cannot be drawn shorter than 0.5 um (Rppd.e). The tune feeds are 2 um wide and 0.5 um long
+  (about 100 ohm).
+* Magic drops a port label lying on no paint of the top cell, npn13G2 cells on a 7.0 um pitch break
+  pSD.b, and a TopMetal1 strip off a MIM top plate must align with the plate or overhang it by
+  1.64 um (TM1.a).
+
+@MISMATCH@
 
 Failures and fixes
 ------------------
@@ -152,8 +311,32 @@ Emitter phase off 180 degrees under mismatch (open)
    coupled differential inductor would hold the halves closer to antiphase. That is the next
    thing to try, and ``fund_rejection`` stays pending until then.
 
+Tune node kicked below ground at enable (core, second cut)
+   With the stack always on, the ``en`` edge pulled the tune nodes to -0.27 V through the DC
+   blocks (see the base-bias section). The stack is now gated by ``en``.
+
+Frequency drift from the DC blocks (core, second cut)
+   With 1 pF DC blocks, a 1 pF vtune decoupling cap and 250 ohm feeds, the tune nodes recovered
+   from the enable step with a time constant near 0.6 ns, and ``lo`` refused slow_cold runs for
+   0.2 to 0.45% of drift. The blocks are now 600 fF, the vtune cap 150 fF and the feeds 100 ohm.
+
+Collector above 1.6 V at fast_hot (doubler and output match, second cut)
+   The larger core swing drove the doubler collectors to 1.61 to 1.63 V at fast_hot. The output
+   match's drop resistor went from 29 to 32 ohm (1.577 V, ``vce`` at fast_hot).
+
 Measurement and bench faults
 ----------------------------
+Grounded emitter shorts in the model bench
+   Shorting each emitter to ground for the noise current picks up the other half's noise and
+   grounds ``ct`` through the other inductor. The bench shorts the emitters to each other and
+   takes twice the reading for one half; at the bases the same method reads the inductor's
+   343 ohm of loss exactly.
+
+A unit test read the product's tank inductance
+   ``tests/test_model.py`` checked the value in ``spice/dband_lo.spice``, so every re-centring
+   broke it. It now reads a top level written by the test, and only checks the product's value for
+   sanity.
+
 
 Start-up cases read off the wrong copy
    The start-up deck runs three copies of the LO (``xlo``, ``xlo_cm``, ``xlo_dm``), but the
@@ -188,3 +371,9 @@ ngspice traps
 * In the vcc-ramp case of ``vce``, a fixed 0.5 mA reference into an unpowered LO made the
   operating point fail at slow_cold. The reference now ramps with vcc, as a bias block on the
   same supply would.
+* A one-point ``noise`` run makes no integrated plot, so ``setplot previous`` silently picks the
+  previous run's spectrum. The model bench prints right after ``noise`` and checks the frequency.
+* A 1 MHz ``.noise`` aborted with "Too many iterations without convergence" while its input source
+  had no AC value; ``ac 1`` on that source cured it.
+* xschem under ``xvfb-run`` hangs on a modal error when ``PDK`` names another kit, because the kit's
+  xschemrc sources files by that name. The schematic picture script sets ``PDK=ihp-sg13g2``.

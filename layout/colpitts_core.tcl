@@ -8,7 +8,7 @@ set mv_w 16u
 set mv_l 1u
 set mv_ng 16
 set cb_side 20u
-set rt_w 1.16u
+set rt_w 2u
 set rt_l 0.5u
 
 # tap capacitor and vtune decoupling on the axis
@@ -23,16 +23,16 @@ set mi2_l 0.13u
 set ms_w 20u
 set ms_l 0.13u
 set ms_ng 10
-set rf_w 3u
+set rf_w 5.5u
 set rf_l 2.5u
-set mb_w 1920u
-set mb_l 0.3u
-set mb_ng 96
+set mb_w 2880u
+set mb_l 0.13u
+set mb_ng 144
 set mb_rows 2
-set qb_count 8
+set qb_count 16
 set rc_w 2.3u
 set rc_l 0.5u
-set cm_side 12u
+set cm_side 6u
 
 # pair routing, um
 set axis_gap 1.0

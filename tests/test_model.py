@@ -248,8 +248,14 @@ def test_unknown_device_fails():
 
 # Tank inductance
 
-def test_tank_inductance_from_the_top_level():
-    assert tank_inductance(TOP) == pytest.approx(40e-12)
+def test_tank_inductance_from_a_top_level(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("xtank_p base_p ct ind_q15 l=37.5p f0=70g\nxtank_n ct base_n ind_q15 l=37.5p f0=70g\n")
+    assert tank_inductance(path) == pytest.approx(37.5e-12)
+
+
+def test_the_top_level_has_one_tank_inductance():
+    assert 20e-12 < tank_inductance(TOP) < 80e-12
 
 
 @pytest.mark.parametrize("lines", [

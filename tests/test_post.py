@@ -180,8 +180,9 @@ def test_tune_fails_on_missing_point(monkeypatch, capsys, tmp_path):
 def write_startup(path, middle, final=0.4, copy="xlo", minus_sign=-1.0):
     time = time_grid(2e-9)
     plus = growing(time, middle, final=final) / 2
+    enable_net = {"xlo": "en", "xlo_cm": "en_cm", "xlo_dm": "en_dm"}[copy]
     write_wrdata(path, time, {f"v({copy}.emit_p)": 1.0 + plus, f"v({copy}.emit_n)": 1.0 + minus_sign * plus,
-                              "v(en)": enable(time)})
+                              f"v({enable_net})": enable(time)})
 
 
 @pytest.mark.parametrize("cases", ["early,late", "late,early"])

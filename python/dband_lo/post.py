@@ -33,14 +33,14 @@ LO_PROBES = {"emit_p": "v(xlo.emit_p)", "emit_n": "v(xlo.emit_n)", "rfout": "v(r
 DOUBLER_PROBES = {"base_p": "v(base_p)", "base_n": "v(base_n)", "rfout": "v(rfout)"}
 # The core bench has no LO instance, so its nets are at the top
 CORE_PROBES = {net: f"v({net})" for net in LO_PROBES}
-# The start-up deck runs three copies of the LO; a case named cm_* or dm_* is read off
-# the copy that took the common-mode or the differential kick.
-STARTUP_COPIES = {"cm": "xlo_cm", "dm": "xlo_dm"}
+# A case named cm_* or dm_* is read off the copy of the LO that took the common-mode or the
+# differential kick in the modes bench, with that copy's own enable.
+STARTUP_COPIES = {"cm": ("xlo_cm", "en_cm"), "dm": ("xlo_dm", "en_dm")}
 
 
 def startup_probes(case):
-    copy = STARTUP_COPIES.get(case.split("_")[0], "xlo")
-    return {"emit_p": f"v({copy}.emit_p)", "emit_n": f"v({copy}.emit_n)", "en": "v(en)"}
+    copy, enable = STARTUP_COPIES.get(case.split("_")[0], ("xlo", "en"))
+    return {"emit_p": f"v({copy}.emit_p)", "emit_n": f"v({copy}.emit_n)", "en": f"v({enable})"}
 
 
 DRIFT_LIMIT = 1e-3

@@ -16,7 +16,7 @@ LO_DECK = ROOT / "benches" / "lo.sp"
 TARGET_GHZ = 140.0
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
-START_VTUNE = (0.6, 0.8)
+START_VTUNE = (0.485, 0.55)
 SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 
