@@ -29,20 +29,29 @@ N -860 60 -860 420 {lab=vss}
 T {en inverter, minimum size} -960 130 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -660 -360 0 0 {name=MS w=20e-6 l=0.13e-6 ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -860 0 -760 0 {lab=en_b}
-N -760 0 -760 -360 {lab=en_b}
-N -760 -360 -680 -360 {lab=en_b}
+N -860 0 -770 0 {lab=en_b}
+N -770 0 -770 -270 {lab=en_b}
+N -770 -270 -770 -360 {lab=en_b}
+N -770 -360 -680 -360 {lab=en_b}
 C {lab_wire.sym} -810 0 0 0 {name=l1 lab=en_b}
 N -640 -480 -640 -360 {lab=vcc}
 T {gated bias: the stack
 is off with en low} -560 -400 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/rppd.sym} -640 -250 0 1 {name=RF w=5.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N -640 -330 -640 -280 {lab=feed}
+C {sg13g2_pr/rppd.sym} -640 -250 0 0 {name=RF w=5.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N -640 -330 -640 -300 {lab=feed}
+N -640 -300 -640 -280 {lab=feed}
 C {lab_wire.sym} -640 -305 3 0 {name=l2 lab=feed}
 T {bias feed: about 1.5 mA,
 so the stack charges ct
-quickly after en} -610 -260 0 0 0.25 0.25 {}
+quickly after en; MPD
+holds feed, ct and the
+bases at vss with en low} -470 -270 0 0 0.25 0.25 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -750 -270 0 0 {name=MPD w=1e-6 l=0.13e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -730 -300 -640 -300 {lab=feed}
+N -730 -270 -730 -240 {lab=vss}
+N -730 -240 -730 420 {lab=vss}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -660 -100 0 0 {name=MB w=2880e-6 l=0.13e-6 ng=144 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} -660 120 0 0 {name=QB[16:1] model=npn13G2 spiceprefix=X Nx=1}

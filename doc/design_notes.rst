@@ -37,7 +37,8 @@ Base bias and start-up
 ----------------------
 
 The base is held by a pmos diode (MB) over sixteen diode-connected npn13G2 (QB), fed from vcc
-through a 4.5 um wide rppd (RF) and a pmos switch (MS) on ``en``. The centre tap ``ct`` is the top
+through a 5.5 um wide rppd (RF) and a pmos switch (MS) on ``en``; with ``en`` low an nmos
+(MPD, 1 / 0.13 um) holds the feed, and through RF and the tank ``ct`` and the bases, at vss. The centre tap ``ct`` is the top
 of that stack itself, with a small series RC (RC, CM) for the common mode, so the base sees the
 stack's low impedance instead of the first cut's 300 ohm feed. Four things set this bias, and they
 pull against each other:
@@ -49,7 +50,9 @@ pull against each other:
   RC filter at 1 MHz needs nanofarads, so we found no way to the plan's 50 ohm at ``ct``.
 * Start-up. MB's gate capacitance must be charged from the feed after ``en``. With MB at
   1920 / 0.3 um the slow_cold start-up took 2.2 to 2.5 ns in scratch ``startup`` runs; with
-  2880 / 0.13 um and a 4.5 um feed it takes 1.8 to 2.0 ns. At Vtune = 1.2 V the oscillation only
+  2880 / 0.13 um and a 4.5 um feed it took 1.8 to 2.0 ns on the schematic, and with the drawn
+  core and a 5.5 um feed 1.02 ns (``signoff sim signoff/dband_lo.toml startup --corner
+  slow_cold``, extracted). At Vtune = 1.2 V the oscillation only
   grows once the base is high enough for the tail to leave saturation.
 * Gating. With the stack always on (as in the first cut), start-up took 1.0 ns at slow_cold, but
   the ``en`` edge stepped the emitters from about 0.85 to 0.35 V. That step reached the tune nodes
@@ -95,7 +98,7 @@ devices and tail -78.59, tank -84.17, FM from ``ct`` -75.99 (1598 ohm of noise a
 worse (the tail, n = 0.36 from the swings) and the tank 4.5 dB worse, because the nmos varactor's
 loss was left out of the review's loaded Rp (76 ohm, not about 170).
 
-The row stays open. The attempts, each a scratch ``model`` run at tt on the schematic:
+The resize went through these variants, each a scratch ``model`` run at tt on the schematic:
 
 ==========================================================  ======  =======  =====  ======  =========
 variant                                                     total   devices  ct     K       ct noise
@@ -110,10 +113,20 @@ twelve core devices a side instead of eight                 -79.3   -81.4    -86
 
 The second variant met the row but failed three others: its nmos gate oxide saw 1.6 V, the
 doubler collector reached 1.63 V at fast_hot and its ungated stack gave the ``en`` kick above.
-What holds the row out of reach with this topology is the trade in the base-bias section: a
-bias with ``ct`` near 90 ohm starts too slowly at slow_cold, and the faster one puts 200 to 300 ohm
-on ``ct``, whose FM term alone is about -84.5 dBc/Hz at the K that the span needs. The figure of
-the committed design is in the pending list and the README.
+The trade that remains is the one in the base-bias section: a bias with ``ct`` near 90 ohm starts
+too slowly at slow_cold, and the faster one puts 200 to 300 ohm on ``ct``. The committed design
+(MB 2880 / 0.13 um, 100 ohm feeds, C2 200 fF per emitter) meets the row with a small margin:
+``signoff sim signoff/dband_lo.toml model --corner tt`` of the committed design, on the drawn and
+extracted core and doubler, reads -80.20 dBc/Hz at 1 MHz from 140 GHz (Vtune = 0.485 V): devices
+-83.92 (of the noise current at each emitter, 45% from the core pair, 24% from the tail, 13%
+from the tank), tank -90.95, FM from ``ct`` -84.97 (319 ohm of noise at 1 MHz), FM from the
+tune feeds -93.03 (200 ohm at each tune node) and from the 100 ohm driver -90.00, at a local K of
+34.7 GHz/V. The schematic run (``signoff sim --schematic`` of commit 99d02e8, which lacks only
+the disabled pull-down MPD) read -81.95: there 140 GHz falls at Vtune = 0.13 V, where K is
+20.8 GHz/V, because the tank is centred for the extracted cells. The row is met by 0.2 dB; the
+plan's aim of -82 is not reached. The two largest terms are the devices and the FM from ``ct``;
+a quieter ``ct`` needs a longer MB, which raises the base level and the varactor oxide (base-bias
+section), so no further attempt was made in this cut.
 
 Tuning range and the corners
 ----------------------------
@@ -154,7 +167,35 @@ slow_cold           131.28     -4.03     39.85
 fast_hot            143.23     +0.11     55.39
 ==================  =========  ========  ==========
 
-@SPREAD_AFTER@
+After the resize (the committed design on its schematic, 36 pH tank, which is centred for the
+extracted cells and so reads about 10% higher on the schematic):
+
+==================  =========  ========  ==========
+corner              fout, GHz  P2, dBm   DC power, mW
+==================  =========  ========  ==========
+tt                  158.48     -2.75     47.72
+HBT wcs             153.82     -8.71     39.49
+HBT bcs             162.27     -0.07     58.42
+MIM wcs             156.81     -3.05     46.93
+MIM bcs             160.33     -2.51     48.40
+MOS ss              156.62     -2.13     48.23
+MOS ff              159.81     -3.28     47.34
+rppd wcs            158.60     -2.70     47.00
+rppd bcs            158.35     -2.82     48.39
+-20 C, 1.425 V      159.09     -1.11     48.46
+85 C, 1.575 V       158.02     -6.00     45.75
+slow_cold           151.85     -5.33     39.01
+fast_hot            166.09     -0.77     58.76
+==================  =========  ========  ==========
+
+The HBT corner still moves the output most: -2.9% in frequency (-3.3% before), 6.0 dB of output
+(5.3 dB before) and 17% of the DC power, as before. The tail is not the cause (see the tail
+section): at HBT wcs the base swing falls from 0.28 to 0.20 V, and the doubler's current and
+output fall with its drive. The MOS corners now move the output in the opposite sense to before
+(-1.2% at ss, +0.8% at ff) and by more, because the base level, set by the pmos diode, moves the
+pmos varactor's curve. The output at 85 C and 1.575 V is still 3.3 dB below typical, from the
+smaller swing when hot. The spread still leaves both span rows with about 1 GHz at the extreme
+corners on the extracted cells.
 
 Drawn cells
 -----------
@@ -180,14 +221,84 @@ Both drawn cells pass DRC and LVS in their own configurations. Notes from drawin
   pSD.b, and a TopMetal1 strip off a MIM top plate must align with the plate or overhang it by
   1.64 um (TM1.a).
 
-@MISMATCH@
+Corner crossings
+----------------
+
+``make crossings`` runs ``lo`` and ``tune`` on the extracted cells at four crossings that the
+specification's ranges allow (run of commit 99d02e8's design, before the disabled pull-down MPD
+was added, which is off while the LO runs; 31 minutes on three cores):
+
+========================================  =====================  ================  ================
+crossing                                  span over Vtune (GHz)  lowest P2 in band  lo at 0.6 V
+========================================  =====================  ================  ================
+ss, 85 C, 1.425 V, passives wcs           124.2 to 142.4 (0 to   -10.2 dBm at 132   -14.5 dBm, 31.9 mW
+                                          1.0 V; 1.2 V failed)   GHz, -20.6 at top
+ff, -20 C, 1.425 V, passives bcs          130.5 to 156.2         -1.2 dBm           -0.6 dBm, 56.9 mW
+HBT wcs, MIM and rppd bcs, tt, 1.5 V      127.3 to 147.7         -10.4 dBm at 146   -7.9 dBm, 40.9 mW
+HBT bcs, MIM and rppd wcs, tt, 1.5 V      127.7 to 153.3         +0.2 dBm           +0.2 dBm, 55.5 mW
+========================================  =====================  ================  ================
+
+Two crossings miss, and both are listed in ``signoff/pending``. Slow and hot at low supply is the
+worst case the three corners do not show: the core's swing falls to 0.12 to 0.24 V, the band top
+reaches only 142.4 GHz, the output falls to -20 dBm at the top of the tuning, and the ``tune`` run
+at Vtune = 1.2 V stopped with "Transient op failed, timestep too small" on a core npn13G2 (the
+figures of the first six points were read from their waveform files). The slow HBT with fast
+passives misses ``p2_span`` by 0.4 dB at 146 GHz. Both come from the core's amplitude at the slow
+HBT corner, the largest cause in the spread tables above.
+
+Mismatch
+--------
+
+Row ``fund_rejection`` draws the 16 mismatch samples at tt in every ``signoff run``; ``make
+mismatch`` draws them at slow_cold and fast_hot. Each sample searches Vtune for 140 GHz with the
+``reject`` bench and prints the fundamental's rejection below the second harmonic and the phase
+between the emitters, which every bench holds to 180 +- 5 degrees.
+
+At tt (@TTRUN@):
+
+@TTTABLE@
+
+At slow_cold and fast_hot (``make mismatch JOBS=4`` of the committed design, 63 minutes; all 32
+samples gave a value, none failed):
+
+======  ===========  =============  =========  ===========  =============  =========
+sample  slow_cold    slow_cold      slow_cold  fast_hot     fast_hot       fast_hot
+        phase (deg)  rejection, dB  Vtune, V   phase (deg)  rejection, dB  Vtune, V
+======  ===========  =============  =========  ===========  =============  =========
+1       179.41       46.3           0.618      179.89       48.5           0.282
+2       180.11       54.4           0.635      179.91       53.4           0.297
+3       180.06       47.0           0.646      179.81       44.6           0.315
+4       179.96       54.4           0.644      179.91       56.6           0.311
+5       179.45       36.7           0.641      180.16       38.3           0.302
+6       180.99       46.6           0.634      180.52       46.9           0.302
+7       179.30       43.2           0.638      179.56       42.9           0.299
+8       181.09       47.1           0.608      180.59       44.4           0.271
+9       180.51       41.8           0.642      180.67       38.2           0.308
+10      181.51       37.3           0.637      180.79       37.5           0.298
+11      180.02       46.1           0.672      180.11       50.7           0.311
+12      179.99       37.7           0.627      180.51       36.6           0.290
+13      181.01       45.7           0.642      180.46       44.3           0.303
+14      179.06       49.4           0.644      179.50       46.8           0.305
+15      180.21       40.7           0.636      179.94       45.6           0.296
+16      179.20       58.8           0.693      179.89       50.2           0.331
+======  ===========  =============  =========  ===========  =============  =========
+
+The worst rejection is 36.6 dB (fast_hot sample 12) against the row's 15 dB, and the phases stay
+within 179.06 to 181.51 degrees. An earlier ``make mismatch`` of commit 99d02e8's design (before
+MPD, whose extra device changes the draws) gave 32.3 to 59.9 dB and 177.59 to 181.33 degrees; its
+fast_hot sample 16 did not finish, because the machine was restarted during it.
 
 Failures and fixes
 ------------------
 
-Varactor midpoint too low (core, scratch run)
-   A pmos accumulation varactor gave a C(V) midpoint near 0.3 V. Replaced by the nmos inversion
-   varactor above.
+Entries are in the order they were met. Where an entry says "now", it means the design of
+that time; the sections above describe the design as committed.
+
+Varactor midpoint too low (core, first cut, scratch run)
+   A pmos accumulation varactor, with the first cut's base bias, gave a C(V) midpoint near 0.3 V,
+   and the first cut took an nmos inversion varactor instead. The second cut went back to a pmos
+   varactor for its Q (see Varactor choice) and re-centred it with the base level and the tune
+   feed; ``cv_midpoint`` reads 0.40 V at tt.
 
 Bias diode lifted by body effect (core, scratch run)
    The base-bias stack first used an nmos diode over the npn diode. Its source sat 0.7 V above the
@@ -199,7 +310,7 @@ No start-up at Vtune = 1.2 V (core, scratch run)
    varactor fell below one. C2 is now 200 fF per emitter, made as one floating 100 fF cap_cmim
    between the emitters.
 
-Squegging with a high centre-tap resistor (core, scratch run)
+Squegging with a high centre-tap resistor (core, first cut, scratch run)
    A 1.16 kohm feed from the bias to ``ct`` gave a slow relaxation of the base DC that chopped the
    oscillation. The undecoupled ``ct`` resistor is now 300 ohm, which still damps the common mode
    (the common-mode kicks of the ``startup`` bench decay at all three corners).
@@ -254,7 +365,7 @@ Tail current rises when oscillating
    class-C conduction in the core raises the tail's average current. DC power is therefore taken
    from the oscillating transient (``lo`` bench, 3 to 4 ns), never from an operating point.
 
-Varactor oxide above 1.5 V at start-up (open)
+Varactor oxide above 1.5 V at start-up (first cut; closed in the second cut)
    The ``vce`` bench reads the varactor's gate-to-channel and gate-to-bulk voltages and takes the
    larger. At slow_cold the base DC is 1.24 V and its settled peak about 1.51 V. During build-up
    the amplitude overshoots and ``ct`` still carries a bump from the doubler's bias turn-on, so
@@ -278,6 +389,11 @@ Varactor oxide above 1.5 V at start-up (open)
    slope (the stack's Vbe and Vgs add about 85 mV from tt to slow_cold) or the varactor moved
    between the tune node and the emitter, with the DC block on the base side.
 
+   Closed in the second cut by the pmos varactor, whose oxide sees the base minus the tune node,
+   and by gating the base bias with ``en`` (base-bias section): the last whole ``signoff run``
+   read 1.472 V at its worst corner, and ``signoff sim ... vce --corner slow_cold`` of the
+   committed core 1.478 V.
+
 Timestep failure in the vcc ramp at slow_cold
    After the reference was made to ramp with vcc (below), the ramp case at Vtune = 0 still
    stopped with "Timestep too small" at 1.785 ns on a tail transistor. A 1 Tohm shunt on every
@@ -285,7 +401,7 @@ Timestep failure in the vcc ramp at slow_cold
    ``maxord=2`` did not. We kept the shunt because it serves every bench and draws nothing that
    the circuit could notice.
 
-Emitter phase off 180 degrees under mismatch (open)
+Emitter phase off 180 degrees under mismatch (first cut; closed in the second cut)
    In the ``reject`` run, mismatch sample 3 settles with 185.2 degrees between the emitters at
    Vtune = 0.6 V, and the measurement refuses it as not the wanted mode. Its rejection would
    otherwise be fine (the other 15 samples give 27.3 to 51.6 dB). We reran that sample's first
@@ -311,6 +427,12 @@ Emitter phase off 180 degrees under mismatch (open)
    coupled differential inductor would hold the halves closer to antiphase. That is the next
    thing to try, and ``fund_rejection`` stays pending until then.
 
+   Closed in the second cut without the coupled inductor: the core pair is eight Nx = 1
+   instances a side (Q1[8:1], Q2[8:1]) interleaved ABBA in the layout, so the kit's per-instance
+   area errors average over eight draws; the doubler pair is six Nx = 1 instances a side and the
+   tail eight Nx = 4 units a side.
+   The mismatch section lists every sample's phase and rejection.
+
 Tune node kicked below ground at enable (core, second cut)
    With the stack always on, the ``en`` edge pulled the tune nodes to -0.27 V through the DC
    blocks (see the base-bias section). The stack is now gated by ``en``.
@@ -324,8 +446,51 @@ Collector above 1.6 V at fast_hot (doubler and output match, second cut)
    The larger core swing drove the doubler collectors to 1.61 to 1.63 V at fast_hot. The output
    match's drop resistor went from 29 to 32 ohm (1.577 V, ``vce`` at fast_hot).
 
+Disabled core held only by leakage (core, drawn)
+   The first CI run of the drawn design stopped ``modes`` at tt: with ``en`` low the feed, ``ct``
+   and the bases were tied to nothing but leakage, the operating point of the two LO copies
+   failed (gmin and source stepping, then the transient fallback, all failed, with NaN on every
+   core node), and the same deck had passed at slow_cold and fast_hot. Scratch runs of that
+   deck's operating point found it converging or not with a 0.5 C change of temperature, a
+   different gmin or no ``rshunt``, and finding ``ct`` anywhere from 0.40 to 0.43 V when it did.
+   A deck with one LO copy and its kicks switched by G sources converged but then stopped with
+   "Timestep too small" at the ``en`` edge at all three corners, as the B- and G-source kicks
+   had before (ngspice traps below), so it was not kept. An nmos pull-down (MPD,
+   1 / 0.13 um, gated by ``en_b``) now holds the feed, and through RF and the tank ``ct`` and
+   the bases, at vss while disabled. The operating point then converges at once at tt, and
+   ``signoff sim signoff/dband_lo.toml modes --corner tt,slow_cold,fast_hot`` reads t90 of 0.72,
+   1.07 and 0.58 ns, every case at 179.9 to 180.1 degrees. ``vce`` at slow_cold and fast_hot is
+   unchanged (oxide 1.478 V, collector 1.577 V).
+
+Planted faults
+--------------
+
+Each ``[[fault]]`` is a patch that signoff applies to a copy, aimed at a row the design meets:
+``doubler_r1_via.patch`` (a via left out of the doubler's layout, caught by LVS),
+``interstage_cap_width.patch`` (the interstage caps entered too narrow, caught by ``lo_p2_tt``)
+and ``bias_diode_fingers.patch`` (MB drawn and entered with a quarter of its fingers, caught by
+``phase_noise``). The third was first a tune feed ten times too long. In scratch runs of
+``model`` at tt on a patched copy, that feed made the bench refuse its run for a frequency drift of
+-0.101% (the 1 kohm feed slows the tune nodes' recovery from ``en``), so the row failed without a
+figure; three times too long gave -80.49 dBc/Hz, better than the design, because the larger feed
+loads the tank less and the swing grows (0.343 V at the base against 0.310 V) while the feeds'
+own term only rose from -93.0 to -89.6. MB with a quarter of its fingers moves the noise at
+``ct`` from 319 to 475 ohm and the row to -79.61 dBc/Hz (``signoff sim ... model --corner tt`` of
+the patched copy); an eighth of its fingers broke the layout's DRC.
+
 Measurement and bench faults
 ----------------------------
+Core noise grouped by instance name on the extracted core
+   The model bench sorts each device's noise into groups by its instance name, and takes the
+   core pair and the tail at the emitter and every other group at the base. The extracted core
+   names its devices X0, X1, ..., so its pair fell into the bias group and was taken at the base:
+   every ``phase_noise`` figure of the extracted core before this fix is wrong (-80.78 dBc/Hz in
+   the last whole ``signoff run``, -80.58 in ``signoff sim ... model --corner tt``, both reading
+   0% from the core pair). The core's devices are now grouped by their connections (an npn13G2
+   on a base is the pair, a MOS gated by a base or a cap_cmim on a tune node the varactor, an
+   rppd on a tune node the feed), read from the netlist that the runs include, with unit cases of
+   both netlist forms.
+
 Grounded emitter shorts in the model bench
    Shorting each emitter to ground for the noise current picks up the other half's noise and
    grounds ``ct`` through the other inductor. The bench shorts the emitters to each other and
@@ -339,10 +504,12 @@ A unit test read the product's tank inductance
 
 
 Start-up cases read off the wrong copy
-   The start-up deck runs three copies of the LO (``xlo``, ``xlo_cm``, ``xlo_dm``), but the
+   The start-up deck ran three copies of the LO (``xlo``, ``xlo_cm``, ``xlo_dm``), but the
    post-processing read ``xlo`` columns for every case, so the common-mode and differential cases
    failed with a missing column. Each case is now read off the copy whose kick it names, and the
-   emitter phase of each case is printed.
+   emitter phase of each case is printed. Since then the kicked copies run in their own deck
+   (``modes``, row ``startup_modes``), so that the slow_cold ``startup_time`` row, which needs only
+   the noise cases, does not simulate them.
 
 140 GHz search stepped the wrong way
    The reject search took its second point at 0.4 V whenever the first run was below 140 GHz,

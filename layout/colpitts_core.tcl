@@ -23,6 +23,8 @@ set mi2_l 0.13u
 set ms_w 20u
 set ms_l 0.13u
 set ms_ng 10
+set mpd_w 1u
+set mpd_l 0.13u
 set rf_w 5.5u
 set rf_l 2.5u
 set mb_w 2880u
@@ -162,6 +164,7 @@ proc draw {} {
     pcell ms pmos w=$::ms_w l=$::ms_l ng=$::ms_ng
     pcell mi1 pmos w=$::mi1_w l=$::mi1_l ng=1
     pcell mi2 nmos w=$::mi2_w l=$::mi2_l ng=1
+    pcell mpd nmos w=$::mpd_w l=$::mpd_l ng=1
     lassign [lindex $pcell(mv,activ) 0] - - - mv_length
     pcell tune_tap ntap1 w=1u l=${mv_length}u
     load colpitts_core
@@ -491,6 +494,24 @@ proc draw {} {
     rect m1 [expr {$x - 0.13}] [expr {$switch_top - 1.25}] [expr {$x + 0.13}] [expr {$switch_top - 0.25}]
     rect psc [expr {$x - 0.08}] [expr {$switch_top - 1.2}] [expr {$x + 0.08}] [expr {$switch_top - 0.3}]
 
+    # MPD right of the n-well pulls feed to vss with en low: drain to feed's Metal2 run, gate
+    # to en_b over the switch in Metal3, source up to the substrate ring (drawn below)
+    set mpd_x [expr {$vcc_tap_x + 1.24 + 2.0}]
+    lassign [mos core_mpd $mpd_x $switch_top [um $::mpd_w] [um $::mpd_l] 1] - mpd_sources mpd_drains
+    set link_x [expr {[lindex $mpd_drains 0] + 1.1}]
+    set drain_mid [expr {($drain_y1 + $drain_y2) / 2}]
+    rect m1 [lindex $mpd_drains 0] $drain_y1 [expr {$link_x + 0.2}] $drain_y2
+    stack $link_x $drain_mid 1 2 1 1
+    rect m2 [expr {$feed_x - 0.2}] [expr {$rf_far_y - 0.2}] [expr {$link_x + 0.2}] [expr {$rf_far_y + 0.2}]
+    rect m2 [expr {$link_x - 0.2}] [expr {$rf_far_y - 0.2}] [expr {$link_x + 0.2}] $drain_mid
+    set en_b_y [expr {$switch_top + 1.6}]
+    rect m1 [expr {$ms_x - 1.2}] $drain_y2 [expr {$ms_x - 0.9}] $en_b_y
+    stack [expr {$ms_x - 1.05}] $en_b_y 1 3 1 1
+    rect m1 [expr {$mpd_x - 1.07}] [expr {$switch_top + 0.2}] [expr {$mpd_x - 0.67}] $en_b_y
+    stack [expr {$mpd_x - 0.87}] $en_b_y 1 3 1 1
+    rect m3 [expr {$ms_x - 1.25}] [expr {$en_b_y - 0.2}] [expr {$mpd_x - 0.67}] [expr {$en_b_y + 0.2}]
+    set mpd_source [lindex $mpd_sources 0]
+
     # supply rails under the switch, vcc up from the spine
     set vcc_y2 [expr {$pmos_bottom - 0.31}]
     set vcc_y1 [expr {$vcc_y2 - 0.4}]
@@ -528,6 +549,7 @@ proc draw {} {
         rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
     label_at vss m1 0 $ring_bottom_y
+    rect m1 $mpd_source $switch_top [expr {$mpd_source + 0.16}] $ring_top_y
 
     # vss taps: QB emitters, the switch's rail, CV and CM bottom plates
     rect m3 [expr {-$ring_x}] [expr {$qb_y - 0.5}] $ring_x [expr {$qb_y + 0.5}]

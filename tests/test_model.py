@@ -9,6 +9,7 @@ from dband_lo.measure import MeasurementError
 from dband_lo.model import (
     at_output_dbc,
     colpitts_half,
+    core_device_groups,
     device_noise,
     fm,
     group_noise,
@@ -23,7 +24,7 @@ from dband_lo.model import (
     tank_inductance,
     thermal_density,
 )
-from dband_lo.model_bench import GROUPS, across_deck, emitter_deck
+from dband_lo.model_bench import across_deck, emitter_deck, noise_groups
 
 CASES = Path(__file__).parent / "cases"
 TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
@@ -208,7 +209,7 @@ def test_device_totals_and_groups():
     # the sources under each device are left out: 16 + 0 + 4 + 4 + 1 + 0 = 25 (e-22), the spectrum squared
     assert sum(devices.values()) == pytest.approx(2.5e-21, rel=1e-9)
     assert devices["q.xlo.xcore.xq1[1].qnpn13g2"] == pytest.approx(1.6e-21, rel=1e-9)
-    groups = group_noise(devices, GROUPS)
+    groups = group_noise(devices, noise_groups((CASES / "core_schematic.spice").read_text()))
     # core 16, tail 4, tank 4, feed 1 (e-22)
     assert groups["core"] == pytest.approx(1.6e-21, rel=1e-9)
     assert groups["tail"] == pytest.approx(4e-22, rel=1e-9)
@@ -243,7 +244,7 @@ def test_noise_print_from_the_wrong_plot_fails(tmp_path):
 
 def test_unknown_device_fails():
     with pytest.raises(MeasurementError, match="no noise group"):
-        group_noise({"q.xlo.xnew.xq9.qnpn13g2": 1e-22}, GROUPS)
+        group_noise({"q.xlo.xnew.xq9.qnpn13g2": 1e-22}, noise_groups((CASES / "core_schematic.spice").read_text()))
 
 
 # Tank inductance
@@ -296,3 +297,49 @@ def test_across_deck_shorts_the_pair_to_each_other():
     lines = across_deck(("xlo.base_p", "xlo.base_n"), 0.7, 70e9, "h", "c").splitlines()
     assert "vshort xlo.base_p xlo.base_n dc 0" in lines
     assert any(line.startswith("noise v(sense) vtune_drive lin 1 7e+10 7e+10 1") for line in lines)
+
+
+# Core noise groups by connection
+
+def test_core_groups_from_the_schematic_netlist():
+    groups = core_device_groups((CASES / "core_schematic.spice").read_text())
+    assert groups == {
+        "xms": "bias", "xrf": "bias", "xmb": "bias", "xqb[1]": "bias", "xq1[1]": "core", "xq2[1]": "core",
+        "xmv1": "varactor", "xcb1": "varactor", "xrt1": "feed",
+    }
+
+
+def test_core_groups_from_the_extracted_netlist():
+    # the same devices named X0, X1, ...; the pmos diode X0 (gate on diode) is bias, not varactor,
+    # and the QB diode X230 (base on diode) is bias, not core
+    groups = core_device_groups((CASES / "core_extracted.spice").read_text())
+    assert groups == {
+        "x0": "bias", "x1": "varactor", "x21": "bias", "x58": "feed", "x82": "varactor", "x157": "bias",
+        "x198": "core", "x230": "bias",
+    }
+
+
+def test_extracted_core_noise_lands_in_its_groups():
+    groups = noise_groups((CASES / "core_extracted.spice").read_text())
+    devices = {
+        "q.xlo.xcore.x198.qnpn13g2": 4e-22, "q.xlo.xcore.x230.qnpn13g2": 1e-22,
+        "n.xlo.xcore.x1.nsg13_lv_pmos": 2e-23, "n.xlo.xcore.x58.nr1": 3e-23, "n.xlo.xcore.x0.nsg13_lv_pmos": 5e-23,
+        "q.xlo.xtail.xqp[1].qnpn13g2": 7e-22,
+    }
+    sums = group_noise(devices, groups)
+    assert sums["core"] == pytest.approx(4e-22)
+    assert sums["bias"] == pytest.approx(1.5e-22)
+    assert sums["varactor"] == pytest.approx(2e-23)
+    assert sums["feed"] == pytest.approx(3e-23)
+    assert sums["tail"] == pytest.approx(7e-22)
+    # x1 must not catch x198 or x19, nor x19 catch x198
+    assert group_noise({"q.xlo.xcore.x19.qnpn13g2": 1.0}, groups)["bias"] == 1.0
+
+
+def test_core_groups_need_the_core():
+    with pytest.raises(MeasurementError, match="no .subckt colpitts_core"):
+        core_device_groups((CASES / "core_schematic.spice").read_text().replace("colpitts_core", "other_cell"))
+    with pytest.raises(MeasurementError, match="no npn13G2"):
+        core_device_groups(".subckt colpitts_core a b\nX1 a b c rppd w=1u l=1u\n.ends\n")
+    with pytest.raises(MeasurementError, match="no nodes"):
+        core_device_groups(".subckt colpitts_core a b\nX1 w=1u\n.ends\n")

@@ -3,6 +3,7 @@
 import pytest
 
 from dband_lo.measure import MeasurementError
+from dband_lo import reject
 from dband_lo.reject import deck_text, next_vtune
 
 
@@ -41,3 +42,27 @@ def test_deck_text_sets_vtune_and_includes_the_run(tmp_path):
     lines = text.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert any(line.split()[:4] == ["vtune_drive", "tune_drive", "0", "0.681500"] for line in lines)
+
+
+def test_refine_steps_until_within_the_tolerance(monkeypatch):
+    # a made-up curve of 30 GHz/V through 140 GHz at 0.5 V; runs at 0.3 V (134) and 0.4 V (137)
+    calls = []
+
+    def fake(folder, name, vtune, header, netlist):
+        calls.append(name)
+        return {"fout_ghz": 140.0 + 30.0 * (vtune - 0.5)}
+
+    monkeypatch.setattr(reject, "simulate", fake)
+    runs = [(0.3, {"fout_ghz": 134.0}), (0.4, {"fout_ghz": 137.0})]
+    new = reject.refine(None, "h", "n", runs, "model", 3)
+    assert calls == ["model_3"]
+    assert new[-1][0] == pytest.approx(0.5)
+
+
+def test_refine_gives_up_after_its_count(monkeypatch):
+    # a curve that jumps across 140 GHz and never comes within 0.5 GHz of it
+    monkeypatch.setattr(reject, "simulate",
+                        lambda folder, name, vtune, header, netlist: {"fout_ghz": 138.0 if vtune < 0.5 else 142.0})
+    runs = [(0.3, {"fout_ghz": 138.0}), (0.7, {"fout_ghz": 142.0})]
+    with pytest.raises(MeasurementError, match="search ended"):
+        reject.refine(None, "h", "n", runs, "model", 2)

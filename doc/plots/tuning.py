@@ -34,7 +34,7 @@ def main(run=Path("build/signoff/dband_lo/spec/tune"), out=Path("doc/plots/tunin
     bottom.axhline(-10, color="0.5", linestyle="--")
     bottom.set_ylabel("P2 into 50 ohm (dBm)")
     bottom.set_xlabel("Vtune (V)")
-    figure.suptitle("dband_lo tuning, schematic", fontsize=10)
+    figure.suptitle("dband_lo tuning, core and doubler extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
 

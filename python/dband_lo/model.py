@@ -263,6 +263,65 @@ def device_noise(values):
     return devices
 
 
+# Core devices by connection. A netlist extracted from the layout names its devices X0, X1, ...,
+# so the core's devices are told apart by what they connect to, the same way in either netlist.
+
+CORE_CELL = "colpitts_core"
+CORE_BASES = {"base_p", "base_n"}
+CORE_TUNES = {"tune_p", "tune_n"}
+
+
+def subckt_instances(text, cell):
+    """Each X instance of one .subckt as (name, nodes, model), lower case, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, inside, instances = False, False, []
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            if len(positional) < 2:
+                raise MeasurementError(f"instance {words[0]} of {cell} has no nodes and model: {line!r}")
+            instances.append((words[0], positional[:-1], positional[-1]))
+    if not found:
+        raise MeasurementError(f"no .subckt {cell} in the netlist")
+    if not instances:
+        raise MeasurementError(f".subckt {cell} has no instances")
+    return instances
+
+
+def core_device_groups(text, cell=CORE_CELL):
+    """Each device of the core in its noise group: core (an npn13G2 on a base), varactor (a MOS gated
+    by a base, or a cap_cmim on a tune node), feed (an rppd on a tune node) or bias (the rest)."""
+    groups = {}
+    for name, nodes, model in subckt_instances(text, cell):
+        if model == "npn13g2" and nodes[1] in CORE_BASES:
+            groups[name] = "core"
+        elif model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[1] in CORE_BASES:
+            groups[name] = "varactor"
+        elif model == "cap_cmim" and CORE_TUNES & set(nodes):
+            groups[name] = "varactor"
+        elif model == "rppd" and CORE_TUNES & set(nodes):
+            groups[name] = "feed"
+        else:
+            groups[name] = "bias"
+    if "core" not in groups.values():
+        raise MeasurementError(f"no npn13G2 of {cell} sits on {sorted(CORE_BASES)}")
+    return groups
+
+
 def group_noise(devices, groups):
     """Device densities summed into groups, given as (name, pattern) with the first match winning."""
     sums = {name: 0.0 for name, _ in groups}

@@ -3,7 +3,9 @@
 import json
 import math
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -11,6 +13,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from .measure import MeasurementError  # noqa: E402
 from .model import (  # noqa: E402
     OFFSET_HZ,
+    core_device_groups,
     device_noise,
     group_noise,
     load_inputs,
@@ -23,7 +26,7 @@ from .model import (  # noqa: E402
     thermal_density,
 )
 from .post import emit  # noqa: E402
-from .reject import ROOT, TARGET_GHZ, VTUNE_RANGE, run_deck, search, simulate  # noqa: E402
+from .reject import ROOT, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, refine, run_deck, simulate, within  # noqa: E402
 
 TOP = ROOT / "spice" / "dband_lo.spice"
 LOW_HZ = 1e6
@@ -40,17 +43,29 @@ VTUNE = "vtune"
 # node is taken to move an equal share of K.
 TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
 
-# Device groups for the noise shares, first match wins
-GROUPS = (
-    ("core", r"xlo\.xcore\.xq[12]\b"),
+# Device groups for the noise shares, first match wins; the core's groups list its devices by
+# connection (model.core_device_groups), so that the extracted core groups like its schematic
+OTHER_GROUPS = (
     ("tail", r"xlo\.xtail\."),
     ("tank", r"xlo\.xtank_"),
-    ("varactor", r"xlo\.xcore\.x(mv|cb)"),
-    ("feed", r"xlo\.xcore\.xrt"),
     ("bias", r"xlo\.xcore\."),
     ("doubler", r"xlo\.x(match|doubler|out)\."),
     ("bench", r"^[^.]*$"),
 )
+
+
+def noise_groups(netlist_text):
+    """The (group, pattern) list for group_noise, from the netlist that the runs include."""
+    core = core_device_groups(netlist_text)
+
+    def devices(group):
+        names = sorted(re.escape(name) for name, found in core.items() if found == group)
+        return r"(^|\.)xlo\.xcore\.(" + "|".join(names) + r")(\.|$)" if names else r"(?!)"
+
+    named = tuple((group, devices(group)) for group in ("core", "varactor", "feed"))
+    return named[:1] + OTHER_GROUPS[:2] + named[1:] + OTHER_GROUPS[2:]
+
+
 EMITTER_GROUPS = ("core", "tail")
 
 
@@ -139,14 +154,36 @@ def shares(prefix, groups):
 
 # Bench
 
+def together(folder, jobs, header, netlist):
+    """Whole-LO runs given as (name, vtune), one ngspice process each, all at once; a failure of any
+    fails the bench."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [(volts, pool.submit(simulate, folder, name, volts, header, netlist)) for name, volts in jobs]
+        return [(volts, future.result()) for volts, future in futures]
+
+
+def sides(vtune, runs):
+    """The two slope points beside vtune, clamped to the range, that no run has taken yet."""
+    points = [min(max(vtune + step, VTUNE_RANGE[0]), VTUNE_RANGE[1]) for step in (-SLOPE_STEP_V, SLOPE_STEP_V)]
+    return [volts for volts in points if all(abs(volts - done) > 1e-4 for done, _ in runs)]
+
+
 def tuning(folder, header, netlist):
-    """The 140 GHz run by the reject bench's search, and the local K from one more run each side."""
-    runs = search(folder, header, netlist, prefix="model")
-    vtune, found = runs[-1]
-    for index, step in enumerate((-SLOPE_STEP_V, SLOPE_STEP_V)):
-        volts = min(max(vtune + step, VTUNE_RANGE[0]), VTUNE_RANGE[1])
-        if all(abs(volts - done) > 1e-4 for done, _ in runs):
-            runs.append((volts, simulate(folder, f"model_slope_{index}", volts, header, netlist)))
+    """The 140 GHz run and the local K from one more run each side.
+
+    The reject bench's first starting point runs together with its two slope points. If it is not
+    within the tolerance of 140 GHz, the reject search goes on from those three runs, and the
+    slope points of the run that is then run together.
+    """
+    first = START_VTUNE[0]
+    runs = together(folder, [("model_0", first)] + [(f"model_slope_{index}", volts)
+                                                    for index, volts in enumerate(sides(first, []))], header, netlist)
+    vtune, found = runs[0]
+    if not within(runs[0]):
+        runs += refine(folder, header, netlist, runs, "model", 1)
+        vtune, found = runs[-1]
+        runs += together(folder, [(f"model_slope_{index + 2}", volts)
+                                  for index, volts in enumerate(sides(vtune, runs))], header, netlist)
     gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
     return vtune, found, gain
 
@@ -166,29 +203,33 @@ def low_frequency(folder, vtune, header, netlist, kelvin):
     return {name: levels[f"v({net})"] for name, net in EMITTERS.items()}, ohms
 
 
-def each_emitter(folder, vtune, levels, frequency, header, netlist):
+def each_emitter(folder, vtune, levels, frequency, header, netlist, groups):
     """Noise current into each emitter shorted to ground, with its groups' shares."""
     place = folder / "model_emitters"
     run_deck(place, emitter_deck(vtune, levels, frequency, header, netlist), "in the emitter noise deck")
     check_shorts(place / "shorts.txt", len(EMITTERS))
     figures = {}
     for name in EMITTERS:
-        groups = group_noise(device_noise(read_noise_print(place / f"{name}.txt", frequency)), GROUPS)
-        figures[f"{name}_noise_a2hz"] = sum(groups.values())
-        figures.update(shares(name, groups))
+        sums = group_noise(device_noise(read_noise_print(place / f"{name}.txt", frequency)), groups)
+        figures[f"{name}_noise_a2hz"] = sum(sums.values())
+        figures.update(shares(name, sums))
     return figures
 
 
-def one_half(folder, where, vtune, frequency, header, netlist):
+def one_half(folder, where, vtune, frequency, header, netlist, groups):
     """One half's noise current at its emitters or bases, by device group."""
     place = folder / f"model_{where}"
     run_deck(place, across_deck(PAIRS[where], vtune, frequency, header, netlist), f"in the {where} noise deck")
     check_shorts(place / "shorts.txt", 1)
     spectrum = read_noise_print(place / "across.txt", frequency)
-    return {name: 2 * value for name, value in group_noise(device_noise(spectrum), GROUPS).items()}
+    return {name: 2 * value for name, value in group_noise(device_noise(spectrum), groups).items()}
 
 
 def run(folder, header, netlist, kelvin):
+    try:
+        groups = noise_groups(Path(netlist).read_text())
+    except OSError as error:
+        raise MeasurementError(f"the netlist can't be read: {error}") from error
     vtune, found, gain = tuning(folder, header, netlist)
 
     # base capacitance from the fundamental; the emitter sits on the C1, C2 divider, so Ve = n Vb
@@ -202,10 +243,10 @@ def run(folder, header, netlist, kelvin):
 
     levels, ohms = low_frequency(folder, vtune, header, netlist, kelvin)
     figures.update({f"{name}_noise_ohm": value for name, value in ohms.items()})
-    figures.update(each_emitter(folder, vtune, levels, fundamental, header, netlist))
+    figures.update(each_emitter(folder, vtune, levels, fundamental, header, netlist, groups))
 
     # the model takes the core and tail at the emitter, and every other source at the base
-    half = {where: one_half(folder, where, vtune, fundamental, header, netlist) for where in PAIRS}
+    half = {where: one_half(folder, where, vtune, fundamental, header, netlist, groups) for where in PAIRS}
     for where, groups in half.items():
         figures[f"{where}_half_noise_a2hz"] = sum(groups.values())
         figures.update(shares(f"{where}_half", groups))

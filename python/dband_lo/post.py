@@ -142,10 +142,17 @@ def run_tune(folder, args):
                    f"base {point['vb_v']:.3f} V, doubler base {point['vdrive_v']:.3f} V")
         print(f"tune point {index}: {summary}", file=sys.stderr)
 
-    # The span rows still hold when the power row cannot be measured
-    emit({"fout_min_ghz": min(fout), "fout_max_ghz": max(fout)})
-    emit({"p2_min_dbm": span_minimum(fout, p2, *SPAN_GHZ)})
-    return {**band_edge_power(fout, p2), **tuning_gain(fout, args.step)}
+    # A failed post voids every figure it printed, so a figure that cannot be measured is left
+    # out with its reason, and its row then fails as not measured while the span rows keep theirs
+    figures = {"fout_min_ghz": min(fout), "fout_max_ghz": max(fout)}
+    for name, measure in (("p2_min_dbm", lambda: {"p2_min_dbm": span_minimum(fout, p2, *SPAN_GHZ)}),
+                          ("band-edge power", lambda: band_edge_power(fout, p2)),
+                          ("tuning gain", lambda: tuning_gain(fout, args.step))):
+        try:
+            figures.update(measure())
+        except MeasurementError as error:
+            print(f"tune: no {name}: {error}", file=sys.stderr)
+    return figures
 
 
 def band_edge_power(fout, p2):

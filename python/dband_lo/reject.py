@@ -9,13 +9,13 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from .measure import MeasurementError  # noqa: E402
-from .post import emit, lo_figures  # noqa: E402
+from .post import TARGET_GHZ, emit, lo_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 LO_DECK = ROOT / "benches" / "lo.sp"
-TARGET_GHZ = 140.0
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
+# The first run sits at the extracted tt curve's 140 GHz point, so most samples need one run
 START_VTUNE = (0.485, 0.55)
 SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
@@ -75,21 +75,35 @@ def next_vtune(points):
     return guess
 
 
+def within(run):
+    return abs(run[1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ
+
+
+def refine(folder, header, netlist, runs, prefix, first):
+    """Steps from next_vtune after the given runs (named from index first) until fout is within
+    the tolerance, at most SEARCH_RUNS runs. Returns the new runs, the one within the tolerance last."""
+    points = [(volts, figures["fout_ghz"]) for volts, figures in runs]
+    new = []
+    for index in range(first, first + SEARCH_RUNS):
+        vtune = next_vtune(points)
+        new.append((vtune, simulate(folder, f"{prefix}_{index}", vtune, header, netlist)))
+        points.append((vtune, new[-1][1]["fout_ghz"]))
+        if within(new[-1]):
+            return new
+    raise MeasurementError(f"search ended at {points[-1][1]:.2f} GHz after {len(runs) + len(new)} runs")
+
+
 def search(folder, header, netlist, prefix="reject"):
     """Runs at the two starting points, then steps from next_vtune until fout is within the tolerance.
 
     Returns every run as (vtune, figures), the one within the tolerance last.
     """
     runs = []
-    for index in range(len(START_VTUNE) + SEARCH_RUNS):
-        if index < len(START_VTUNE):
-            vtune = START_VTUNE[index]
-        else:
-            vtune = next_vtune([(volts, figures["fout_ghz"]) for volts, figures in runs])
+    for index, vtune in enumerate(START_VTUNE):
         runs.append((vtune, simulate(folder, f"{prefix}_{index}", vtune, header, netlist)))
-        if abs(runs[-1][1]["fout_ghz"] - TARGET_GHZ) <= TOLERANCE_GHZ:
+        if within(runs[-1]):
             return runs
-    raise MeasurementError(f"search ended at {runs[-1][1]['fout_ghz']:.2f} GHz after {len(runs)} runs")
+    return runs + refine(folder, header, netlist, runs, prefix, len(runs))
 
 
 def main():
