@@ -28,8 +28,8 @@ from scratch AC runs of one device at 70 GHz with its gate at the base level:
 The pmos varactor's C(V) midpoint at typical sits near the bottom of the 0.4 to 0.8 V window
 (row ``cv_midpoint``), and the curve is flat above about 0.8 V. At fast_hot the base sits lower
 (about 1.09 V) and the swing is largest, so above Vtune = 1.0 V the gate swings far enough below the
-tune node to start inverting the channel, and the tuning curve folds back by about 3.5 GHz between
-1.0 and 1.2 V (``tune`` at fast_hot). The span rows are not affected, since 134 to 146 GHz lies
+tune node to start inverting the channel, and the tuning curve folds back from 154.15 to
+151.02 GHz between 1.0 and 1.2 V (``tune`` at fast_hot in the CI run of commit 36554e0). The span rows are not affected, since 134 to 146 GHz lies
 well below the fold at that corner, but a PLL using the top 0.2 V at fast_hot would see the slope
 change sign. The datasheet must state it.
 
@@ -69,6 +69,11 @@ pull against each other:
   stays under 1.5 V, because the slow_cold swing is the smallest. The price is a corner spread of
   the tuning curve, since the varactor sees the base level (the curve moves by about K times
   0.1 V between corners).
+  The plan's budget of base DC plus swing at most 1.45 V is not kept either: ``lo`` at Vtune =
+  0.6 V reads a base peak of 1.569 V at slow_cold, 1.509 V at tt and 1.417 V at fast_hot (CI run
+  of commit 36554e0). That budget was set for an oxide that sees the whole base voltage; the pmos
+  varactor's oxide sees the base minus the tune node, and ``varactor_oxide`` reads 1.478 V at
+  worst, so the row it served is met.
 
 Tail mirror
 -----------
@@ -138,7 +143,8 @@ tt when the core's layout key was added (40 pH tank), and the extracted tuning r
 26 to 22 GHz. Between slow_cold and fast_hot the curve moves by about 6.5%, of which about half is
 the base level moving the varactor. With a 22 GHz range that leaves about 1 GHz at each end of the
 span rows. The local K at 140 GHz is about 29 GHz/V against an average of 18 GHz/V over the whole
-range (ratio 1.56, the plan asked for 1.1), because the pmos curve is flat above 0.8 V.
+range (ratio 1.56, the plan asked for 1.1), because the pmos curve is flat above 0.8 V. The
+CI run of commit 36554e0 reads 33.3 against 18.8 GHz/V at tt, a ratio of 1.77.
 
 Spread by cause
 ---------------
@@ -254,9 +260,32 @@ mismatch`` draws them at slow_cold and fast_hot. Each sample searches Vtune for 
 ``reject`` bench and prints the fundamental's rejection below the second harmonic and the phase
 between the emitters, which every bench holds to 180 +- 5 degrees.
 
-At tt (@TTRUN@):
+At tt (``.ci/run`` of commit 36554e0; the search takes one run where the sample lands within 0.5 GHz of
+140 GHz at Vtune = 0.485 V, and three otherwise):
 
-@TTTABLE@
+======  ===========  =============  ========  =====
+sample  phase (deg)  rejection, dB  Vtune, V  runs
+======  ===========  =============  ========  =====
+1       179.70       47.3           0.469     3
+2       179.98       54.2           0.485     1
+3       179.91       47.2           0.485     1
+4       179.94       56.0           0.485     1
+5       179.91       38.1           0.485     1
+6       180.72       46.6           0.485     1
+7       179.45       43.2           0.485     1
+8       180.77       45.6           0.458     3
+9       180.62       40.4           0.485     1
+10      181.08       37.6           0.485     1
+11      180.07       48.2           0.504     3
+12      180.33       37.6           0.485     1
+13      180.68       44.7           0.485     1
+14      179.33       48.2           0.485     1
+15      180.03       43.4           0.485     1
+16      179.62       54.4           0.522     3
+======  ===========  =============  ========  =====
+
+All 16 give a value; the worst rejection is 37.6 dB (sample 12) and the phases lie within
+179.33 to 181.08 degrees.
 
 At slow_cold and fast_hot (``make mismatch JOBS=4`` of the committed design, 63 minutes; all 32
 samples gave a value, none failed):

@@ -124,7 +124,7 @@ extracted layouts, unless a row names another run.
      - serious
      - Steep K at 140 GHz and a noisy ``ct``.
      - pmos varactor, 140 GHz placed on its gentler part; ``ct`` on the stack itself.
-     - ``tune`` prints K at 140 GHz against the average (1.5, the plan asked for 1.1); ``model``
+     - ``tune`` prints K at 140 GHz against the average (1.77 at tt in CI, the plan asked for 1.1); ``model``
        prints the ``ct`` noise. Both targets of the plan are missed, and the row they serve is met.
      - row met, targets missed
    * - T3
@@ -146,8 +146,11 @@ extracted layouts, unless a row names another run.
      - serious
      - Oxide, base level and tail headroom are one budget.
      - pmos varactor (oxide sees base minus tune node), gated stack, base tracking Vbe.
-     - ``varactor_oxide`` at every corner and ``tail_vce_min_v`` in ``lo``.
-     - closed
+     - ``varactor_oxide`` at every corner (1.478 V at slow_cold) and ``tail_vce_min_v`` in ``lo``
+       (0.34 V at slow_cold). The plan's flat base and its 1.45 V budget for base DC plus swing are
+       not kept (base peak 1.57 V at slow_cold), because the oxide no longer sees the base alone
+       (design notes, base bias).
+     - row met, budget not kept
 
 The specification also asks for a measurement of our own of the latch-up tie rule (LU.b) and of
 the wide-metal spacing rules. Both are in the kit's DRC deck that ``signoff run`` applies to each

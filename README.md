@@ -29,7 +29,45 @@ emitters are not 180 +- 5 degrees apart.
 
 ## Results
 
-@RESULTS@
+Two runs give the figures below. **Extracted**: `.ci/run` of commit 36554e0 on a clean clone,
+where every whole-LO row runs with `colpitts_core` and `push_push_doubler` simulated from their
+extracted layouts and the other three cells from their schematics (CI wall time 1691 s on
+8 cores). **Schematic**: `signoff sim signoff/dband_lo.toml lo tune startup vce model --schematic`
+of commit 99d02e8, which differs only by the disabled pull-down MPD (off while the LO runs).
+Benches that run was not given say "not run". The tank is centred for the extracted cells, so the
+schematic tunes about 10% high. Figures are the worst over the row's corners; the last line of
+`signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the two unmet rows in `signoff/pending`.
+
+| row | limit | schematic | extracted |
+|---|---|---|---|
+| `lo_fout_tt`, fout at Vtune = 0.6 V | 110 to 170 GHz | 158.48 GHz | 143.66 GHz |
+| `lo_p2_tt`, P2 at Vtune = 0.6 V | at least -10 dBm | -2.75 dBm | -2.69 dBm |
+| `lo_p2`, three corners | at least -10 dBm | -5.33 dBm (slow_cold) | -5.17 dBm (slow_cold) |
+| `span_low` | at most 134 GHz | 143.6 GHz (fast_hot), missed | 132.52 GHz (fast_hot) |
+| `span_high` | at least 146 GHz | 162.02 GHz (slow_cold) | 146.34 GHz (slow_cold) |
+| `p2_span`, 134 to 146 GHz | at least -10 dBm | -3.45 dBm at slow_cold; tt and fast_hot gave no value (they do not reach 134 GHz) | -9.12 dBm (slow_cold) |
+| `fund_rejection`, 16 mismatch samples at tt | at least 15 dB | not run | 37.55 dB (sample 12) |
+| `startup_time`, slow_cold | at most 2 ns | 0.98 ns | 1.02 ns |
+| `startup_modes`, kicks at three corners | at most 2 ns | not run | 1.07 ns (slow_cold) |
+| `vce_peak` | at most 1.6 V | 1.5765 V (fast_hot) | 1.5765 V (fast_hot) |
+| `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4781 V (slow_cold) |
+| `dc_power`, tt | at most 60 mW | 47.71 mW | 47.35 mW |
+| `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.20 dBc/Hz |
+| `model_agreement` | at most 2% | not built | not built (pending, issue of the model) |
+| `cv_midpoint`, tt | 0.4 to 0.8 V | not run | 0.403 V |
+| `cv_monotonic` | monotonic at every corner | not run | folds above 1.1 V at fast_hot (pending) |
+| `startup_kick_size` | at least 10.5 uA | not run | 10.70 uA (fast_hot) |
+| stretch: span at tt | 128 to 152 GHz | 138.0 to 167.6 GHz | 127.98 to 150.50 GHz (top missed) |
+| stretch: phase noise | at most -86 dBc/Hz | -81.95, missed | -80.20, missed |
+
+The phase-noise terms of the extracted run: devices -83.92, tank -90.95, FM from `ct` -84.97
+(319 ohm of noise at 1 MHz), tune feeds -93.03 and the 100 ohm driver -90.00 dBc/Hz, at a local K
+of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, 92 s in the CI run.
+
+![Tuning](doc/plots/tuning.png)
+
+The tuning plot is drawn by `python3 doc/plots/tuning.py` (matplotlib, the `plot` extra of
+`pyproject.toml`) from the `tune` logs of that CI run.
 
 ## Use
 
