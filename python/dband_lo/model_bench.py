@@ -62,8 +62,8 @@ def noise_groups(netlist_text):
         names = sorted(re.escape(name) for name, found in core.items() if found == group)
         return r"(^|\.)xlo\.xcore\.(" + "|".join(names) + r")(\.|$)" if names else r"(?!)"
 
-    named = tuple((group, devices(group)) for group in ("core", "varactor", "feed"))
-    return named[:1] + OTHER_GROUPS[:2] + named[1:] + OTHER_GROUPS[2:]
+    # the core's own groups name exact devices, so they come first, ahead of bias
+    return tuple((group, devices(group)) for group in ("core", "varactor", "feed")) + OTHER_GROUPS
 
 
 EMITTER_GROUPS = ("core", "tail")
@@ -247,9 +247,9 @@ def run(folder, header, netlist, kelvin):
 
     # the model takes the core and tail at the emitter, and every other source at the base
     half = {where: one_half(folder, where, vtune, fundamental, header, netlist, groups) for where in PAIRS}
-    for where, groups in half.items():
-        figures[f"{where}_half_noise_a2hz"] = sum(groups.values())
-        figures.update(shares(f"{where}_half", groups))
+    for where, sums in half.items():
+        figures[f"{where}_half_noise_a2hz"] = sum(sums.values())
+        figures.update(shares(f"{where}_half", sums))
     emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
     base = sum(value for name, value in half["base"].items() if name not in EMITTER_GROUPS)
     figures["rp_ohm"] = thermal_density(1.0, kelvin) / base
