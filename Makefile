@@ -2,7 +2,7 @@ CELLS := colpitts_core tail_mirror interstage_match push_push_doubler output_mat
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout setup lo test crossings mismatch clean
+.PHONY: all netlists layout setup lo test crossings mismatch pushing plots clean
 
 all: netlists layout
 
@@ -53,6 +53,15 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	signoff sim signoff/dband_lo.toml reject --corner slow_cold,fast_hot --samples 16 -j $(JOBS) --out build/sweeps/mismatch
+
+pushing: netlists layout
+	signoff sim signoff/sweeps/supply.toml lo --corner tt_low,tt_high -j 2 --out build/sweeps/pushing
+
+# Datasheet plots from the last signoff run of dband_lo (make test)
+RUN := build/signoff/dband_lo/spec
+plots:
+	python3 doc/plots/tuning.py $(RUN)/tune
+	PYTHONPATH=python python3 doc/plots/waves.py $(RUN)/lo/tt/lo.dat $(RUN)/startup/slow_cold/startup_vt0.dat
 
 clean:
 	rm -rf build

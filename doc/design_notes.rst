@@ -133,6 +133,54 @@ plan's aim of -82 is not reached. The two largest terms are the devices and the 
 a quieter ``ct`` needs a longer MB, which raises the base level and the varactor oxide (base-bias
 section), so no further attempt was made in this cut.
 
+The stretch row (-86 dBc/Hz) is 5.8 dB away. The variants in the table above are its attempts:
+the best, -81.4 dBc/Hz, failed three binding rows, and twelve core devices a side made the
+devices term worse, not better (-81.4 against -83.5, more Cpi for the same current). The devices
+and the FM from ``ct`` dominate within 1 dB of each other, so both would have to fall by about
+6 dB together: four times the core current, or the same current at a loaded Q twice as high,
+and ``ct`` under 80 ohm. The first breaks the 60 mW row and the second needs a tank better than
+the Q = 15 that the specification fixes, so the stretch row is out of reach in this
+architecture.
+
+Frequency model
+---------------
+
+The model's tuning curve is the tank's resonance with the base capacitance, Cb(V) =
+Cb,ss(V) + dC. Cb,ss is the small-signal base capacitance of the extracted LO at its DC
+operating point, read from an AC run at 70 GHz over Vtune in 0.05 V steps, with the two tank
+halves taken out of the impedance across the bases. dC is the charge that the oscillation adds
+(large-signal Cpi and varactor), read once from the transient at 140 GHz as the capacitance that
+resonates the tank there minus Cb,ss at that Vtune, and held across the band. The tank's own
+resistance (Q = 15 at 70 GHz) is kept in the resonance.
+
+``signoff sim signoff/dband_lo.toml model --corner tt`` of the commit that adds the model (whole
+LO at Vtune 0, 0.3, 0.6, 0.9 and 1.2 V, extracted cells) reads a worst error of 0.70% at
+Vtune = 0.3 V, within the specification's 2% and the plan's 1% aim. The small-signal
+capacitance runs from 165.6 fF at 0 V to 116.9 fF at 1.2 V, and dC is 7.6 fF (5.3% of Cb at
+140 GHz). The model reads low by 0.7% at the bottom of the band and by 0.3% at the top, where the
+swing is 0.35 and 0.24 V against 0.31 V at 140 GHz: a larger swing holds more large-signal
+charge, which a single dC does not follow.
+
+Attempts, each a run of the same bench or a scratch calculation on its figures:
+
+1. Small-signal Cb alone (dC = 0) put 140 GHz about 3% high (148 GHz at Vtune = 0.6 V against
+   143.66 GHz), so R7 holds: the large-signal charge must be in the model.
+2. The plan's amplitude equation, Vb = n I1 Rp, with one I1 for the band, does not follow the
+   runs. Rp from the base noise of each point (scratch runs of the model bench's base deck at the
+   five agreement points, tt) rises from 105 ohm at Vtune = 0 to 151 ohm at 1.2 V, and n from the
+   swings falls from 0.40 to 0.35, so I1 = Vb / (n Rp) falls from 8.4 to 4.5 mA across the band.
+   The fundamental current is set by the drive that the core itself sees, which the equation
+   leaves open, so the amplitude part and, with it, the leakage part of the model are not built.
+   They stay in ``signoff/pending`` under ``model``.
+3. With I1 at the class-C limit of twice the tail current (8 mA a side, 0.25 mA per Nx of the
+   mirror), the same equation gives 0.71 V at 140 GHz against the 0.31 V of the run, 2.3 times
+   too much: at 70 GHz the core is far from a switching current source.
+
+The doubler's drive (S3) is the power that its load at each base takes from the swing. Its load
+is the doubler group's share of the base noise read as a resistance, 480 ohm at each base at tt,
+so at 0.31 V it takes 0.20 mW from the core. That is small against the tank's own loss (238 ohm
+at each base), so the doubler costs the core little of its Q.
+
 Tuning range and the corners
 ----------------------------
 

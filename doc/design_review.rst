@@ -64,9 +64,11 @@ extracted layouts, unless a row names another run.
    * - R7
      - serious
      - Model frequency from small-signal capacitances.
-     - Large-signal Cpi and varactor capacitance from the core transient.
-     - ``model_agreement``, not built yet.
-     - pending (model)
+     - Cb is the small-signal base capacitance of an AC run over Vtune plus the large-signal
+       charge that the transient at 140 GHz adds (7.6 fF at tt).
+     - ``model_agreement``: 0.70% worst of five Vtune points at tt (model run; small-signal Cb
+       alone read about 3% high).
+     - closed
    * - R8
      - moderate
      - Runs too short for the tune node to settle.
@@ -104,8 +106,9 @@ extracted layouts, unless a row names another run.
      - serious
      - A tank-loading limit and 0.3 V of drive cannot both hold.
      - The limit was dropped; the core pays for the drive.
-     - The drive's power as a model budget line is part of the rest of the model.
-     - pending (model)
+     - ``model`` prints the doubler's load at each base (480 ohm) and the drive it takes,
+       0.20 mW at 140 GHz, against 238 ohm of tank loss at each base.
+     - closed
    * - S4
      - serious
      - A start-up into the common mode passes unseen.

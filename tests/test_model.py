@@ -8,7 +8,16 @@ import pytest
 from dband_lo.measure import MeasurementError
 from dband_lo.model import (
     at_output_dbc,
+    base_capacitance,
     colpitts_half,
+    drive_power,
+    large_signal_shift,
+    output_frequency,
+    resonance,
+    resonant_capacitance,
+    small_signal_cb,
+    tank_quality_frequency,
+    worst_error_pct,
     core_device_groups,
     device_noise,
     fm,
@@ -24,7 +33,8 @@ from dband_lo.model import (
     tank_inductance,
     thermal_density,
 )
-from dband_lo.model_bench import across_deck, emitter_deck, noise_groups
+import dband_lo.model_bench as model_bench
+from dband_lo.model_bench import across_deck, agreement_figures, capacitance, capacitance_deck, emitter_deck, noise_groups
 
 CASES = Path(__file__).parent / "cases"
 TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
@@ -299,6 +309,15 @@ def test_across_deck_shorts_the_pair_to_each_other():
     assert any(line.startswith("noise v(sense) vtune_drive lin 1 7e+10 7e+10 1") for line in lines)
 
 
+def test_capacitance_deck_sweeps_the_whole_range():
+    lines = capacitance_deck("h", "c").splitlines()
+    sweep = next(line for line in lines if line.startswith("foreach volts"))
+    volts = [float(word) for word in sweep.split()[2:]]
+    assert len(volts) == 25 and volts[0] == 0.0 and volts[-1] == pytest.approx(1.2)
+    assert "iprobe xlo.base_n xlo.base_p dc 0 ac 1" in lines
+    assert "  ac lin 1 7e+10 7e+10" in lines
+
+
 # Core noise groups by connection
 
 def test_core_groups_from_the_schematic_netlist():
@@ -343,3 +362,139 @@ def test_core_groups_need_the_core():
         core_device_groups(".subckt colpitts_core a b\nX1 a b c rppd w=1u l=1u\n.ends\n")
     with pytest.raises(MeasurementError, match="no nodes"):
         core_device_groups(".subckt colpitts_core a b\nX1 w=1u\n.ends\n")
+
+
+# Oscillation frequency
+
+def test_resonant_capacitance_by_hand():
+    # w L = 2 pi 70G 36p = 15.834 ohm, R = 15.834 / 15 = 1.0556 ohm
+    # C = 36p / (1.0556^2 + 15.834^2) = 36p / 251.83 = 142.95 fF; a lossless tank would take 143.6 fF
+    assert resonant_capacitance(70e9, 36e-12, 70e9) == pytest.approx(142.95e-15, rel=2e-4)
+    assert resonant_capacitance(70e9, 36e-12, 70e9, q=1e9) == pytest.approx(143.60e-15, rel=2e-4)
+
+
+def test_resonance_inverts_the_capacitance():
+    for frequency in (60e9, 70e9, 77e9):
+        farads = resonant_capacitance(frequency, 36e-12, 70e9)
+        assert resonance(farads, 36e-12, 70e9) == pytest.approx(frequency, rel=1e-9)
+
+
+def test_resonance_refuses_a_tank_that_cannot_ring():
+    with pytest.raises(MeasurementError):
+        resonance(1e-9, 36e-12, 70e9, q=0.1)
+    with pytest.raises(MeasurementError):
+        resonance(-1e-15, 36e-12, 70e9)
+
+
+def across_bases(cb, conductance, frequency=70e9, inductance=36e-12):
+    # each base carries cb and conductance to ground; across the pair they are halved, and the
+    # tank halves add in series
+    omega = 2 * math.pi * frequency
+    tank = 2 * complex(omega * inductance / 15, omega * inductance)
+    return 1 / (complex(conductance, omega * cb) / 2 + 1 / tank)
+
+
+def test_base_capacitance_takes_out_the_tank():
+    for cb in (120e-15, 165e-15):
+        impedance = across_bases(cb, -8e-3)
+        assert base_capacitance(impedance, 70e9, 36e-12, 70e9) == pytest.approx(cb, rel=1e-9)
+
+
+def test_base_capacitance_refuses_zero():
+    with pytest.raises(MeasurementError):
+        base_capacitance(0j, 70e9, 36e-12, 70e9)
+
+
+TABLE = [(0.0, 170e-15), (0.6, 130e-15), (1.2, 120e-15)]
+
+
+def test_shift_and_frequency_at_the_measured_point():
+    # a run at 0.6 V oscillating at 70 GHz: Cb there is 142.95 fF, so the shift is 12.95 fF
+    shift = large_signal_shift(TABLE, 0.6, 70e9, 36e-12, 70e9)
+    assert shift == pytest.approx(12.95e-15, rel=2e-3)
+    assert output_frequency(TABLE, shift, 0.6, 36e-12, 70e9) == pytest.approx(140e9, rel=1e-9)
+
+
+def test_frequency_falls_with_capacitance():
+    shift = large_signal_shift(TABLE, 0.6, 70e9, 36e-12, 70e9)
+    low, high = (output_frequency(TABLE, shift, volts, 36e-12, 70e9) for volts in (0.0, 1.2))
+    # 183 fF at 0 V and 133 fF at 1.2 V against 143 fF at 140 GHz
+    assert low == pytest.approx(140e9 * math.sqrt(142.95 / 182.95), rel=2e-3)
+    assert high == pytest.approx(140e9 * math.sqrt(142.95 / 132.95), rel=2e-3)
+
+
+def test_table_must_cover_vtune_and_be_whole():
+    with pytest.raises(MeasurementError):
+        small_signal_cb(TABLE, 1.3)
+    with pytest.raises(MeasurementError):
+        small_signal_cb([(0.0, 170e-15), (0.0, 160e-15)], 0.0)
+    with pytest.raises(MeasurementError):
+        small_signal_cb([(0.0, 170e-15), (1.2, -1e-15)], 0.5)
+    with pytest.raises(MeasurementError):
+        small_signal_cb([(0.0, 170e-15), (1.2, math.nan)], 0.5)
+
+
+def test_worst_error_in_either_order():
+    predicted, measured = [128.0, 140.0], [130.0, 140.7]
+    assert worst_error_pct(predicted, measured) == pytest.approx(100 * 2 / 130)
+    assert worst_error_pct(predicted[::-1], measured[::-1]) == pytest.approx(100 * 2 / 130)
+    assert worst_error_pct([141.0, 150.0], [140.0, 153.0]) == pytest.approx(100 * 3 / 153)
+
+
+def test_worst_error_refuses_unpaired_or_garbled_points():
+    for predicted, measured in (([], []), ([140.0], [140.0, 141.0]), ([math.nan], [140.0]), ([140.0], [0.0])):
+        with pytest.raises(MeasurementError):
+            worst_error_pct(predicted, measured)
+
+
+def test_drive_power_by_hand():
+    # two bases at 0.3 V amplitude into 500 ohm each: 2 * 0.09 / 1000 = 0.18 mW
+    assert drive_power(0.3, 500.0) == pytest.approx(0.18e-3)
+    with pytest.raises(MeasurementError):
+        drive_power(0.3, 0.0)
+
+
+def test_tank_quality_frequency_from_the_top_level():
+    assert tank_quality_frequency(TOP) == pytest.approx(70e9)
+
+
+# Base capacitance runs
+
+def capacitance_log(points):
+    lines = []
+    for volts in points:
+        impedance = across_bases(170e-15 - 40e-15 * volts, -5e-3)
+        lines.append(f"cb_point {volts:.4f} {impedance.real:.6g} {impedance.imag:.6g}")
+    return "\n".join(["Circuit: model", *lines, ""])
+
+
+def test_capacitance_reads_every_point(monkeypatch, tmp_path):
+    log = capacitance_log([index * 0.05 for index in range(25)])
+    monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: log)
+    table = capacitance(tmp_path, "h", "c", 36e-12, 70e9)
+    assert len(table) == 25
+    assert table[0][1] == pytest.approx(170e-15, rel=1e-4)
+    assert table[-1][1] == pytest.approx(122e-15, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", [
+    capacitance_log([index * 0.05 for index in range(24)]),
+    capacitance_log([index * 0.05 for index in range(25)]).replace("cb_point 0.6000", "cb_point 0.6000 nan"),
+    capacitance_log([index * 0.05 for index in range(25)]).replace("cb_point 0.6000", "cb_point zero"),
+])
+def test_capacitance_refuses_a_short_or_garbled_log(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: log)
+    with pytest.raises(MeasurementError):
+        capacitance(tmp_path, "h", "c", 36e-12, 70e9)
+
+
+def test_agreement_takes_the_worst_point():
+    shift = large_signal_shift(TABLE, 0.6, 70e9, 36e-12, 70e9)
+    model = {volts: output_frequency(TABLE, shift, volts, 36e-12, 70e9) / 1e9 for volts in (0.0, 0.6, 1.2)}
+    runs = [(0.0, model[0.0] * 1.01), (0.6, model[0.6]), (1.2, model[1.2] * 0.98)]
+    agreement = [(volts, {"fout_ghz": fout, "vb_v": 0.3, "p2_dbm": -3.0}) for volts, fout in runs]
+    figures = agreement_figures(TABLE, shift, agreement, 36e-12, 70e9)
+    assert figures["fout_error_pct"] == pytest.approx(100 * 0.02 / 0.98)
+    assert figures["point_1_fout_model_ghz"] == pytest.approx(140.0, rel=1e-9)
+    assert agreement_figures(TABLE, shift, agreement[::-1], 36e-12, 70e9)["fout_error_pct"] == \
+        pytest.approx(100 * 0.02 / 0.98)

@@ -57,6 +57,95 @@ def at_output_dbc(half):
     return 10 * math.log10(half / 2) + DOUBLING_DB
 
 
+# Oscillation frequency
+#
+# The D-band thesis, chapter 2, section 2.1.3 (tuning the oscillation frequency): f0 = 1 / (2 pi
+# sqrt(L Cb)), with Cb all the capacitance at the base. Each base sees its tank half, L in series
+# with R = 2 pi fq L / Q (the ind_q15 model), so the tank resonates where w Cb = w L / (R^2 + w^2 L^2).
+# Cb is the small-signal base capacitance from an AC run plus a large-signal shift: the HBT's Cpi
+# and the varactor over a whole cycle (fundamental charge over fundamental voltage) hold more
+# charge than at the DC point. The shift is read from the core's transient at 140 GHz and held
+# across the band.
+
+TANK_Q = 15.0
+
+
+def tank_resistance(inductance, quality_hz, q=TANK_Q):
+    """R of one tank half, set for Q at quality_hz."""
+    return 2 * math.pi * quality_hz * inductance / q
+
+
+def resonant_capacitance(frequency, inductance, quality_hz, q=TANK_Q):
+    """The base capacitance that resonates one tank half at frequency: L / (R^2 + w^2 L^2)."""
+    resistance = tank_resistance(inductance, quality_hz, q)
+    omega = 2 * math.pi * _number("frequency", frequency)
+    return inductance / (resistance ** 2 + (omega * inductance) ** 2)
+
+
+def resonance(capacitance, inductance, quality_hz, q=TANK_Q):
+    """The frequency at which one tank half resonates with capacitance at its base."""
+    resistance = tank_resistance(inductance, quality_hz, q)
+    omega_squared = (inductance / _number("capacitance", capacitance) - resistance ** 2) / inductance ** 2
+    if omega_squared <= 0:
+        raise MeasurementError(f"{capacitance:.4g} F does not resonate with {inductance:.4g} H of Q {q:g}")
+    return math.sqrt(omega_squared) / (2 * math.pi)
+
+
+def base_capacitance(impedance, frequency, inductance, quality_hz, q=TANK_Q):
+    """Cb from the impedance across the two bases at frequency, tank in place.
+
+    The two tank halves in series are taken out of the admittance. Each base carries twice the
+    capacitance seen across the pair.
+    """
+    omega = 2 * math.pi * frequency
+    tank = 2 * complex(tank_resistance(inductance, quality_hz, q), omega * inductance)
+    if impedance == 0:
+        raise MeasurementError("zero impedance across the bases")
+    return 2 * (1 / impedance - 1 / tank).imag / omega
+
+
+def _capacitance_table(table):
+    volts, farads = _tuning_points(table, 2)
+    if np.any(farads <= 0):
+        raise MeasurementError("a base capacitance is not positive")
+    return volts, farads
+
+
+def small_signal_cb(table, vtune):
+    """Cb at vtune, interpolated in a table of (vtune, Cb) that must cover it."""
+    volts, farads = _capacitance_table(table)
+    if not volts[0] <= vtune <= volts[-1]:
+        raise MeasurementError(f"Vtune {vtune:.4g} V lies outside the table's {volts[0]:.4g} to {volts[-1]:.4g} V")
+    return float(np.interp(vtune, volts, farads))
+
+
+def large_signal_shift(table, vtune, frequency, inductance, quality_hz, q=TANK_Q):
+    """The capacitance that the oscillation adds to the small-signal Cb, from one run at vtune
+    that oscillated at frequency (the fundamental)."""
+    return resonant_capacitance(frequency, inductance, quality_hz, q) - small_signal_cb(table, vtune)
+
+
+def output_frequency(table, shift, vtune, inductance, quality_hz, q=TANK_Q):
+    """The doubled output frequency at vtune."""
+    return 2 * resonance(small_signal_cb(table, vtune) + shift, inductance, quality_hz, q)
+
+
+def worst_error_pct(predicted, measured):
+    """The largest |predicted - measured| / measured, in percent, over paired points."""
+    if len(predicted) != len(measured) or not predicted:
+        raise MeasurementError(f"{len(predicted)} predictions for {len(measured)} measurements")
+    errors = [abs(_number("prediction", guess) - _number("measurement", value)) / value
+              for guess, value in zip(predicted, measured)]
+    return 100 * max(errors)
+
+
+# Doubler drive (S3)
+
+def drive_power(swing, ohms):
+    """Power that a load of ohms at each base takes from a swing of amplitude swing, both halves."""
+    return 2 * _number("swing", swing) ** 2 / (2 * _number("load", ohms))
+
+
 # FM terms
 
 def fm(gain, density, offset=OFFSET_HZ):
@@ -347,20 +436,31 @@ def spice_number(text):
     return float(match[1]) * _SCALE.get(match[2], 1.0)
 
 
-def tank_inductance(path):
-    """The inductance of one tank half, in henry, from the xtank_p and xtank_n lines of the top level."""
+def tank_value(path, key):
+    """One parameter of the tank halves (l or f0), from the xtank_p and xtank_n lines of the top
+    level, which must agree."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     lines = re.findall(r"(?im)^xtank_[pn]\b.*$", path.read_text())
     values = []
     for line in lines:
-        found = re.findall(r"\bl\s*=\s*(\S+)", line, re.I)
+        found = re.findall(rf"\b{key}\s*=\s*(\S+)", line, re.I)
         if len(found) != 1:
-            raise MeasurementError(f"{path}: no single l= on {line.strip()!r}")
+            raise MeasurementError(f"{path}: no single {key}= on {line.strip()!r}")
         values.append(spice_number(found[0]))
     if len(values) != 2:
         raise MeasurementError(f"{path}: {len(values)} tank halves, need xtank_p and xtank_n")
     if not math.isclose(values[0], values[1], rel_tol=1e-9) or not values[0] > 0:
-        raise MeasurementError(f"{path}: the tank halves are {values[0]:.4g} and {values[1]:.4g} H")
+        raise MeasurementError(f"{path}: the tank halves' {key} are {values[0]:.4g} and {values[1]:.4g}")
     return values[0]
+
+
+def tank_inductance(path):
+    """The inductance of one tank half, in henry."""
+    return tank_value(path, "l")
+
+
+def tank_quality_frequency(path):
+    """The frequency at which the tank halves have their Q, in hertz."""
+    return tank_value(path, "f0")

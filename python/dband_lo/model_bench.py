@@ -1,4 +1,5 @@
-"""The model bench: phase-noise inputs from .noise and short transients near 140 GHz, then the terms."""
+"""The model bench: tuning and phase-noise inputs from AC, .noise and transient runs, the model, and
+the whole LO at five Vtune points to hold its frequency against."""
 
 import json
 import math
@@ -13,6 +14,12 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from .measure import MeasurementError  # noqa: E402
 from .model import (  # noqa: E402
     OFFSET_HZ,
+    base_capacitance,
+    drive_power,
+    large_signal_shift,
+    output_frequency,
+    tank_quality_frequency,
+    worst_error_pct,
     core_device_groups,
     device_noise,
     group_noise,
@@ -32,6 +39,9 @@ TOP = ROOT / "spice" / "dband_lo.spice"
 LOW_HZ = 1e6
 SLOPE_STEP_V = 0.05  # one run each side of the 140 GHz point
 SHORT_LIMIT_A = 1e-6
+AGREEMENT_VTUNE = (0.0, 0.3, 0.6, 0.9, 1.2)
+AC_HZ = 70e9
+AC_STEP_V = 0.05
 
 # Nets as the benches name them, with the LO instance xlo
 EMITTERS = {"emit_p": "xlo.emit_p", "emit_n": "xlo.emit_n"}
@@ -104,6 +114,24 @@ def noise_lines(node, frequency, name):
     return [f"noise v({node}) vtune_drive lin 1 {frequency:.9g} {frequency:.9g} 1", f"print all > {name}.txt"]
 
 
+def capacitance_deck(header, netlist):
+    # a unit current across the bases reads the impedance there, tank in place
+    points = round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V)
+    volts = " ".join(f"{VTUNE_RANGE[0] + index * AC_STEP_V:.4f}" for index in range(points + 1))
+    control = [
+        f"foreach volts {volts}",
+        "  alter vtune_drive dc = $volts",
+        f"  ac lin 1 {AC_HZ:.9g} {AC_HZ:.9g}",
+        "  let across_re = re(v(xlo.base_p) - v(xlo.base_n))",
+        "  let across_im = im(v(xlo.base_p) - v(xlo.base_n))",
+        "  echo \"cb_point $volts $&across_re $&across_im\"",
+        "  destroy all",
+        "end",
+    ]
+    return deck("model: impedance across the bases at 70 GHz over Vtune, at the DC operating point",
+                0.0, header, netlist, ["iprobe xlo.base_n xlo.base_p dc 0 ac 1"], control)
+
+
 def levels_deck(vtune, header, netlist):
     nodes = {"ct": CT, "vtune": VTUNE, **TUNE_NODES}
     control = ["op", "print " + " ".join(f"v({net})" for net in EMITTERS.values()) + " > levels.txt"]
@@ -169,15 +197,17 @@ def sides(vtune, runs):
 
 
 def tuning(folder, header, netlist):
-    """The 140 GHz run and the local K from one more run each side.
+    """The 140 GHz run, the local K from one more run each side, and the runs at AGREEMENT_VTUNE.
 
-    The reject bench's first starting point runs together with its two slope points. If it is not
-    within the tolerance of 140 GHz, the reject search goes on from those three runs, and the
-    slope points of the run that is then run together.
+    The reject bench's first starting point runs together with its two slope points and the five
+    agreement points. If it is not within the tolerance of 140 GHz, the reject search goes on from
+    those runs, and the slope points of the run that is then run together.
     """
     first = START_VTUNE[0]
-    runs = together(folder, [("model_0", first)] + [(f"model_slope_{index}", volts)
-                                                    for index, volts in enumerate(sides(first, []))], header, netlist)
+    jobs = [("model_0", first)] + [(f"model_slope_{index}", volts) for index, volts in enumerate(sides(first, []))]
+    points = [(f"model_point_{index}", volts) for index, volts in enumerate(AGREEMENT_VTUNE)]
+    runs = together(folder, jobs + points, header, netlist)
+    runs, agreement = runs[:len(jobs)], runs[len(jobs):]
     vtune, found = runs[0]
     if not within(runs[0]):
         runs += refine(folder, header, netlist, runs, "model", 1)
@@ -185,7 +215,39 @@ def tuning(folder, header, netlist):
         runs += together(folder, [(f"model_slope_{index + 2}", volts)
                                   for index, volts in enumerate(sides(vtune, runs))], header, netlist)
     gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
-    return vtune, found, gain
+    return vtune, found, gain, agreement
+
+
+def capacitance(folder, header, netlist, inductance, quality_hz):
+    """Small-signal Cb over Vtune, as (vtune, farads)."""
+    place = folder / "model_capacitance"
+    log = run_deck(place, capacitance_deck(header, netlist), "in the base capacitance deck")
+    table = []
+    for line in re.findall(r"(?m)^cb_point .*$", log):
+        words = line.split()
+        try:
+            volts, real, imaginary = map(float, words[1:])
+        except ValueError:
+            raise MeasurementError(f"{place / 'run.log'}: {line!r} does not parse") from None
+        table.append((volts, base_capacitance(complex(real, imaginary), AC_HZ, inductance, quality_hz)))
+    expected = round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V) + 1
+    if len(table) != expected:
+        raise MeasurementError(f"{place / 'run.log'}: {len(table)} base capacitance points, expected {expected}")
+    return table
+
+
+def agreement_figures(table, shift, agreement, inductance, quality_hz):
+    """The model's output frequency beside each agreement run's, and the worst error."""
+    figures, predicted, measured = {}, [], []
+    for index, (volts, run) in enumerate(agreement):
+        guess = output_frequency(table, shift, volts, inductance, quality_hz) / 1e9
+        predicted.append(guess)
+        measured.append(run["fout_ghz"])
+        figures.update({f"point_{index}_vtune_v": volts, f"point_{index}_fout_model_ghz": guess,
+                        f"point_{index}_fout_ghz": run["fout_ghz"], f"point_{index}_vb_v": run["vb_v"],
+                        f"point_{index}_p2_dbm": run["p2_dbm"]})
+    figures["fout_error_pct"] = worst_error_pct(predicted, measured)
+    return figures
 
 
 def low_frequency(folder, vtune, header, netlist, kelvin):
@@ -230,16 +292,23 @@ def run(folder, header, netlist, kelvin):
         groups = noise_groups(Path(netlist).read_text())
     except OSError as error:
         raise MeasurementError(f"the netlist can't be read: {error}") from error
-    vtune, found, gain = tuning(folder, header, netlist)
+    vtune, found, gain, agreement = tuning(folder, header, netlist)
 
     # base capacitance from the fundamental; the emitter sits on the C1, C2 divider, so Ve = n Vb
     fundamental = found["f1_ghz"] * 1e9
-    inductance = tank_inductance(TOP)
+    inductance, quality_hz = tank_inductance(TOP), tank_quality_frequency(TOP)
     cb = 1 / ((2 * math.pi * fundamental) ** 2 * inductance)
     n = found["ve_v"] / found["vb_v"]
     figures = {"vtune_v": vtune, "fout_ghz": found["fout_ghz"], "f0_ghz": found["f1_ghz"], "vb_v": found["vb_v"],
                "ve_v": found["ve_v"], "n": n, "l_ph": inductance * 1e12, "cb_ff": cb * 1e15,
                "k_local_ghz_per_v": gain / 1e9}
+
+    # tuning: small-signal Cb over Vtune plus the large-signal shift at 140 GHz
+    table = capacitance(folder, header, netlist, inductance, quality_hz)
+    shift = large_signal_shift(table, vtune, fundamental, inductance, quality_hz)
+    figures.update({"cb_shift_ff": shift * 1e15, "cb_min_ff": min(farads for _, farads in table) * 1e15,
+                    "cb_max_ff": max(farads for _, farads in table) * 1e15})
+    figures.update(agreement_figures(table, shift, agreement, inductance, quality_hz))
 
     levels, ohms = low_frequency(folder, vtune, header, netlist, kelvin)
     figures.update({f"{name}_noise_ohm": value for name, value in ohms.items()})
@@ -253,6 +322,10 @@ def run(folder, header, netlist, kelvin):
     emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
     base = sum(value for name, value in half["base"].items() if name not in EMITTER_GROUPS)
     figures["rp_ohm"] = thermal_density(1.0, kelvin) / base
+
+    # the doubler's load at each base, as the resistance whose noise its share is (S3)
+    figures["doubler_load_ohm"] = thermal_density(1.0, kelvin) / half["base"]["doubler"]
+    figures["drive_mw"] = drive_power(found["vb_v"], figures["doubler_load_ohm"]) * 1e3
 
     # the model reads its inputs back as written
     inputs = {

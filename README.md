@@ -36,7 +36,9 @@ extracted layouts and the other three cells from their schematics (CI wall time 
 of commit 99d02e8, which differs only by the disabled pull-down MPD (off while the LO runs).
 Benches that run was not given say "not run". The tank is centred for the extracted cells, so the
 schematic tunes about 10% high. Figures are the worst over the row's corners; the last line of
-`signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the two unmet rows in `signoff/pending`.
+`signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the two unmet rows in `signoff/pending`. The model's figures come from a third run, **model**: `signoff sim
+signoff/dband_lo.toml model --corner tt` of the commit that adds the frequency model. The
+datasheet (`doc/datasheet.rst`) gathers all of them with their conditions and plots.
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
@@ -53,7 +55,7 @@ schematic tunes about 10% high. Figures are the worst over the row's corners; th
 | `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4781 V (slow_cold) |
 | `dc_power`, tt | at most 60 mW | 47.71 mW | 47.35 mW |
 | `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.20 dBc/Hz |
-| `model_agreement` | at most 2% | not built | not built (pending, issue of the model) |
+| `model_agreement`, five Vtune points at tt | at most 2% | not run | 0.70% (model run) |
 | `cv_midpoint`, tt | 0.4 to 0.8 V | not run | 0.403 V |
 | `cv_monotonic` | monotonic at every corner | not run | folds above 1.1 V at fast_hot (pending) |
 | `startup_kick_size` | at least 10.5 uA | not run | 10.70 uA (fast_hot) |
@@ -85,7 +87,9 @@ make lo        # installs, builds the netlists and layouts, runs the whole LO at
 
 The test command that `.ci/run` runs is `make test`. Two longer sweeps stay outside CI and their
 results are in the design notes: `make crossings` (the corner crossings) and `make mismatch` (the
-16 mismatch samples at slow_cold and fast_hot).
+16 mismatch samples at slow_cold and fast_hot), and one short one for the datasheet, `make pushing`
+(`lo` at tt with vcc at 1.425 and 1.575 V). `make plots` draws the datasheet's curves from the
+last `make test`.
 
 ## Layout of the repository
 
@@ -95,10 +99,10 @@ results are in the design notes: `make crossings` (the corner crossings) and `ma
 | `layout/` | Magic scripts of the drawn core and doubler, and the KLayout scripts that write their kit PCells |
 | `spice/` | the top level `dband_lo` and the inductor model `ind_q15`, hand-written |
 | `benches/` | ngspice decks: `lo`, `tune`, `startup`, `modes`, `vce`, `kick`, `cv`, `core`, `doubler` |
-| `python/dband_lo/` | measurement code, bench post-processing, the 140 GHz search of `reject`, and the phase-noise model with its bench |
+| `python/dband_lo/` | measurement code, bench post-processing, the 140 GHz search of `reject`, and the model (tuning, phase noise, doubler drive) with its bench |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
-| `signoff/` | configurations, the locked limits, the list of open items, and in `sweeps/` the crossings |
-| `doc/` | design review, design notes and plots |
+| `signoff/` | configurations, the locked limits, the list of open items, and in `sweeps/` the crossings and the supply pushing |
+| `doc/` | datasheet, design review, design notes and plots |
 
 ## Ports
 
