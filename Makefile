@@ -40,9 +40,16 @@ setup:
 lo: setup netlists layout
 	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
+# The configurations run side by side to keep CI within its 30 minutes; each one's output is
+# printed whole when it ends, and any failure fails the target
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
 test: netlists layout
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory --output-sync=target -j $(words $(SIGNOFF_RUNS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 # Outside CI: the corner crossings, and the mismatch samples at the extreme corners
 JOBS ?= 7

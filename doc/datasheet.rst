@@ -183,7 +183,10 @@ row                                    limit                             best va
 ``span_high_stretch`` (stretch)        at least 152 GHz at tt            150.50 GHz (CI)
 =====================================  ================================  ==========================
 
-CROSSINGS
+Two crossings of the corner ranges, run outside CI (``make crossings``), also miss. At ss,
+85 C and 1.425 V with slow passives, the band top reaches only 143.3 GHz and P2 falls to
+-22.5 dBm there. With the slow HBT and fast passives at tt, P2 is -10.4 dBm at 146 GHz. Both
+come from the core's smaller swing at the slow HBT corner (design notes, Corner crossings).
 
 The model predicts the tuning, the phase noise and the doubler's drive. It does not yet predict
 the amplitude or the fundamental's leakage; the table gives the amplitude as simulated.

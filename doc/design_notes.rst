@@ -279,26 +279,30 @@ Corner crossings
 ----------------
 
 ``make crossings`` runs ``lo`` and ``tune`` on the extracted cells at four crossings that the
-specification's ranges allow (run of commit 99d02e8's design, before the disabled pull-down MPD
-was added, which is off while the LO runs; 31 minutes on three cores):
+specification's ranges allow. The first two lines below are a rerun of the two that missed, on
+the design of commit b6da61b (``signoff sim signoff/sweeps/crossings.toml lo tune --corner
+slow_hot_low,hbt_slow_passives_fast``, 11 minutes on four cores). The other two are the run of
+commit 99d02e8's design, before the pull-down MPD was added, which is off while the LO runs.
 
-========================================  =====================  ================  ================
-crossing                                  span over Vtune (GHz)  lowest P2 in band  lo at 0.6 V
-========================================  =====================  ================  ================
-ss, 85 C, 1.425 V, passives wcs           124.2 to 142.4 (0 to   -10.2 dBm at 132   -14.5 dBm, 31.9 mW
-                                          1.0 V; 1.2 V failed)   GHz, -20.6 at top
-ff, -20 C, 1.425 V, passives bcs          130.5 to 156.2         -1.2 dBm           -0.6 dBm, 56.9 mW
-HBT wcs, MIM and rppd bcs, tt, 1.5 V      127.3 to 147.7         -10.4 dBm at 146   -7.9 dBm, 40.9 mW
-HBT bcs, MIM and rppd wcs, tt, 1.5 V      127.7 to 153.3         +0.2 dBm           +0.2 dBm, 55.5 mW
-========================================  =====================  ================  ================
+========================================  ======================  ====================  ==================
+crossing                                  span over Vtune (GHz)   lowest P2 in band     lo at 0.6 V
+========================================  ======================  ====================  ==================
+ss, 85 C, 1.425 V, passives wcs           124.2 to 143.3          -22.5 dBm at the top  -14.5 dBm, 31.9 mW
+                                                                  (143.3 GHz), -11.7
+                                                                  at 134 GHz
+HBT wcs, MIM and rppd bcs, tt, 1.5 V      127.3 to 147.7          -10.4 dBm at 146 GHz  -7.9 dBm, 40.9 mW
+ff, -20 C, 1.425 V, passives bcs          130.5 to 156.2          -1.2 dBm              -0.6 dBm, 56.9 mW
+HBT bcs, MIM and rppd wcs, tt, 1.5 V      127.7 to 153.3          +0.2 dBm              +0.2 dBm, 55.5 mW
+========================================  ======================  ====================  ==================
 
 Two crossings miss, and both are listed in ``signoff/pending``. Slow and hot at low supply is the
-worst case the three corners do not show: the core's swing falls to 0.12 to 0.24 V, the band top
-reaches only 142.4 GHz, the output falls to -20 dBm at the top of the tuning, and the ``tune`` run
-at Vtune = 1.2 V stopped with "Transient op failed, timestep too small" on a core npn13G2 (the
-figures of the first six points were read from their waveform files). The slow HBT with fast
+worst case the three corners do not show. The core's swing falls from 0.24 V at Vtune = 0 to
+0.10 V at 1.2 V, the band top reaches only 143.3 GHz, and the output falls to -22.5 dBm at the
+top of the tuning. The first run, before MPD, also stopped at Vtune = 1.2 V with "Transient op
+failed, timestep too small" on a core npn13G2; the rerun completes. The slow HBT with fast
 passives misses ``p2_span`` by 0.4 dB at 146 GHz. Both come from the core's amplitude at the slow
-HBT corner, the largest cause in the spread tables above.
+HBT corner, the largest cause in the spread tables above: its swing at Vtune = 0.6 V is 0.22 V
+against 0.29 V at tt, and the doubler's output follows the square of its drive.
 
 Mismatch
 --------

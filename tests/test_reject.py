@@ -66,3 +66,23 @@ def test_refine_gives_up_after_its_count(monkeypatch):
     runs = [(0.3, {"fout_ghz": 138.0}), (0.7, {"fout_ghz": 142.0})]
     with pytest.raises(MeasurementError, match="search ended"):
         reject.refine(None, "h", "n", runs, "model", 2)
+
+
+def test_second_start_steps_along_the_tt_slope():
+    # 140.543 GHz at 0.485 V, 34 GHz/V: 0.485 - 0.543 / 34 = 0.46903 V; a far miss is clamped
+    assert reject.second_start((0.485, {"fout_ghz": 140.543})) == pytest.approx(0.46903, abs=1e-5)
+    assert reject.second_start((0.485, {"fout_ghz": 138.807})) == pytest.approx(0.52009, abs=1e-5)
+    assert reject.second_start((0.485, {"fout_ghz": 100.0})) == pytest.approx(1.2)
+
+
+def test_search_takes_two_runs_on_a_curve_near_the_tt_slope(monkeypatch):
+    calls = []
+
+    def fake(folder, name, vtune, header, netlist):
+        calls.append(name)
+        return {"fout_ghz": 140.0 + 36.0 * (vtune - 0.46)}
+
+    monkeypatch.setattr(reject, "simulate", fake)
+    runs = reject.search(None, "h", "n")
+    assert calls == ["reject_0", "reject_1"]
+    assert abs(runs[-1][1]["fout_ghz"] - 140.0) <= reject.TOLERANCE_GHZ

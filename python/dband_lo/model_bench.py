@@ -33,7 +33,9 @@ from .model import (  # noqa: E402
     thermal_density,
 )
 from .post import emit  # noqa: E402
-from .reject import ROOT, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, refine, run_deck, simulate, within  # noqa: E402
+from .reject import (  # noqa: E402
+    ROOT, SEARCH_RUNS, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
+)
 
 TOP = ROOT / "spice" / "dband_lo.spice"
 LOW_HZ = 1e6
@@ -199,21 +201,25 @@ def sides(vtune, runs):
 def tuning(folder, header, netlist):
     """The 140 GHz run, the local K from one more run each side, and the runs at AGREEMENT_VTUNE.
 
-    The reject bench's first starting point runs together with its two slope points and the five
-    agreement points. If it is not within the tolerance of 140 GHz, the reject search goes on from
-    those runs, and the slope points of the run that is then run together.
+    The reject bench's starting point runs together with its two slope points and the five
+    agreement points. If it is not within the tolerance of 140 GHz, each further step of the
+    search runs together with its own two slope points, so the last step needs no more runs.
     """
-    first = START_VTUNE[0]
-    jobs = [("model_0", first)] + [(f"model_slope_{index}", volts) for index, volts in enumerate(sides(first, []))]
+    jobs = [("model_0", START_VTUNE)] + [(f"model_slope_{index}", volts)
+                                         for index, volts in enumerate(sides(START_VTUNE, []))]
     points = [(f"model_point_{index}", volts) for index, volts in enumerate(AGREEMENT_VTUNE)]
     runs = together(folder, jobs + points, header, netlist)
     runs, agreement = runs[:len(jobs)], runs[len(jobs):]
-    vtune, found = runs[0]
-    if not within(runs[0]):
-        runs += refine(folder, header, netlist, runs, "model", 1)
-        vtune, found = runs[-1]
-        runs += together(folder, [(f"model_slope_{index + 2}", volts)
-                                  for index, volts in enumerate(sides(vtune, runs))], header, netlist)
+    step = 0
+    while not within(runs[-len(jobs)]):
+        if step == SEARCH_RUNS:
+            raise MeasurementError(f"search ended at {runs[-len(jobs)][1]['fout_ghz']:.2f} GHz after {step} steps")
+        step += 1
+        volts = next_vtune([(done, run["fout_ghz"]) for done, run in runs])
+        jobs = [(f"model_{step}", volts)] + [(f"model_{step}_slope_{index}", beside)
+                                            for index, beside in enumerate(sides(volts, runs))]
+        runs += together(folder, jobs, header, netlist)
+    vtune, found = runs[-len(jobs)]
     gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
     return vtune, found, gain, agreement
 

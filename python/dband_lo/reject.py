@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[2]
 LO_DECK = ROOT / "benches" / "lo.sp"
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
-# The first run sits at the extracted tt curve's 140 GHz point, so most samples need one run
-START_VTUNE = (0.485, 0.55)
+# The first run sits at the extracted tt curve's 140 GHz point, so most samples need one run,
+# and the second steps from it along that curve's local slope there
+START_VTUNE = 0.485
+START_GAIN_GHZ_PER_V = 34.0
 SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 
@@ -93,16 +95,26 @@ def refine(folder, header, netlist, runs, prefix, first):
     raise MeasurementError(f"search ended at {points[-1][1]:.2f} GHz after {len(runs) + len(new)} runs")
 
 
+def second_start(first):
+    """The second run's Vtune: one step from the first run along the tt curve's slope, in range."""
+    volts, figures = first
+    step = (TARGET_GHZ - figures["fout_ghz"]) / START_GAIN_GHZ_PER_V
+    return min(max(volts + step, VTUNE_RANGE[0]), VTUNE_RANGE[1])
+
+
 def search(folder, header, netlist, prefix="reject"):
-    """Runs at the two starting points, then steps from next_vtune until fout is within the tolerance.
+    """A run at START_VTUNE, one step along the tt slope, then steps from next_vtune until fout is
+    within the tolerance.
 
     Returns every run as (vtune, figures), the one within the tolerance last.
     """
-    runs = []
-    for index, vtune in enumerate(START_VTUNE):
-        runs.append((vtune, simulate(folder, f"{prefix}_{index}", vtune, header, netlist)))
-        if within(runs[-1]):
-            return runs
+    runs = [(START_VTUNE, simulate(folder, f"{prefix}_0", START_VTUNE, header, netlist))]
+    if within(runs[-1]):
+        return runs
+    volts = second_start(runs[0])
+    runs.append((volts, simulate(folder, f"{prefix}_1", volts, header, netlist)))
+    if within(runs[-1]):
+        return runs
     return runs + refine(folder, header, netlist, runs, prefix, len(runs))
 
 
