@@ -543,6 +543,19 @@ Disabled core held only by leakage (core, drawn)
    1.07 and 0.58 ns, every case at 179.9 to 180.1 degrees. ``vce`` at slow_cold and fast_hot is
    unchanged (oxide 1.478 V, collector 1.577 V).
 
+CI over its 30 minutes (``.ci/run`` of commit d224317)
+   The model's five whole-LO points took CI from 1582 to 1955 s: the spec stage of
+   ``dband_lo`` took 1452 s, its faults 256 s (the bias-diode fault's model run needs a second
+   search step and then its slope points), and the core's own configuration 149 s before it.
+   The spec stage is bound by CPU (193 minutes of user time on 8 cores), but its last 100 s ran
+   only the three ``modes`` decks, which had started late in the configuration's bench order.
+   Four changes, none to a bench's circuit or limit: the three configurations run side by side
+   under ``make -j``, the longest benches (``tune``, ``model``, ``modes``, ``vce``) come first in
+   the configuration, the ``reject`` search takes its second run one step along the tt curve's
+   slope (34 GHz/V) instead of at a fixed 0.55 V, which saves a run on the four samples of 16
+   that missed 140 GHz by more than 0.5 GHz, and each step of the model's search runs together
+   with its own slope points.
+
 Planted faults
 --------------
 
