@@ -52,15 +52,12 @@ three cells from their schematics. **Schematic** is the same simulation with eve
 schematic. **Model** is the Python model (``dband_lo.model``) with its inputs from the ``model``
 bench. The runs are:
 
-* CI: ``.ci/run`` of commit b6da61b on a clean clone (``signoff run signoff/dband_lo.toml``, all
-  three corners, 16 mismatch samples at tt). The circuits and every bench but ``model`` are the
-  same in the commit that adds this datasheet.
-* model: ``signoff sim signoff/dband_lo.toml model --corner tt`` of the commit that adds this
-  datasheet, with the frequency model in place.
+* CI: ``.ci/run`` of commit ed3c6d1 on a clean clone (``signoff run signoff/dband_lo.toml``, all
+  three corners, 16 mismatch samples at tt, and the ``model`` bench at tt).
 * schematic: ``signoff sim signoff/dband_lo.toml lo tune startup vce model --schematic`` of commit
   99d02e8, whose circuit differs only by the pull-down MPD, which is off while the LO runs.
-* pushing: ``make pushing`` (``lo`` at tt with vcc at 1.425 and 1.575 V) of the commit that adds
-  this datasheet.
+* pushing: ``make pushing`` (``lo`` at tt with vcc at 1.425 and 1.575 V) of commit d224317, whose
+  circuits are those of ed3c6d1.
 
 Min and max are the worst over the three corners (or the 16 mismatch samples) where the line
 names them, and typ is tt.
@@ -73,7 +70,7 @@ band top, highest fout over Vtune       146.34  150.50          GHz     extracte
 output frequency, Vtune = 0.6 V                 143.66          GHz     extracted  CI
 output frequency, Vtune = 0.6 V                 158.48          GHz     schematic  schematic
 tuning gain, average over 0 to 1.2 V            18.8            GHz/V   extracted  CI
-tuning gain at 140 GHz                          34.7            GHz/V   extracted  model
+tuning gain at 140 GHz                          34.7            GHz/V   extracted  CI
 supply pushing, 1.425 to 1.575 V                -5.25           GHz/V   extracted  pushing
 P2 into 50 ohm, 134 to 146 GHz          -9.12                   dBm     extracted  CI
 P2 into 50 ohm, Vtune = 0.6 V           -5.17   -2.69           dBm     extracted  CI
@@ -84,10 +81,10 @@ peak VCE of any npn13G2, fast_hot                       1.5765  V       extracte
 varactor oxide, base DC plus swing                      1.478   V       extracted  CI
 DC power, oscillating                           47.71           mW      schematic  schematic
 DC power, oscillating                           47.35           mW      extracted  CI
-phase noise, 1 MHz from 140 GHz                 -80.20          dBc/Hz  model      model
-frequency error of the model, 5 points          0.70            %       model      model
-base amplitude, Vtune = 0.6 V                   0.288           V       extracted  model
-drive taken by the doubler, 140 GHz             0.20            mW      model      model
+phase noise, 1 MHz from 140 GHz                 -80.20          dBc/Hz  model      CI
+frequency error of the model, 5 points          0.70            %       model      CI
+base amplitude, Vtune = 0.6 V                   0.288           V       extracted  CI
+drive taken by the doubler, 140 GHz             0.20            mW      model      CI
 ======================================  ======  ======  ======  ======  =========  =========
 
 Tuning and output power
@@ -106,7 +103,7 @@ The model predicts the tuning curve from three inputs at the same corner: the sm
 capacitance from an AC run of the extracted LO at 70 GHz over Vtune (165.6 fF at 0 V to 116.9 fF
 at 1.2 V at tt), the tank inductance and its Q, and one shift for the large-signal Cpi and
 varactor charge, which the transient at 140 GHz gives (7.6 fF at tt). Against the whole LO on
-the extracted cells (model run, tt):
+the extracted cells (CI, tt):
 
 ======  =============  =================  ======
 Vtune   model, GHz     extracted, GHz     error
@@ -123,9 +120,9 @@ Output spectrum
 
 .. image:: plots/spectrum.png
 
-The spectrum of ``rfout`` at tt and Vtune = 0.6 V (model run, the whole LO at that point, from
-3 to 4 ns) shows the second harmonic at -2.7 dBm, the fourth at about -29 dBm and the
-fundamental below -80 dBm. The fundamental leaks only through the asymmetry of the two halves,
+The spectrum of ``rfout`` at tt and Vtune = 0.6 V (the ``lo`` bench of the CI run, from 3 to
+4 ns) shows the second harmonic at -2.7 dBm, the fourth at about -29 dBm and the fundamental
+below -80 dBm. The fundamental leaks only through the asymmetry of the two halves,
 so its worst case is the mismatch figure in the table.
 
 Start-up
@@ -141,7 +138,7 @@ Phase noise
 -----------
 
 Phase noise is an estimate from .noise through the Colpitts phase-noise equation, since ngspice
-has no periodic noise analysis. At 1 MHz from 140 GHz at tt (model run, Vtune = 0.485 V):
+has no periodic noise analysis. At 1 MHz from 140 GHz at tt (CI, Vtune = 0.485 V):
 
 ======================================================  ========
 term                                                    dBc/Hz
@@ -179,7 +176,7 @@ row                                    limit                             best va
                                                                          output falls from 154.15
                                                                          to 151.02 GHz between 1.0
                                                                          and 1.2 V (CI)
-``phase_noise_stretch`` (stretch)      at most -86 dBc/Hz                -80.20 dBc/Hz (model)
+``phase_noise_stretch`` (stretch)      at most -86 dBc/Hz                -80.20 dBc/Hz (model, CI)
 ``span_high_stretch`` (stretch)        at least 152 GHz at tt            150.50 GHz (CI)
 =====================================  ================================  ==========================
 

@@ -312,29 +312,30 @@ mismatch`` draws them at slow_cold and fast_hot. Each sample searches Vtune for 
 ``reject`` bench and prints the fundamental's rejection below the second harmonic and the phase
 between the emitters, which every bench holds to 180 +- 5 degrees.
 
-At tt (``.ci/run`` of commit 36554e0; the search takes one run where the sample lands within 0.5 GHz of
-140 GHz at Vtune = 0.485 V, and three otherwise):
+At tt (``.ci/run`` of commit ed3c6d1; the search takes one run where the sample lands within
+0.5 GHz of 140 GHz at Vtune = 0.485 V, and two otherwise, the second one step along the tt
+curve's slope):
 
-======  ===========  =============  ========  =====
+======  ===========  =============  ========  ====
 sample  phase (deg)  rejection, dB  Vtune, V  runs
-======  ===========  =============  ========  =====
-1       179.70       47.3           0.469     3
+======  ===========  =============  ========  ====
+1       179.70       47.3           0.469     2
 2       179.98       54.2           0.485     1
 3       179.91       47.2           0.485     1
 4       179.94       56.0           0.485     1
 5       179.91       38.1           0.485     1
 6       180.72       46.6           0.485     1
 7       179.45       43.2           0.485     1
-8       180.77       45.6           0.458     3
+8       180.77       45.6           0.458     2
 9       180.62       40.4           0.485     1
 10      181.08       37.6           0.485     1
-11      180.07       48.2           0.504     3
+11      180.07       48.2           0.503     2
 12      180.33       37.6           0.485     1
 13      180.68       44.7           0.485     1
 14      179.33       48.2           0.485     1
 15      180.03       43.4           0.485     1
-16      179.62       54.4           0.522     3
-======  ===========  =============  ========  =====
+16      179.62       54.4           0.520     2
+======  ===========  =============  ========  ====
 
 All 16 give a value; the worst rejection is 37.6 dB (sample 12) and the phases lie within
 179.33 to 181.08 degrees.
@@ -554,7 +555,8 @@ CI over its 30 minutes (``.ci/run`` of commit d224317)
    the configuration, the ``reject`` search takes its second run one step along the tt curve's
    slope (34 GHz/V) instead of at a fixed 0.55 V, which saves a run on the four samples of 16
    that missed 140 GHz by more than 0.5 GHz, and each step of the model's search runs together
-   with its own slope points.
+   with its own slope points. ``.ci/run`` of commit ed3c6d1 then took 1587 s (the spec stage of
+   ``dband_lo`` 1327 s, its faults 196 s), with every figure as before.
 
 Planted faults
 --------------

@@ -29,16 +29,17 @@ emitters are not 180 +- 5 degrees apart.
 
 ## Results
 
-Two runs give the figures below. **Extracted**: `.ci/run` of commit 36554e0 on a clean clone,
+Two runs give the figures below. **Extracted**: `.ci/run` of commit ed3c6d1 on a clean clone,
 where every whole-LO row runs with `colpitts_core` and `push_push_doubler` simulated from their
-extracted layouts and the other three cells from their schematics (CI wall time 1691 s on
-8 cores). **Schematic**: `signoff sim signoff/dband_lo.toml lo tune startup vce model --schematic`
-of commit 99d02e8, which differs only by the disabled pull-down MPD (off while the LO runs).
-Benches that run was not given say "not run". The tank is centred for the extracted cells, so the
-schematic tunes about 10% high. Figures are the worst over the row's corners; the last line of
-`signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the two unmet rows in `signoff/pending`. The model's figures come from a third run, **model**: `signoff sim
-signoff/dband_lo.toml model --corner tt` of the commit that adds the frequency model. The
-datasheet (`doc/datasheet.rst`) gathers all of them with their conditions and plots.
+extracted layouts and the other three cells from their schematics, and the model takes its
+inputs from those cells (CI wall time 1587 s on 8 cores). **Schematic**: `signoff sim
+signoff/dband_lo.toml lo tune startup vce model --schematic` of commit 99d02e8, whose circuit
+differs only by the disabled pull-down MPD (off while the LO runs) and which had no frequency
+model yet. Benches that run was not given say "not run". The tank is centred for the extracted
+cells, so the schematic tunes about 10% high. Figures are the worst over the row's corners; the
+last line of `signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the one unmet row in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gathers the figures with their
+conditions and plots.
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
@@ -55,7 +56,7 @@ datasheet (`doc/datasheet.rst`) gathers all of them with their conditions and pl
 | `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4781 V (slow_cold) |
 | `dc_power`, tt | at most 60 mW | 47.71 mW | 47.35 mW |
 | `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.20 dBc/Hz |
-| `model_agreement`, five Vtune points at tt | at most 2% | not run | 0.70% (model run) |
+| `model_agreement`, five Vtune points at tt | at most 2% | not built | 0.70% (worst at Vtune = 0.3 V) |
 | `cv_midpoint`, tt | 0.4 to 0.8 V | not run | 0.403 V |
 | `cv_monotonic` | monotonic at every corner | not run | folds above 1.1 V at fast_hot (pending) |
 | `startup_kick_size` | at least 10.5 uA | not run | 10.70 uA (fast_hot) |
@@ -64,12 +65,13 @@ datasheet (`doc/datasheet.rst`) gathers all of them with their conditions and pl
 
 The phase-noise terms of the extracted run: devices -83.92, tank -90.95, FM from `ct` -84.97
 (319 ohm of noise at 1 MHz), tune feeds -93.03 and the 100 ohm driver -90.00 dBc/Hz, at a local K
-of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, 92 s in the CI run.
+of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, 164 s in the CI run, where it shares the cores.
 
 ![Tuning](doc/plots/tuning.png)
 
-The tuning plot is drawn by `python3 doc/plots/tuning.py` (matplotlib, the `plot` extra of
-`pyproject.toml`) from the `tune` logs of that CI run.
+The plots are drawn by `make plots` (`doc/plots/tuning.py` and `doc/plots/waves.py`, with
+matplotlib, the `plot` extra of `pyproject.toml`) from the `tune`, `lo` and `startup` runs of
+that CI run.
 
 ## Use
 
