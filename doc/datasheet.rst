@@ -56,8 +56,9 @@ bench. The runs are:
   three corners, 16 mismatch samples at tt, and the ``model`` bench at tt).
 * schematic: ``signoff sim signoff/dband_lo.toml lo tune startup vce model --schematic`` of commit
   99d02e8, whose circuit differs only by the pull-down MPD, which is off while the LO runs.
-* pushing: ``make pushing`` (``lo`` at tt with vcc at 1.425 and 1.575 V) of commit d224317, whose
-  circuits are those of ed3c6d1.
+* pushing: ``signoff sim signoff/sweeps/supply.toml lo --corner tt_low,tt_high``, which
+  ``make pushing`` runs (``lo`` at tt with vcc at 1.425 and 1.575 V), on the tree of commit
+  d224317, whose circuits are those of ed3c6d1.
 
 Min and max are the worst over the three corners (or the 16 mismatch samples) where the line
 names them, and typ is tt.
