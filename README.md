@@ -65,7 +65,8 @@ conditions and plots.
 
 The phase-noise terms of the extracted run: devices -83.92, tank -90.95, FM from `ct` -84.97
 (319 ohm of noise at 1 MHz), tune feeds -93.03 and the 100 ohm driver -90.00 dBc/Hz, at a local K
-of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, 164 s in the CI run, where it shares the cores.
+of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, which took 164 s in
+the CI run, where it shares the cores.
 
 ![Tuning](doc/plots/tuning.png)
 
