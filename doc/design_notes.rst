@@ -304,6 +304,17 @@ passives misses ``p2_span`` by 0.4 dB at 146 GHz. Both come from the core's ampl
 HBT corner, the largest cause in the spread tables above: its swing at Vtune = 0.6 V is 0.22 V
 against 0.29 V at tt, and the doubler's output follows the square of its drive.
 
+One attempt on slow and hot at low supply so far, a scratch run with ten tail units a side
+instead of eight (25% more core current, the generated ``tail_mirror`` netlist edited for the
+run and then restored; ``signoff sim signoff/sweeps/crossings.toml lo`` at slow_hot_low and tt,
+and ``tune`` at slow_hot_low). It does not help: P2 at Vtune = 0.6 V moves from -14.5 to
+-14.1 dBm, the top of the tuning from -22.5 to -22.7 dBm, and the band top falls from 143.3 to
+142.3 GHz (more Cpi). At tt it costs 3.3 mW (50.6 mW) for 0.4 dB of P2. So the swing at that
+crossing is not set by the tail current; it falls with Vtune as the varactor's share of C1
+shrinks, which points at the loop gain of the slow, hot HBT at 70 GHz with a small C1. The next
+attempts would be a larger C1 at the top of the tuning (a fixed MIM beside the varactor, paid
+for in span) and fewer, denser core devices; neither was run.
+
 Mismatch
 --------
 
