@@ -44,6 +44,8 @@ SHORT_LIMIT_A = 1e-6
 AGREEMENT_VTUNE = (0.0, 0.3, 0.6, 0.9, 1.2)
 AC_HZ = 70e9
 AC_STEP_V = 0.05
+AC_VTUNE = tuple(VTUNE_RANGE[0] + index * AC_STEP_V
+                 for index in range(round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V) + 1))
 
 # Nets as the benches name them, with the LO instance xlo
 EMITTERS = {"emit_p": "xlo.emit_p", "emit_n": "xlo.emit_n"}
@@ -118,8 +120,7 @@ def noise_lines(node, frequency, name):
 
 def capacitance_deck(header, netlist):
     # a unit current across the bases reads the impedance there, tank in place
-    points = round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V)
-    volts = " ".join(f"{VTUNE_RANGE[0] + index * AC_STEP_V:.4f}" for index in range(points + 1))
+    volts = " ".join(f"{point:.4f}" for point in AC_VTUNE)
     control = [
         f"foreach volts {volts}",
         "  alter vtune_drive dc = $volts",
@@ -236,9 +237,8 @@ def capacitance(folder, header, netlist, inductance, quality_hz):
         except ValueError:
             raise MeasurementError(f"{place / 'run.log'}: {line!r} does not parse") from None
         table.append((volts, base_capacitance(complex(real, imaginary), AC_HZ, inductance, quality_hz)))
-    expected = round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V) + 1
-    if len(table) != expected:
-        raise MeasurementError(f"{place / 'run.log'}: {len(table)} base capacitance points, expected {expected}")
+    if len(table) != len(AC_VTUNE):
+        raise MeasurementError(f"{place / 'run.log'}: {len(table)} base capacitance points, expected {len(AC_VTUNE)}")
     return table
 
 
