@@ -651,3 +651,10 @@ ngspice traps
   had no AC value; ``ac 1`` on that source cured it.
 * xschem under ``xvfb-run`` hangs on a modal error when ``PDK`` names another kit, because the kit's
   xschemrc sources files by that name. The schematic picture script sets ``PDK=ihp-sg13g2``.
+* In a control block, ``j`` is a function and not the imaginary unit: ``j * x`` leaves the vector
+  empty with no error, so a scratch capacitance deck printed nothing. The model bench reads the
+  real and imaginary parts of the impedance and does the complex arithmetic in Python.
+* ``.ci/run`` installs the package editable from its own clone, so ``signoff`` commands started in
+  the working copy afterwards ran the clone's older model bench (a fault run named its slope
+  points the old way). Rerunning ``pip install -e .`` in the working copy, or setting
+  ``PYTHONPATH=python``, puts the working copy's code back in use.
