@@ -8,6 +8,7 @@ from dband_lo.measure import (
     MeasurementError,
     check_drift,
     check_phase,
+    common_mode_share,
     drift,
     edge_time,
     frequency,
@@ -124,6 +125,25 @@ def test_swapped_inputs_give_opposite_phase():
     reference, leading = tone(time, 0.3, F1), tone(time, 0.3, F1, 90.0)
     assert phase_deg(time, reference, leading, F1, 0.0) == pytest.approx(90.0, abs=0.05)
     assert phase_deg(time, leading, reference, F1, 0.0) == pytest.approx(270.0, abs=0.05)
+
+
+def test_common_mode_share_of_an_unbalanced_pair():
+    time = time_grid(0.5e-9)
+    common = tone(time, 0.02, F1, 90.0)
+    plus, minus = tone(time, 0.25, F1) + common, tone(time, 0.25, F1, 180.0) + common
+    share = common_mode_share(time, plus, minus, F1, 0.0)
+    assert abs(share) == pytest.approx(0.08, rel=1e-3)
+    assert math.degrees(np.angle(share)) == pytest.approx(90.0, abs=0.1)
+    assert common_mode_share(time, minus, plus, F1, 0.0) == pytest.approx(-share, rel=1e-6)
+
+
+def test_common_mode_share_needs_a_differential_pair():
+    time = time_grid(0.5e-9)
+    wave = tone(time, 0.25, F1)
+    with pytest.raises(MeasurementError, match="no differential"):
+        common_mode_share(time, wave, wave, F1, 0.0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        common_mode_share(time, np.where(time > 0.2e-9, np.nan, wave), -wave, F1, 0.0)
 
 
 def test_phase_check_window():

@@ -7,8 +7,19 @@ import pytest
 
 from dband_lo.measure import MeasurementError
 from dband_lo.model import (
+    COMMON_MODE_WEIGHT,
+    MISMATCH_WEIGHT,
+    amplitude_scale,
     at_output_dbc,
+    base_amplitude,
     base_capacitance,
+    base_conductance,
+    imbalance_limit,
+    limiting_factor,
+    loop_excess,
+    output_power_dbm,
+    rejection_db,
+    settled_drive,
     colpitts_half,
     drive_power,
     large_signal_shift,
@@ -447,6 +458,91 @@ def test_worst_error_refuses_unpaired_or_garbled_points():
             worst_error_pct(predicted, measured)
 
 
+# Amplitude
+
+def test_limiting_factor_by_hand():
+    # I1(1) = 0.565159, I0(1) = 1.266066; I1(10) / I0(10) = 0.948599
+    assert limiting_factor(1e-3) == pytest.approx(1.0, abs=1e-6)
+    assert limiting_factor(1.0) == pytest.approx(2 * 0.565159 / 1.266066, rel=1e-5)
+    assert limiting_factor(10.0) == pytest.approx(2 * 0.948599 / 10, rel=1e-5)
+
+
+def test_settled_drive_grows_with_the_excess():
+    for excess in (1.2, 2.27, 8.0):
+        assert limiting_factor(settled_drive(excess)) == pytest.approx(1 / excess, rel=1e-9)
+    assert settled_drive(2.0) < settled_drive(3.0)
+    # hard limiting: x tends to 2 r - 1/2
+    assert settled_drive(40.0) == pytest.approx(79.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("excess", [1.0, 0.5, -2.0, math.nan, "2"])
+def test_a_core_short_of_the_loss_does_not_oscillate(excess):
+    with pytest.raises(MeasurementError):
+        settled_drive(excess)
+
+
+def test_loop_excess_and_base_conductance():
+    assert loop_excess(-9e-3, 7e-3) == pytest.approx(16 / 7)
+    assert loop_excess(1e-3, 7e-3) == pytest.approx(6 / 7)
+    tank = 1.0556 / (1.0556 ** 2 + (2 * math.pi * 70e9 * 36e-12) ** 2)
+    assert base_conductance(across_bases(140e-15, -9e-3)) == pytest.approx(-9e-3 + tank, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        loop_excess(-9e-3, 0.0)
+    with pytest.raises(MeasurementError):
+        base_conductance(0j)
+
+
+def test_amplitude_scales_from_the_reference_run():
+    scale = amplitude_scale(0.31, 2.27)
+    assert base_amplitude(scale, 2.27) == pytest.approx(0.31, rel=1e-9)
+    lower = base_amplitude(scale, 2.05)
+    assert lower == pytest.approx(0.31 * settled_drive(2.05) / settled_drive(2.27), rel=1e-9)
+    assert lower < 0.31 < base_amplitude(scale, 2.46)
+    with pytest.raises(MeasurementError):
+        amplitude_scale(-0.31, 2.27)
+
+
+# Push-push doubler
+
+def test_output_power_follows_drive_and_transimpedance():
+    assert output_power_dbm(-1.6, 0.2, 0.1, 30.0, 30.0) == pytest.approx(-1.6 + 6.0206, abs=1e-4)
+    assert output_power_dbm(-1.6, 0.1, 0.2, 30.0, 30.0) == pytest.approx(-1.6 - 6.0206, abs=1e-4)
+    assert output_power_dbm(-1.6, 0.2, 0.2, 15.0, 30.0) == pytest.approx(-1.6 - 6.0206, abs=1e-4)
+    with pytest.raises(MeasurementError):
+        output_power_dbm(-1.6, 0.0, 0.2, 30.0, 30.0)
+
+
+def test_rejection_by_hand():
+    # full-wave rectified sine: a 10% common-mode share gives 0.1 (3 pi / 4) of the second harmonic
+    assert rejection_db(0.1, 0.0, 1.0, 1.0) == pytest.approx(20 - 20 * math.log10(3 * math.pi / 4))
+    assert rejection_db(0.1j, 0.0, 1.0, 1.0) == pytest.approx(12.5558, abs=1e-4)
+    assert rejection_db(0.0, 0.1, 1.0, 1.0) == pytest.approx(20 - 20 * math.log10(3 * math.pi / 8))
+    assert rejection_db(0.1, 0.0, 14.0, 28.0) == pytest.approx(12.5558 + 6.0206, abs=1e-4)
+    assert rejection_db(0.1, 0.0, 28.0, 14.0) == pytest.approx(12.5558 - 6.0206, abs=1e-4)
+    # a mismatch of twice the share, of opposite sign, cancels its fundamental
+    assert rejection_db(0.05, 0.0, 1.0, 1.0) > rejection_db(0.05, 0.05, 1.0, 1.0)
+    with pytest.raises(MeasurementError, match="no imbalance"):
+        rejection_db(0.05, -0.1, 1.0, 1.0)
+
+
+def test_imbalance_limit_inverts_the_rejection():
+    for weight in (COMMON_MODE_WEIGHT, MISMATCH_WEIGHT):
+        limit = imbalance_limit(15.0, weight, 14.0, 32.0)
+        share, mismatch = (limit, 0.0) if weight == COMMON_MODE_WEIGHT else (0.0, limit)
+        assert rejection_db(share, mismatch, 14.0, 32.0) == pytest.approx(15.0, abs=1e-9)
+    assert imbalance_limit(15.0, MISMATCH_WEIGHT, 14.0, 32.0) == \
+        pytest.approx(2 * imbalance_limit(15.0, COMMON_MODE_WEIGHT, 14.0, 32.0))
+
+
+@pytest.mark.parametrize("arguments", [
+    ("0.1", 0.0, 1.0, 1.0), (math.nan, 0.0, 1.0, 1.0), (0.1, math.inf, 1.0, 1.0), (0.1, 0.0, 0.0, 1.0),
+    (0.1, 0.0, 1.0, -1.0),
+])
+def test_rejection_refuses_garbled_inputs(arguments):
+    with pytest.raises(MeasurementError):
+        rejection_db(*arguments)
+
+
 def test_drive_power_by_hand():
     # two bases at 0.3 V amplitude into 500 ohm each: 2 * 0.09 / 1000 = 0.18 mW
     assert drive_power(0.3, 500.0) == pytest.approx(0.18e-3)
@@ -471,10 +567,12 @@ def capacitance_log(points):
 def test_capacitance_reads_every_point(monkeypatch, tmp_path):
     log = capacitance_log([index * 0.05 for index in range(25)])
     monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: log)
-    table = capacitance(tmp_path, "h", "c", 36e-12, 70e9)
-    assert len(table) == 25
+    table, conductance = capacitance(tmp_path, "h", "c", 36e-12, 70e9)
+    assert len(table) == len(conductance) == 25
     assert table[0][1] == pytest.approx(170e-15, rel=1e-4)
     assert table[-1][1] == pytest.approx(122e-15, rel=1e-4)
+    # the net conductance keeps the tank's own loss, 4.19 mS at each base
+    assert conductance[12][1] == pytest.approx(-5e-3 + 4.192e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("log", [
@@ -486,6 +584,16 @@ def test_capacitance_refuses_a_short_or_garbled_log(monkeypatch, tmp_path, log):
     monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: log)
     with pytest.raises(MeasurementError):
         capacitance(tmp_path, "h", "c", 36e-12, 70e9)
+
+
+def test_transimpedance_reads_every_frequency(monkeypatch, tmp_path):
+    log = "\n".join(["Circuit: model", "z21_point 7e+10 3 -4", "z21_point 1.4e+11 0 32", ""])
+    monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: log)
+    assert model_bench.transimpedance(tmp_path, 0.5, [70e9, 140e9], "h", "c") == [5.0, 32.0]
+    for short in (log.replace("z21_point 1.4e+11 0 32", ""), log.replace(" -4", " minus")):
+        monkeypatch.setattr(model_bench, "run_deck", lambda place, text, what: short)
+        with pytest.raises(MeasurementError):
+            model_bench.transimpedance(tmp_path, 0.5, [70e9, 140e9], "h", "c")
 
 
 def test_agreement_takes_the_worst_point():

@@ -194,6 +194,17 @@ def harmonic_amplitude(time, values, fundamental, harmonic, start, stop=None, po
     return abs(harmonic_phasor(time, values, fundamental, harmonic, start, stop, points_per_period))
 
 
+def common_mode_share(time, plus, minus, fundamental, start, stop=None):
+    """Vc/Vd of a pair driven in antiphase, at the fundamental: (P + N) / (P - N) of its phasors."""
+    one = harmonic_phasor(time, plus, fundamental, 1, start, stop)
+    other = harmonic_phasor(time, minus, fundamental, 1, start, stop)
+    if not (math.isfinite(abs(one)) and math.isfinite(abs(other))):
+        raise MeasurementError("a fundamental of the pair is NaN or infinite")
+    if one == other:
+        raise MeasurementError("the pair carries no differential signal")
+    return (one + other) / (one - other)
+
+
 def power_dbm(amplitude, load=50.0):
     """Power of a sine of the given peak amplitude into load, in dBm."""
     power = amplitude ** 2 / (2.0 * load)

@@ -1,4 +1,5 @@
-"""Phase-noise model of the D-band LO at 1 MHz from the 140 GHz carrier."""
+"""Model of the D-band LO: tuning, amplitude, fundamental leakage and phase noise at 1 MHz from
+the 140 GHz carrier."""
 
 import json
 import math
@@ -111,12 +112,18 @@ def _capacitance_table(table):
     return volts, farads
 
 
-def small_signal_cb(table, vtune):
-    """Cb at vtune, interpolated in a table of (vtune, Cb) that must cover it."""
-    volts, farads = _capacitance_table(table)
+def table_value(table, vtune):
+    """A value at vtune, interpolated in a table of (vtune, value) that must cover it."""
+    volts, values = _tuning_points(table, 2)
     if not volts[0] <= vtune <= volts[-1]:
         raise MeasurementError(f"Vtune {vtune:.4g} V lies outside the table's {volts[0]:.4g} to {volts[-1]:.4g} V")
-    return float(np.interp(vtune, volts, farads))
+    return float(np.interp(vtune, volts, values))
+
+
+def small_signal_cb(table, vtune):
+    """Cb at vtune, interpolated in a table of (vtune, Cb) that must cover it."""
+    _capacitance_table(table)
+    return table_value(table, vtune)
 
 
 def large_signal_shift(table, vtune, frequency, inductance, quality_hz, q=TANK_Q):
@@ -137,6 +144,112 @@ def worst_error_pct(predicted, measured):
     errors = [abs(_number("prediction", guess) - _number("measurement", value)) / value
               for guess, value in zip(predicted, measured)]
     return 100 * max(errors)
+
+
+# Amplitude
+#
+# Across the bases the small-signal circuit, tank and all, shows a net conductance G at each base,
+# negative while the core can start. The loss there, Gl, is the noise of everything but the core
+# and its tail read as a conductance, so the core alone gives Gl - G, r = 1 - G/Gl times the loss.
+# The core limits as an exponential junction does: its fundamental conductance falls by
+# 2 I1(x) / (x I0(x)) at a swing of x scale voltages, and the swing settles where that factor is
+# 1/r. At 70 GHz the series resistances soften the junction, so the scale voltage at the base is
+# read once from the 140 GHz transient (Vb/x there) and held across the band, as the capacitance
+# shift is.
+
+def scaled_bessel(order, x):
+    """I_order(x) exp(-x), from its integral over half a cycle."""
+    theta = np.linspace(0.0, math.pi, 4001)
+    values = np.exp(_number("x", x, nonzero=False) * (np.cos(theta) - 1)) * np.cos(order * theta)
+    return float(np.trapezoid(values, theta) / math.pi)
+
+
+def limiting_factor(x):
+    """2 I1(x) / (x I0(x)): an exponential junction's fundamental conductance at a drive of x scale
+    voltages, over its small-signal value."""
+    x = _number("drive", x)
+    return 2 * scaled_bessel(1, x) / (x * scaled_bessel(0, x))
+
+
+def loop_excess(net, loss):
+    """The core's conductance over the loss, 1 - G/Gl."""
+    return 1 - _number("net conductance", net, positive=False, nonzero=False) / _number("loss", loss)
+
+
+def settled_drive(excess):
+    """The drive x at which limiting_factor(x) = 1/excess."""
+    excess = _number("loop excess", excess)
+    if excess <= 1:
+        raise MeasurementError(f"the core gives {excess:.4g} times the loss and does not oscillate")
+    # the factor falls monotonically and stays below 2/x
+    low, high = 1e-9, 2 * excess + 1
+    for _ in range(100):
+        middle = (low + high) / 2
+        if limiting_factor(middle) > 1 / excess:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def base_conductance(impedance):
+    """The net conductance at each base from the impedance across the pair, Re(2/Z)."""
+    if impedance == 0:
+        raise MeasurementError("zero impedance across the bases")
+    return (2 / impedance).real
+
+
+def amplitude_scale(swing, excess):
+    """Base volts per unit of drive, from one run's swing and its loop excess."""
+    return _number("swing", swing) / settled_drive(excess)
+
+
+def base_amplitude(scale, excess):
+    return _number("scale", scale) * settled_drive(excess)
+
+
+# Push-push doubler
+#
+# Near class B the two transistors conduct on alternate half cycles, so the collector current is
+# a full-wave rectified sine. Its second harmonic, 4 g Vd / (3 pi), grows as the drive Vd at each
+# base, and the output match turns it into power through its transimpedance Z21 at 2 f0. P2 is
+# read once from the 140 GHz run and scaled from there.
+#
+# The fundamentals cancel at the collector, except for two imbalances. A common-mode share
+# c = Vc/Vd of the drive reaches both transistors alike and adds g Vc, and a current mismatch d
+# between them adds g d Vd / 2. Against the second harmonic that is (3 pi / 4) c + (3 pi / 8) d,
+# and the output match weighs the two harmonics by Z21 at f0 and 2 f0.
+
+COMMON_MODE_WEIGHT = 3 * math.pi / 4
+MISMATCH_WEIGHT = 3 * math.pi / 8
+
+
+def output_power_dbm(reference_dbm, drive, reference_drive, z21, reference_z21):
+    """P2 at another drive and Z21 at 2 f0, from a reference run."""
+    return (_number("reference power", reference_dbm, positive=False, nonzero=False)
+            + 20 * math.log10(_number("drive", drive) / _number("reference drive", reference_drive))
+            + 20 * math.log10(_number("Z21", z21) / _number("reference Z21", reference_z21)))
+
+
+def rejection_db(common_mode, mismatch, z21_fundamental, z21_second):
+    """P2 - P1 at the output, in dB, for a common-mode share (complex, of the drive) and a current
+    mismatch between the pair."""
+    if isinstance(common_mode, bool) or not isinstance(common_mode, (int, float, complex)) \
+            or not math.isfinite(abs(common_mode)):
+        raise MeasurementError(f"common-mode share is {common_mode!r}, not a number")
+    ratio = abs(COMMON_MODE_WEIGHT * common_mode
+                + MISMATCH_WEIGHT * _number("mismatch", mismatch, positive=False, nonzero=False))
+    if ratio == 0:
+        raise MeasurementError("no imbalance, so no fundamental to reject")
+    return 20 * math.log10(_number("Z21 at 2 f0", z21_second) / _number("Z21 at f0", z21_fundamental)) \
+        - 20 * math.log10(ratio)
+
+
+def imbalance_limit(rejection, weight, z21_fundamental, z21_second):
+    """The imbalance alone (common-mode share or mismatch, by its weight) that leaves rejection dB."""
+    room = 20 * math.log10(_number("Z21 at 2 f0", z21_second) / _number("Z21 at f0", z21_fundamental)) \
+        - _number("rejection", rejection, positive=False, nonzero=False)
+    return 10 ** (room / 20) / _number("weight", weight)
 
 
 # Doubler drive (S3)

@@ -1,5 +1,5 @@
-"""The model bench: tuning and phase-noise inputs from AC, .noise and transient runs, the model, and
-the whole LO at five Vtune points to hold its frequency against."""
+"""The model bench: tuning, amplitude, leakage and phase-noise inputs from AC, .noise and transient
+runs, the model, and the whole LO at five Vtune points to hold it against."""
 
 import json
 import math
@@ -13,8 +13,18 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from .measure import MeasurementError  # noqa: E402
 from .model import (  # noqa: E402
+    COMMON_MODE_WEIGHT,
+    MISMATCH_WEIGHT,
     OFFSET_HZ,
+    amplitude_scale,
+    base_amplitude,
     base_capacitance,
+    base_conductance,
+    imbalance_limit,
+    loop_excess,
+    output_power_dbm,
+    rejection_db,
+    table_value,
     drive_power,
     large_signal_shift,
     output_frequency,
@@ -32,9 +42,9 @@ from .model import (  # noqa: E402
     tank_inductance,
     thermal_density,
 )
-from .post import emit  # noqa: E402
+from .post import drive_share, emit  # noqa: E402
 from .reject import (  # noqa: E402
-    ROOT, SEARCH_RUNS, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
+    ROOT, SEARCH_RUNS, START_S, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
 )
 
 TOP = ROOT / "spice" / "dband_lo.spice"
@@ -43,6 +53,7 @@ SLOPE_STEP_V = 0.05  # one run each side of the 140 GHz point
 SHORT_LIMIT_A = 1e-6
 AGREEMENT_VTUNE = (0.0, 0.3, 0.6, 0.9, 1.2)
 AC_HZ = 70e9
+FUND_REJECTION_DB = 15.0  # the specification's fund_rejection row
 AC_STEP_V = 0.05
 AC_VTUNE = tuple(VTUNE_RANGE[0] + index * AC_STEP_V
                  for index in range(round((VTUNE_RANGE[1] - VTUNE_RANGE[0]) / AC_STEP_V) + 1))
@@ -135,6 +146,22 @@ def capacitance_deck(header, netlist):
                 0.0, header, netlist, ["iprobe xlo.base_n xlo.base_p dc 0 ac 1"], control)
 
 
+def transimpedance_deck(vtune, frequencies, header, netlist):
+    # a unit current into the doubler's collector, read at rfout
+    points = " ".join(f"{frequency:.6g}" for frequency in frequencies)
+    control = [
+        f"foreach hertz {points}",
+        "  ac lin 1 $hertz $hertz",
+        "  let z21_re = re(v(rfout))",
+        "  let z21_im = im(v(rfout))",
+        "  echo \"z21_point $hertz $&z21_re $&z21_im\"",
+        "  destroy all",
+        "end",
+    ]
+    return deck("model: transimpedance from the doubler's collector to rfout",
+                vtune, header, netlist, ["icol 0 xlo.col dc 0 ac 1"], control)
+
+
 def levels_deck(vtune, header, netlist):
     nodes = {"ct": CT, "vtune": VTUNE, **TUNE_NODES}
     control = ["op", "print " + " ".join(f"v({net})" for net in EMITTERS.values()) + " > levels.txt"]
@@ -222,24 +249,41 @@ def tuning(folder, header, netlist):
         runs += together(folder, jobs, header, netlist)
     vtune, found = runs[-len(jobs)]
     gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
-    return vtune, found, gain, agreement
+    return vtune, {**found, "name": jobs[0][0]}, gain, agreement
+
+
+def echoed_points(log, key, place):
+    """The (x, real, imaginary) triples that a deck echoed after key."""
+    points = []
+    for line in re.findall(rf"(?m)^{key} .*$", log):
+        try:
+            where, real, imaginary = map(float, line.split()[1:])
+        except ValueError:
+            raise MeasurementError(f"{place / 'run.log'}: {line!r} does not parse") from None
+        points.append((where, complex(real, imaginary)))
+    return points
 
 
 def capacitance(folder, header, netlist, inductance, quality_hz):
-    """Small-signal Cb over Vtune, as (vtune, farads)."""
+    """Small-signal Cb and the net conductance at each base over Vtune, as two (vtune, value) tables."""
     place = folder / "model_capacitance"
     log = run_deck(place, capacitance_deck(header, netlist), "in the base capacitance deck")
-    table = []
-    for line in re.findall(r"(?m)^cb_point .*$", log):
-        words = line.split()
-        try:
-            volts, real, imaginary = map(float, words[1:])
-        except ValueError:
-            raise MeasurementError(f"{place / 'run.log'}: {line!r} does not parse") from None
-        table.append((volts, base_capacitance(complex(real, imaginary), AC_HZ, inductance, quality_hz)))
-    if len(table) != len(AC_VTUNE):
-        raise MeasurementError(f"{place / 'run.log'}: {len(table)} base capacitance points, expected {len(AC_VTUNE)}")
-    return table
+    points = echoed_points(log, "cb_point", place)
+    if len(points) != len(AC_VTUNE):
+        raise MeasurementError(f"{place / 'run.log'}: {len(points)} base capacitance points, expected {len(AC_VTUNE)}")
+    table = [(volts, base_capacitance(impedance, AC_HZ, inductance, quality_hz)) for volts, impedance in points]
+    conductance = [(volts, base_conductance(impedance)) for volts, impedance in points]
+    return table, conductance
+
+
+def transimpedance(folder, vtune, frequencies, header, netlist):
+    """|Z21| from the doubler's collector to rfout at each frequency, as {hertz: ohms}."""
+    place = folder / "model_output"
+    log = run_deck(place, transimpedance_deck(vtune, frequencies, header, netlist), "in the output deck")
+    points = echoed_points(log, "z21_point", place)
+    if len(points) != len(frequencies):
+        raise MeasurementError(f"{place / 'run.log'}: {len(points)} transimpedance points, expected {len(frequencies)}")
+    return [abs(z21) for _, z21 in points]
 
 
 def agreement_figures(table, shift, agreement, inductance, quality_hz):
@@ -284,13 +328,52 @@ def each_emitter(folder, vtune, levels, frequency, header, netlist, groups):
     return figures
 
 
-def one_half(folder, where, vtune, frequency, header, netlist, groups):
+def one_half(folder, where, vtune, frequency, header, netlist, groups, name=None):
     """One half's noise current at its emitters or bases, by device group."""
-    place = folder / f"model_{where}"
+    place = folder / (name or f"model_{where}")
     run_deck(place, across_deck(PAIRS[where], vtune, frequency, header, netlist), f"in the {where} noise deck")
     check_shorts(place / "shorts.txt", 1)
     spectrum = read_noise_print(place / "across.txt", frequency)
     return {name: 2 * value for name, value in group_noise(device_noise(spectrum), groups).items()}
+
+
+def base_loss(sums):
+    """The loss at each base as a noise current: every source there but the core and its tail."""
+    return sum(value for name, value in sums.items() if name not in EMITTER_GROUPS)
+
+
+def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figures, header, netlist, groups, kelvin):
+    """Base swing, P2 and rejection at each agreement point, from the loop excess there, the 140 GHz
+    run's swing and P2, and the output match's transimpedance."""
+    excess = loop_excess(table_value(conductance, vtune), loss)
+    scale = amplitude_scale(found["vb_v"], excess)
+    result = {"loop_excess": excess, "amplitude_scale_mv": scale * 1e3}
+    fundamentals = [figures[f"point_{index}_fout_model_ghz"] * 0.5e9 for index in range(len(agreement))]
+    own = found["f1_ghz"] * 1e9
+    z21 = transimpedance(folder, vtune, [own, 2 * own] + [hertz * harmonic for hertz in fundamentals
+                                                          for harmonic in (1, 2)], header, netlist)
+    result.update({"z21_f0_ohm": z21[0], "z21_2f0_ohm": z21[1]})
+    for name, weight in (("cm_share", COMMON_MODE_WEIGHT), ("mismatch", MISMATCH_WEIGHT)):
+        result[f"{name}_limit_pct"] = 100 * imbalance_limit(FUND_REJECTION_DB, weight, *z21[:2])
+
+    vb, p2, rejection = [], [], []
+    for index, ((volts, run), hertz) in enumerate(zip(agreement, fundamentals)):
+        sums = one_half(folder, "base", volts, hertz, header, netlist, groups, f"model_base_point_{index}")
+        point_excess = loop_excess(table_value(conductance, volts), base_loss(sums) / thermal_density(1.0, kelvin))
+        swing = base_amplitude(scale, point_excess)
+        drive = swing * found["vdrive_v"] / found["vb_v"]
+        z21_fundamental, z21_second = z21[2 + 2 * index: 4 + 2 * index]
+        share = drive_share(folder / f"model_point_{index}" / "lo.dat", START_S)
+        vb.append((swing, run["vb_v"]))
+        p2.append((output_power_dbm(found["p2_dbm"], drive, found["vdrive_v"], z21_second, z21[1]), run["p2_dbm"]))
+        rejection.append((rejection_db(share, 0.0, z21_fundamental, z21_second), run["h1_below_h2_db"]))
+        result.update({f"point_{index}_loop_excess": point_excess, f"point_{index}_vb_model_v": swing,
+                       f"point_{index}_p2_model_dbm": p2[-1][0], f"point_{index}_rejection_model_db": rejection[-1][0],
+                       f"point_{index}_rejection_db": run["h1_below_h2_db"], f"point_{index}_cm_share_db": 20 * math.log10(abs(share))})
+    result["vb_error_pct"] = worst_error_pct(*zip(*vb))
+    result["p2_error_db"] = max(abs(model - value) for model, value in p2)
+    result["rejection_error_db"] = max(abs(model - value) for model, value in rejection)
+    return result
 
 
 def run(folder, header, netlist, kelvin):
@@ -310,7 +393,7 @@ def run(folder, header, netlist, kelvin):
                "k_local_ghz_per_v": gain / 1e9}
 
     # tuning: small-signal Cb over Vtune plus the large-signal shift at 140 GHz
-    table = capacitance(folder, header, netlist, inductance, quality_hz)
+    table, conductance = capacitance(folder, header, netlist, inductance, quality_hz)
     shift = large_signal_shift(table, vtune, fundamental, inductance, quality_hz)
     figures.update({"cb_shift_ff": shift * 1e15, "cb_min_ff": min(farads for _, farads in table) * 1e15,
                     "cb_max_ff": max(farads for _, farads in table) * 1e15})
@@ -326,17 +409,20 @@ def run(folder, header, netlist, kelvin):
         figures[f"{where}_half_noise_a2hz"] = sum(sums.values())
         figures.update(shares(f"{where}_half", sums))
     emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
-    base = sum(value for name, value in half["base"].items() if name not in EMITTER_GROUPS)
-    figures["rp_ohm"] = thermal_density(1.0, kelvin) / base
+    base = base_loss(half["base"])
+    loss = base / thermal_density(1.0, kelvin)
+    figures["rp_ohm"] = 1 / loss
 
     # the doubler's load at each base, as the resistance whose noise its share is (S3)
     figures["doubler_load_ohm"] = thermal_density(1.0, kelvin) / half["base"]["doubler"]
     figures["drive_mw"] = drive_power(found["vb_v"], figures["doubler_load_ohm"]) * 1e3
 
+    figures.update(amplitude_figures(folder, found, vtune, conductance, loss, agreement, figures, header, netlist,
+                                     groups, kelvin))
+
     # the model reads its inputs back as written
     inputs = {
-        "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n,
-        "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
+        "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n, "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
         "vtune_ohm": ohms["vtune"], "tune_ohm": {name: ohms[name] for name in TUNE_NODES},
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=2) + "\n")

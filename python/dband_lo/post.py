@@ -13,6 +13,7 @@ from .measure import (  # noqa: E402
     MeasurementError,
     check_drift,
     check_phase,
+    common_mode_share,
     edge_time,
     final_frequency,
     frequency,
@@ -85,6 +86,14 @@ def lo_figures(path, start, probes=LO_PROBES):
         "ve_v": half_swing("emit_p", "emit_n"),
         "vdrive_v": half_swing("dbase_p", "dbase_n"),
     }
+
+
+def drive_share(path, start):
+    """The common-mode share of the doubler's drive in one LO run, as a complex Vc/Vd."""
+    wave = read_probes(path, LO_PROBES)
+    time = wave["time"]
+    fundamental = frequency(time, wave["emit_p"] - wave["emit_n"], start)
+    return common_mode_share(time, wave["dbase_p"], wave["dbase_n"], fundamental, start)
 
 
 def check_doubled(p1, p2):
