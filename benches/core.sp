@@ -9,8 +9,8 @@ ren en_drive en 1k
 iref vcc iref 0.5m
 
 * tank halves, centre tap ct
-xtank_p base_p ct ind_q15 l=36p f0=70g
-xtank_n ct base_n ind_q15 l=36p f0=70g
+xtank_p base_p ct ind_q15 l=35.5p f0=70g
+xtank_n ct base_n ind_q15 l=35.5p f0=70g
 
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc 0 iref en emit_p emit_n tail_mirror

@@ -14,7 +14,7 @@ before the doubler conducts} -690 -120 0 0 0.2 0.2 {}
 T {standing-current switch on en} -690 70 0 0 0.2 0.2 {}
 T {600 fF is 2 ohm at 140 GHz and 17 ps
 with R1, so the drop follows the doubler} -320 -10 0 0 0.2 0.2 {}
-T {35 pH collector feed, resonates col} -60 -110 0 0 0.2 0.2 {}
+T {31 pH collector feed, resonates col} -60 -110 0 0 0.2 0.2 {}
 T {150 fF series arm
 into 50 ohm} 60 10 0 0 0.2 0.2 {}
 T {pad route} 160 180 0 0 0.2 0.2 {}
@@ -60,7 +60,7 @@ C {sg13g2_pr/rppd.sym} -480 -80 0 0 {name=R2 value=216 w=2e-6 l=1.4e-6 model=rpp
 C {lab_wire.sym} -480 -20 0 0 {name=l2 lab=stand}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 40 0 0 {name=M1 w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -340 -60 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {ind.sym} -100 -50 2 1 {name=L1 format="X@name @pinlist ind_q15 l=@value f0=@f0" value=35p f0=140g}
+C {ind.sym} -100 -50 2 1 {name=L1 format="X@name @pinlist ind_q15 l=@value f0=@f0" value=31p f0=140g}
 C {sg13g2_pr/cap_cpara.sym} -160 140 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 30 80 3 0 {name=C2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 140 140 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}

@@ -56,6 +56,9 @@ bench. The runs are:
   three corners, 16 mismatch samples at tt, and the ``model`` bench at tt).
 * schematic: ``signoff sim signoff/dband_lo.toml lo tune startup vce model --schematic`` of commit
   99d02e8, whose circuit differs only by the pull-down MPD, which is off while the LO runs.
+* model: ``signoff sim signoff/dband_lo.toml model --corner tt -j 8`` of commit e3d0591, for the
+  model's amplitude and leakage, which the CI run of ed3c6d1 did not yet have. Its tuning and
+  phase-noise figures equal the CI run's.
 * pushing: ``signoff sim signoff/sweeps/supply.toml lo --corner tt_low,tt_high``, which
   ``make pushing`` runs (``lo`` at tt with vcc at 1.425 and 1.575 V), on the tree of commit
   d224317, whose circuits are those of ed3c6d1.
@@ -85,7 +88,11 @@ DC power, oscillating                           47.35           mW      extracte
 phase noise, 1 MHz from 140 GHz                 -80.20          dBc/Hz  model      CI
 frequency error of the model, 5 points          0.70            %       model      CI
 base amplitude, Vtune = 0.6 V                   0.288           V       extracted  CI
+base amplitude, Vtune = 0.6 V                   0.295           V       model      model
+amplitude error of the model, 5 points          9.6             %       model      model
 drive taken by the doubler, 140 GHz             0.20            mW      model      CI
+common-mode drive for 15 dB rejection   17                      %       model      model
+pair mismatch for 15 dB rejection       35                      %       model      model
 ======================================  ======  ======  ======  ======  =========  =========
 
 Tuning and output power
@@ -116,6 +123,23 @@ Vtune   model, GHz     extracted, GHz     error
 1.2     150.07         150.50             -0.29%
 ======  =============  =================  ======
 
+The same bench predicts the swing at each base from the core's loop excess, the ratio of the
+core's small-signal conductance to the loss at the base, and P2 from the swing through the
+doubler and the output match (model run, tt, against the same five whole-LO runs):
+
+======  ================  ==================  =============  ===============
+Vtune   swing, model (V)  swing, extracted    P2, model      P2, extracted
+======  ================  ==================  =============  ===============
+0       0.324             0.353               -0.80 dBm      +0.80 dBm
+0.3     0.325             0.339               -0.92 dBm      -0.05 dBm
+0.6     0.295             0.288               -2.24 dBm      -2.69 dBm
+0.9     0.272             0.252               -3.20 dBm      -4.60 dBm
+1.2     0.259             0.236               -3.74 dBm      -5.56 dBm
+======  ================  ==================  =============  ===============
+
+The model's output power is within 1.8 dB, and reads high at the top of the band, where the
+doubler's output falls faster than its class-B picture.
+
 Output spectrum
 ---------------
 
@@ -124,7 +148,15 @@ Output spectrum
 The spectrum of ``rfout`` at tt and Vtune = 0.6 V (the ``lo`` bench of the CI run, from 3 to
 4 ns) shows the second harmonic at -2.7 dBm, the fourth at about -29 dBm and the fundamental
 below -80 dBm. The fundamental leaks only through the asymmetry of the two halves,
-so its worst case is the mismatch figure in the table.
+so its worst case is the mismatch figure in the table. In the model, the doubler pair near
+class B turns a common-mode share c of its drive and a current mismatch d between its two
+transistors into a fundamental of (3 pi / 4) c + (3 pi / 8) d times the second harmonic at the
+collector, and the output match passes the second harmonic 7.2 dB better than the fundamental.
+So 15 dB of rejection allows 17% of common-mode drive or 35% of current mismatch, against the
+0.3 to 3.7 mV of common mode at the doubler's bases (about 0.26 V of drive) in the 16
+mismatch samples of the CI run. The class-B equation is optimistic for the doubler driven alone,
+whose rejection read up to 6.3 dB lower in two scratch runs (design notes, Amplitude and leakage
+model).
 
 Start-up
 --------
@@ -185,6 +217,3 @@ Two crossings of the corner ranges, run outside CI (``make crossings``), also mi
 85 C and 1.425 V with slow passives, the band top reaches only 143.3 GHz and P2 falls to
 -22.5 dBm there. With the slow HBT and fast passives at tt, P2 is -10.4 dBm at 146 GHz. Both
 come from the core's smaller swing at the slow HBT corner (design notes, Corner crossings).
-
-The model predicts the tuning, the phase noise and the doubler's drive. It does not yet predict
-the amplitude or the fundamental's leakage; the table gives the amplitude as simulated.

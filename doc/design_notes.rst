@@ -161,25 +161,85 @@ capacitance runs from 165.6 fF at 0 V to 116.9 fF at 1.2 V, and dC is 7.6 fF (5.
 swing is 0.35 and 0.24 V against 0.31 V at 140 GHz: a larger swing holds more large-signal
 charge, which a single dC does not follow.
 
-Attempts, each a run of the same bench or a scratch calculation on its figures:
-
-1. Small-signal Cb alone (dC = 0) put 140 GHz about 3% high (148 GHz at Vtune = 0.6 V against
-   143.66 GHz), so R7 holds: the large-signal charge must be in the model.
-2. The plan's amplitude equation, Vb = n I1 Rp, with one I1 for the band, does not follow the
-   runs. Rp from the base noise of each point (scratch runs of the model bench's base deck at the
-   five agreement points, tt) rises from 105 ohm at Vtune = 0 to 151 ohm at 1.2 V, and n from the
-   swings falls from 0.40 to 0.35, so I1 = Vb / (n Rp) falls from 8.4 to 4.5 mA across the band.
-   The fundamental current is set by the drive that the core itself sees, which the equation
-   leaves open, so the amplitude part and, with it, the leakage part of the model are not built.
-   They stay in ``signoff/pending`` under ``model``.
-3. With I1 at the class-C limit of twice the tail current (8 mA a side, 0.25 mA per Nx of the
-   mirror), the same equation gives 0.71 V at 140 GHz against the 0.31 V of the run, 2.3 times
-   too much: at 70 GHz the core is far from a switching current source.
+The one attempt before the model that landed was small-signal Cb alone (dC = 0), which put
+140 GHz about 3% high (148 GHz at Vtune = 0.6 V against 143.66 GHz), so R7 holds: the
+large-signal charge must be in the model.
 
 The doubler's drive (S3) is the power that its load at each base takes from the swing. Its load
 is the doubler group's share of the base noise read as a resistance, 480 ohm at each base at tt,
 so at 0.31 V it takes 0.20 mW from the core. That is small against the tank's own loss (238 ohm
 at each base), so the doubler costs the core little of its Q.
+
+Amplitude and leakage model
+---------------------------
+
+The model's amplitude is a describing function of the core. The AC run that gives Cb,ss also
+gives the net small-signal conductance at each base, G, with the tank in place (-13.9 mS at
+Vtune = 0, -6.9 mS at 1.2 V at tt). The loss at each base, Gl, is the noise across the bases of
+everything but the core and its tail, read as a conductance, from a .noise run at each point's
+model frequency. The core alone then gives r = 1 - G/Gl times the loss, and its fundamental
+conductance falls as an exponential junction's, by 2 I1(x) / (x I0(x)) at a drive of x scale
+voltages. The swing settles where that factor is 1/r. The scale voltage at the base is read once
+from the 140 GHz transient and held across the band, as dC is. At tt it is 75.7 mV, about three
+times kT/q, because the junction sees only part of the base swing and the series resistances
+soften it at 70 GHz.
+
+The doubler part takes a push-push pair near class B, whose collector current is a full-wave
+rectified sine. Its second harmonic, 4 g Vd / (3 pi), grows as the drive at each base, and the
+output match turns it into power through its transimpedance Z21 at 2 f0, read from an AC run with
+a unit current into the collector. P2 at each point is the 140 GHz run's P2 scaled by the drive
+and by Z21. The fundamentals cancel at the collector except for two imbalances: a common-mode
+share c = Vc/Vd of the drive adds g Vc, and a current mismatch d between the pair adds g d Vd / 2.
+Against the second harmonic that is (3 pi / 4) c + (3 pi / 8) d, weighed by Z21 at f0 and 2 f0
+(14.1 and 32.2 ohm at tt). With these numbers the fund_rejection limit of 15 dB is reached at a
+common-mode share of 17% of the drive, or at a 35% current mismatch between the pair.
+
+``signoff sim signoff/dband_lo.toml model --corner tt -j 8`` on this design (3.5 minutes) reads:
+
+======  ==============  =================  ================  ==================
+Vtune   r (excess)      base swing, model  P2, model         rejection, model
+        at the point    and extracted      and extracted     and extracted
+======  ==============  =================  ================  ==================
+0       2.45            0.324 / 0.353 V    -0.80 / +0.80     93.5 / 102.9 dB
+0.3     2.45            0.325 / 0.339 V    -0.92 / -0.05     88.7 / 89.4 dB
+0.6     2.27            0.295 / 0.288 V    -2.24 / -2.69     83.2 / 80.9 dB
+0.9     2.12            0.272 / 0.252 V    -3.20 / -4.60     80.9 / 78.2 dB
+1.2     2.04            0.259 / 0.236 V    -3.74 / -5.56     80.2 / 77.3 dB
+======  ==============  =================  ================  ==================
+
+The worst errors are 9.6% in swing, 1.8 dB in P2 and 9.4 dB in rejection. The swing falls across
+the band faster than the model's (0.67 times from bottom to top against 0.80). P2 adds to that
+error, because the doubler's output falls faster than the square of its drive (about as its
+3.5th power over the five points), which the class-B picture does not give. The rejection at nominal comes from
+the extracted layouts' own imbalance, a common-mode share of -82 to -91 dB, and the class-B
+equation follows it within 3 dB except at Vtune = 0, where the doubler's own asymmetry, which the
+model does not take, cancels part of it.
+
+Attempts on the amplitude, each a run of the same bench or a scratch calculation on its figures:
+
+1. The plan's equation, Vb = n I1 Rp, with one I1 for the band. Rp from the base noise of each
+   point (scratch runs of the model bench's base deck, tt) rises from 105 ohm at Vtune = 0 to
+   151 ohm at 1.2 V, and n from the swings falls from 0.40 to 0.35, so I1 = Vb / (n Rp) falls
+   from 8.4 to 4.5 mA across the band. The fundamental current is set by the drive that the core
+   itself sees, which the equation leaves open.
+2. I1 at the class-C limit of twice the tail current (8 mA a side) gives 0.71 V at 140 GHz against
+   the 0.31 V of the run, 2.3 times too much: at 70 GHz the core is far from a switching current
+   source.
+3. The describing function with the junction's own kT/q as the scale voltage gives a base-emitter
+   swing 1.75 to 1.94 times too small over the five points. Reading G at each point's own
+   frequency instead of at 70 GHz (a scratch AC sweep from 60 to 80 GHz) spread the error of the
+   calibrated model to 20%, against 10% at 70 GHz, so the bench keeps the AC run at 70 GHz.
+
+On the leakage, two scratch runs of the doubler alone on the extracted cell at tt (the
+``doubler`` bench's circuit with a 10% common-mode share added to its source, once in phase and
+once in quadrature with the drive) read 6.3 and 3.3 dB less rejection than the class-B equation
+gives for the common-mode share measured at their bases. An exponential pair instead of class B,
+with its scale voltage set from the in-phase run, predicts the quadrature run at 22.5 dB against
+16.6 dB, so it is no better. In the 16 mismatch samples of the CI run of commit ed3c6d1, the four
+samples whose rejection follows the drive's common-mode share (12, 5, 8 and 2) sit within 1 dB of
+the class-B equation, and the others scatter by up to 12 dB either way, because the doubler pair's
+own mismatch adds with a random phase. The model therefore takes the class-B equation and the
+bench prints the limits that it gives, and a doubler-only rejection figure is not a row.
 
 Tuning range and the corners
 ----------------------------
@@ -311,9 +371,39 @@ and ``tune`` at slow_hot_low). It does not help: P2 at Vtune = 0.6 V moves from 
 -14.1 dBm, the top of the tuning from -22.5 to -22.7 dBm, and the band top falls from 143.3 to
 142.3 GHz (more Cpi). At tt it costs 3.3 mW (50.6 mW) for 0.4 dB of P2. So the swing at that
 crossing is not set by the tail current; it falls with Vtune as the varactor's share of C1
-shrinks, which points at the loop gain of the slow, hot HBT at 70 GHz with a small C1. The next
-attempts would be a larger C1 at the top of the tuning (a fixed MIM beside the varactor, paid
-for in span) and fewer, denser core devices; neither was run.
+shrinks, which points at the loop gain of the slow, hot HBT at 70 GHz with a small C1.
+
+Three more attempts followed, each a scratch copy of this design with one change and ``signoff
+sim signoff/sweeps/crossings.toml tune`` at the corners named (extracted core and doubler, four
+cores):
+
+==========================================  ========================  =======================  =====================
+change                                      slow_hot_low              hbt_slow_passives_fast   cost elsewhere
+==========================================  ========================  =======================  =====================
+tank 35 pH instead of 36 (band up 1.4%)     top 145.01 GHz, P2 there  P2 -9.73 dBm at 146 GHz  fast_hot band bottom
+                                            -23.9 dBm                 (met)                    134.19 GHz, span_low
+                                                                                               missed
+collector inductor of the output match      top 143.30 GHz, P2 there  P2 -10.23 dBm            slow_cold P2 -8.90
+31 pH instead of 35                         -22.2 dBm                                          dBm (better by 0.2)
+ten tail units a side instead of eight      (first attempt above)     P2 -10.86 dBm, band      3.3 mW more at tt
+                                                                      down 1.1 GHz
+==========================================  ========================  =======================  =====================
+
+At slow, hot and low supply the band top needs 2.7 GHz more, and the swing there is lost at the
+top of the tuning whatever the tank and the output. A centring of the tank scales both ends of
+every corner's band alike: slow_hot_low's top (143.3 GHz) needs the band moved up by at least
+1.9%, and fast_hot's bottom (132.52 GHz) allows at most 1.1%, so no centring meets both, and P2
+at slow_hot_low's top would still be 12 dB short. This crossing is out of reach with the present
+varactor and core. At the slow HBT with
+fast passives only the P2 at 146 GHz misses, and a raised band meets it, at the cost of span_low
+at fast_hot.
+
+The fix taken is half of each: a 35.5 pH tank (band up 0.7%) and the 31 pH collector inductor.
+The same scratch runs of that pair read P2 = -9.83 dBm at 146 GHz at hbt_slow_passives_fast (met
+by 0.17 dB) with its band at 128.11 to 148.60 GHz, the fast_hot band bottom at 133.40 GHz (met by
+0.6 GHz), and ``model`` at tt -80.15 dBc/Hz (the 140 GHz point moves from Vtune = 0.485 to
+0.459 V, where K is 35.8 GHz/V) with a model error of 0.60%. The stretch row span_low_stretch,
+met before at 127.98 GHz, is given up for it (128.80 GHz at tt in that run).
 
 Mismatch
 --------

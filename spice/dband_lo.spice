@@ -2,8 +2,8 @@
 .subckt dband_lo vcc vss vtune en iref rfout
 
 * tank halves, centre tap ct
-xtank_p base_p ct ind_q15 l=36p f0=70g
-xtank_n ct base_n ind_q15 l=36p f0=70g
+xtank_p base_p ct ind_q15 l=35.5p f0=70g
+xtank_n ct base_n ind_q15 l=35.5p f0=70g
 
 xcore vcc vss en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc vss iref en emit_p emit_n tail_mirror

@@ -69,10 +69,10 @@ def test_refine_gives_up_after_its_count(monkeypatch):
 
 
 def test_second_start_steps_along_the_tt_slope():
-    # 140.543 GHz at 0.485 V, 34 GHz/V: 0.485 - 0.543 / 34 = 0.46903 V; a far miss is clamped
-    assert reject.second_start((0.485, {"fout_ghz": 140.543})) == pytest.approx(0.46903, abs=1e-5)
-    assert reject.second_start((0.485, {"fout_ghz": 138.807})) == pytest.approx(0.52009, abs=1e-5)
-    assert reject.second_start((0.485, {"fout_ghz": 100.0})) == pytest.approx(1.2)
+    # 140.543 GHz at 0.459 V, 36 GHz/V: 0.459 - 0.543 / 36 = 0.44392 V; a far miss is clamped
+    assert reject.second_start((0.459, {"fout_ghz": 140.543})) == pytest.approx(0.44392, abs=1e-5)
+    assert reject.second_start((0.459, {"fout_ghz": 138.807})) == pytest.approx(0.49214, abs=1e-5)
+    assert reject.second_start((0.459, {"fout_ghz": 100.0})) == pytest.approx(1.2)
 
 
 def test_search_takes_two_runs_on_a_curve_near_the_tt_slope(monkeypatch):
@@ -80,7 +80,7 @@ def test_search_takes_two_runs_on_a_curve_near_the_tt_slope(monkeypatch):
 
     def fake(folder, name, vtune, header, netlist):
         calls.append(name)
-        return {"fout_ghz": 140.0 + 36.0 * (vtune - 0.46)}
+        return {"fout_ghz": 140.0 + 30.0 * (vtune - 0.44)}
 
     monkeypatch.setattr(reject, "simulate", fake)
     runs = reject.search(None, "h", "n")

@@ -17,8 +17,8 @@ TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
 # The first run sits at the extracted tt curve's 140 GHz point, so most samples need one run,
 # and the second steps from it along that curve's local slope there
-START_VTUNE = 0.485
-START_GAIN_GHZ_PER_V = 34.0
+START_VTUNE = 0.459
+START_GAIN_GHZ_PER_V = 36.0
 SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 

@@ -65,7 +65,10 @@ conditions and plots.
 
 The phase-noise terms of the extracted run: devices -83.92, tank -90.95, FM from `ct` -84.97
 (319 ohm of noise at 1 MHz), tune feeds -93.03 and the 100 ohm driver -90.00 dBc/Hz, at a local K
-of 34.7 GHz/V (design notes). `make lo` runs one whole-LO transient at tt, which took 164 s in
+of 34.7 GHz/V (design notes). The model's amplitude part predicts the base swing within 9.6% and
+P2 within 1.8 dB at the five Vtune points, and its leakage part puts the 15 dB rejection limit at
+a 17% common-mode share of the doubler's drive (`signoff sim signoff/dband_lo.toml model --corner
+tt` of commit e3d0591, extracted cells). `make lo` runs one whole-LO transient at tt, which took 164 s in
 the CI run, where it shares the cores.
 
 ![Tuning](doc/plots/tuning.png)
@@ -102,7 +105,7 @@ last `make test`.
 | `layout/` | Magic scripts of the drawn core and doubler, and the KLayout scripts that write their kit PCells |
 | `spice/` | the top level `dband_lo` and the inductor model `ind_q15`, hand-written |
 | `benches/` | ngspice decks: `lo`, `tune`, `startup`, `modes`, `vce`, `kick`, `cv`, `core`, `doubler` |
-| `python/dband_lo/` | measurement code, bench post-processing, the 140 GHz search of `reject`, and the model (tuning, phase noise, doubler drive) with its bench |
+| `python/dband_lo/` | measurement code, bench post-processing, the 140 GHz search of `reject`, and the model (tuning, amplitude, fundamental leakage, phase noise, doubler drive) with its bench |
 | `tests/` | pytest cases; `tests/cases/` holds the inputs they read, `tests/faults/` the planted faults |
 | `signoff/` | configurations, the locked limits, the list of open items, and in `sweeps/` the crossings and the supply pushing |
 | `doc/` | datasheet, design review, design notes and plots |
