@@ -121,16 +121,16 @@ doubler collector reached 1.63 V at fast_hot and its ungated stack gave the ``en
 The trade that remains is the one in the base-bias section: a bias with ``ct`` near 90 ohm starts
 too slowly at slow_cold, and the faster one puts 200 to 300 ohm on ``ct``. The committed design
 (MB 2880 / 0.13 um, 100 ohm feeds, C2 200 fF per emitter) meets the row with a small margin:
-``signoff sim signoff/dband_lo.toml model --corner tt`` of the committed design, on the drawn and
-extracted core and doubler, reads -80.20 dBc/Hz at 1 MHz from 140 GHz (Vtune = 0.485 V): devices
--83.92 (of the noise current at each emitter, 45% from the core pair, 24% from the tail, 13%
-from the tank), tank -90.95, FM from ``ct`` -84.97 (319 ohm of noise at 1 MHz), FM from the
-tune feeds -93.03 (200 ohm at each tune node) and from the 100 ohm driver -90.00, at a local K of
-34.7 GHz/V. The schematic run (``signoff sim --schematic`` of commit 99d02e8, which lacks only
-the disabled pull-down MPD) read -81.95: there 140 GHz falls at Vtune = 0.13 V, where K is
-20.8 GHz/V, because the tank is centred for the extracted cells. The row is met by 0.2 dB; the
-plan's aim of -82 is not reached. The two largest terms are the devices and the FM from ``ct``;
-a quieter ``ct`` needs a longer MB, which raises the base level and the varactor oxide (base-bias
+the ``model`` bench in the CI run of commit 5f145a0, on the drawn and extracted core and
+doubler, reads -80.18 dBc/Hz at 1 MHz from 140 GHz (Vtune = 0.459 V): devices -84.11, tank
+-91.02, FM from ``ct`` -84.76 (319 ohm of noise at 1 MHz), FM from the tune feeds -92.82 (200 ohm
+at each tune node) and from the 100 ohm driver -89.79, at a local K of 35.6 GHz/V. Before the
+crossing fix (36 pH tank, Vtune = 0.485 V) it read -80.20, with devices -83.92 (of the noise
+current at each emitter, 45% from the core pair, 24% from the tail, 13% from the tank). The
+schematic run (``signoff sim --schematic`` of commit 99d02e8) read -81.95: there 140 GHz falls at
+Vtune = 0.13 V, where K is 20.8 GHz/V, because the tank is centred for the extracted cells. The
+row is met by 0.18 dB; the plan's aim of -82 is not reached. The two largest terms are the
+devices and the FM from ``ct``; a quieter ``ct`` needs a longer MB, which raises the base level and the varactor oxide (base-bias
 section), so no further attempt was made in this cut.
 
 The stretch row (-86 dBc/Hz) is 5.8 dB away. The variants in the table above are its attempts:
@@ -191,29 +191,31 @@ a unit current into the collector. P2 at each point is the 140 GHz run's P2 scal
 and by Z21. The fundamentals cancel at the collector except for two imbalances: a common-mode
 share c = Vc/Vd of the drive adds g Vc, and a current mismatch d between the pair adds g d Vd / 2.
 Against the second harmonic that is (3 pi / 4) c + (3 pi / 8) d, weighed by Z21 at f0 and 2 f0
-(14.1 and 32.2 ohm at tt). With these numbers the fund_rejection limit of 15 dB is reached at a
-common-mode share of 17% of the drive, or at a 35% current mismatch between the pair.
+(11.6 and 33.1 ohm at tt). With these numbers the fund_rejection limit of 15 dB is reached at a
+common-mode share of 21% of the drive, or at a 43% current mismatch between the pair.
 
-``signoff sim signoff/dband_lo.toml model --corner tt -j 8`` on this design (3.5 minutes) reads:
+The ``model`` bench in the CI run of commit 5f145a0 (tt, extracted core and doubler) reads:
 
 ======  ==============  =================  ================  ==================
 Vtune   r (excess)      base swing, model  P2, model         rejection, model
         at the point    and extracted      and extracted     and extracted
 ======  ==============  =================  ================  ==================
-0       2.45            0.324 / 0.353 V    -0.80 / +0.80     93.5 / 102.9 dB
-0.3     2.45            0.325 / 0.339 V    -0.92 / -0.05     88.7 / 89.4 dB
-0.6     2.27            0.295 / 0.288 V    -2.24 / -2.69     83.2 / 80.9 dB
-0.9     2.12            0.272 / 0.252 V    -3.20 / -4.60     80.9 / 78.2 dB
-1.2     2.04            0.259 / 0.236 V    -3.74 / -5.56     80.2 / 77.3 dB
+0       2.44            0.322 / 0.350 V    -1.01 / +0.76     94.0 / 97.5 dB
+0.3     2.44            0.322 / 0.335 V    -0.97 / -0.09     90.5 / 91.9 dB
+0.6     2.26            0.293 / 0.284 V    -2.08 / -2.69     85.2 / 83.7 dB
+0.9     2.11            0.270 / 0.248 V    -3.00 / -4.59     83.0 / 80.5 dB
+1.2     2.03            0.256 / 0.233 V    -3.53 / -5.53     82.1 / 80.3 dB
 ======  ==============  =================  ================  ==================
 
-The worst errors are 9.6% in swing, 1.8 dB in P2 and 9.4 dB in rejection. The swing falls across
+The worst errors are 10.0% in swing, 2.0 dB in P2 and 3.5 dB in rejection. The swing falls across
 the band faster than the model's (0.67 times from bottom to top against 0.80). P2 adds to that
 error, because the doubler's output falls faster than the square of its drive (about as its
-3.5th power over the five points), which the class-B picture does not give. The rejection at nominal comes from
-the extracted layouts' own imbalance, a common-mode share of -82 to -91 dB, and the class-B
-equation follows it within 3 dB except at Vtune = 0, where the doubler's own asymmetry, which the
-model does not take, cancels part of it.
+3.5th power over the five points), which the class-B picture does not give. The rejection at
+nominal comes from the extracted layouts' own imbalance, a common-mode share of -82 to -91 dB,
+and the class-B equation follows it within 3.5 dB. A scratch run of commit e3d0591 (36 pH tank,
+35 pH collector feed) read 9.6% in swing, 1.8 dB in P2 and 9.4 dB in rejection, the last at
+Vtune = 0, where the doubler's own asymmetry, which the model does not take, cancelled part of
+the imbalance.
 
 Attempts on the amplitude, each a run of the same bench or a scratch calculation on its figures:
 
@@ -245,7 +247,8 @@ Tuning range and the corners
 ----------------------------
 
 The span is won by the pmos varactor's share of the tank, the 200 fF per emitter of C2 (one
-floating 100 fF cap_cmim) and a 36 pH tank, re-centred after extraction. Drawing the core and the
+floating 100 fF cap_cmim) and a 36 pH tank, re-centred after extraction (35.5 pH since the
+crossing fix, Corner crossings). Drawing the core and the
 doubler added about 10% of fixed capacitance at the base: the LO fell from 151.7 to 141.6 GHz at
 tt when the core's layout key was added (40 pH tank), and the extracted tuning range shrank from
 26 to 22 GHz. Between slow_cold and fast_hot the curve moves by about 6.5%, of which about half is
@@ -281,7 +284,7 @@ slow_cold           131.28     -4.03     39.85
 fast_hot            143.23     +0.11     55.39
 ==================  =========  ========  ==========
 
-After the resize (the committed design on its schematic, 36 pH tank, which is centred for the
+After the resize (the design of commit 99d02e8 on its schematic, 36 pH tank, which is centred for the
 extracted cells and so reads about 10% higher on the schematic):
 
 ==================  =========  ========  ==========
@@ -355,7 +358,7 @@ ff, -20 C, 1.425 V, passives bcs          130.5 to 156.2          -1.2 dBm      
 HBT bcs, MIM and rppd wcs, tt, 1.5 V      127.7 to 153.3          +0.2 dBm              +0.2 dBm, 55.5 mW
 ========================================  ======================  ====================  ==================
 
-Two crossings miss, and both are listed in ``signoff/pending``. Slow and hot at low supply is the
+On the design of commit b6da61b two crossings missed. Slow and hot at low supply is the
 worst case the three corners do not show. The core's swing falls from 0.24 V at Vtune = 0 to
 0.10 V at 1.2 V, the band top reaches only 143.3 GHz, and the output falls to -22.5 dBm at the
 top of the tuning. The first run, before MPD, also stopped at Vtune = 1.2 V with "Transient op
@@ -364,7 +367,7 @@ passives misses ``p2_span`` by 0.4 dB at 146 GHz. Both come from the core's ampl
 HBT corner, the largest cause in the spread tables above: its swing at Vtune = 0.6 V is 0.22 V
 against 0.29 V at tt, and the doubler's output follows the square of its drive.
 
-One attempt on slow and hot at low supply so far, a scratch run with ten tail units a side
+The first attempt on slow and hot at low supply was a scratch run with ten tail units a side
 instead of eight (25% more core current, the generated ``tail_mirror`` netlist edited for the
 run and then restored; ``signoff sim signoff/sweeps/crossings.toml lo`` at slow_hot_low and tt,
 and ``tune`` at slow_hot_low). It does not help: P2 at Vtune = 0.6 V moves from -14.5 to
@@ -373,7 +376,8 @@ and ``tune`` at slow_hot_low). It does not help: P2 at Vtune = 0.6 V moves from 
 crossing is not set by the tail current; it falls with Vtune as the varactor's share of C1
 shrinks, which points at the loop gain of the slow, hot HBT at 70 GHz with a small C1.
 
-Three more attempts followed, each a scratch copy of this design with one change and ``signoff
+Three more attempts followed, each a scratch copy of the design of commit 47f5d65 (36 pH tank,
+35 pH collector feed) with one change and ``signoff
 sim signoff/sweeps/crossings.toml tune`` at the corners named (extracted core and doubler, four
 cores):
 
@@ -405,6 +409,13 @@ by 0.17 dB) with its band at 128.11 to 148.60 GHz, the fast_hot band bottom at 1
 0.459 V, where K is 35.8 GHz/V) with a model error of 0.60%. The stretch row span_low_stretch,
 met before at 127.98 GHz, is given up for it (128.80 GHz at tt in that run).
 
+The CI run of commit 5f145a0, which carries the fix, confirms the three corners (fast_hot band
+bottom 133.40 GHz, slow_cold band top 147.24 GHz and P2 at least -8.48 dBm across the span,
+phase noise -80.18 dBc/Hz at tt). ``tune`` at slow_hot_low on the same tree reads 124.94 to
+144.15 GHz, with P2 from -6.6 dBm at the bottom to -22.9 dBm at the top and -11.2 dBm already at
+134 GHz. That crossing alone stays in ``signoff/pending``, under the keys of the crossings
+configuration's rows span_high and p2_span.
+
 Mismatch
 --------
 
@@ -413,35 +424,36 @@ mismatch`` draws them at slow_cold and fast_hot. Each sample searches Vtune for 
 ``reject`` bench and prints the fundamental's rejection below the second harmonic and the phase
 between the emitters, which every bench holds to 180 +- 5 degrees.
 
-At tt (``.ci/run`` of commit ed3c6d1; the search takes one run where the sample lands within
-0.5 GHz of 140 GHz at Vtune = 0.485 V, and two otherwise, the second one step along the tt
+At tt (``.ci/run`` of commit 5f145a0; the search takes one run where the sample lands within
+0.5 GHz of 140 GHz at Vtune = 0.459 V, and two otherwise, the second one step along the tt
 curve's slope):
 
 ======  ===========  =============  ========  ====
 sample  phase (deg)  rejection, dB  Vtune, V  runs
 ======  ===========  =============  ========  ====
-1       179.70       47.3           0.469     2
-2       179.98       54.2           0.485     1
-3       179.91       47.2           0.485     1
-4       179.94       56.0           0.485     1
-5       179.91       38.1           0.485     1
-6       180.72       46.6           0.485     1
-7       179.45       43.2           0.485     1
-8       180.77       45.6           0.458     2
-9       180.62       40.4           0.485     1
-10      181.08       37.6           0.485     1
-11      180.07       48.2           0.503     2
-12      180.33       37.6           0.485     1
-13      180.68       44.7           0.485     1
-14      179.33       48.2           0.485     1
-15      180.03       43.4           0.485     1
-16      179.62       54.4           0.520     2
+1       179.71       49.3           0.444     2
+2       179.98       56.0           0.459     1
+3       179.92       49.0           0.459     1
+4       179.94       58.1           0.459     1
+5       179.93       40.1           0.459     1
+6       180.68       48.1           0.459     1
+7       179.48       44.9           0.459     1
+8       180.71       47.1           0.434     2
+9       180.58       42.0           0.459     1
+10      181.01       39.4           0.459     1
+11      180.06       50.4           0.476     2
+12      180.32       39.2           0.459     1
+13      180.64       46.3           0.459     1
+14      179.37       49.6           0.459     1
+15      180.02       45.6           0.459     1
+16      179.64       56.2           0.492     2
 ======  ===========  =============  ========  ====
 
-All 16 give a value; the worst rejection is 37.6 dB (sample 12) and the phases lie within
-179.33 to 181.08 degrees.
+All 16 give a value; the worst rejection is 39.2 dB (sample 12) and the phases lie within
+179.37 to 181.01 degrees.
 
-At slow_cold and fast_hot (``make mismatch JOBS=4`` of the committed design, 63 minutes; all 32
+At slow_cold and fast_hot (``make mismatch JOBS=4`` of commit 36554e0's design, with a 36 pH tank
+and a 35 pH collector feed, 63 minutes; all 32
 samples gave a value, none failed):
 
 ======  ===========  =============  =========  ===========  =============  =========

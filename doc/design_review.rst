@@ -65,9 +65,9 @@ extracted layouts, unless a row names another run.
      - serious
      - Model frequency from small-signal capacitances.
      - Cb is the small-signal base capacitance of an AC run over Vtune plus the large-signal
-       charge that the transient at 140 GHz adds (7.6 fF at tt).
-     - ``model_agreement``: 0.70% worst of five Vtune points at tt (model run; small-signal Cb
-       alone read about 3% high).
+       charge that the transient at 140 GHz adds (7.5 fF at tt).
+     - ``model_agreement``: 0.60% worst of five Vtune points at tt (CI run of commit 5f145a0;
+       small-signal Cb alone read about 3% high).
      - closed
    * - R8
      - moderate
@@ -120,8 +120,8 @@ extracted layouts, unless a row names another run.
      - The phase-noise lines were not derived, and the core's own line is near -81 dBc/Hz.
      - The model uses the full equation with every source at the emitter; the varactor is a
        high-Q pmos; C2 is 200 fF per emitter.
-     - Row ``phase_noise`` from ``model``: first cut -73.3 dBc/Hz, drawn design -80.2 (met by
-       0.2 dB; ``signoff sim ... model --corner tt``, design notes). The plan's aim of -82 is missed.
+     - Row ``phase_noise`` from ``model``: first cut -73.3 dBc/Hz, drawn design -80.18 (met by
+       0.18 dB; CI run of commit 5f145a0, design notes). The plan's aim of -82 is missed.
      - row met, aim missed
    * - T2
      - serious

@@ -8,7 +8,7 @@ supply of 1.425 to 1.575 V feeds everything, and `en` gates every bias current. 
 doubler are drawn in Magic, and every row of the specification runs on their extracted netlists.
 
 ```
-                      tank: 2 x 36 pH (ind_q15), centre tap ct
+                      tank: 2 x 35.5 pH (ind_q15), centre tap ct
                                   |
  vtune --100 ohm--> colpitts_core (Q1[8], Q2[8], pmos varactors, floating C2, gated base bias)
         en -------> |  (drawn)          | bases                 | emitters
@@ -17,7 +17,7 @@ doubler are drawn in Magic, and every row of the specification runs on their ext
                     |             (150 fF, 250 pH)
                     |                   |
                     +-----------> push_push_doubler --col--> output_match --> rfout (50 ohm)
-                                  (Q3[6], Q4[6], drawn)       (35 pH feed, series 150 fF)
+                                  (Q3[6], Q4[6], drawn)       (31 pH feed, series 150 fF)
 ```
 
 What sets this design apart is its mode selection. A differential Colpitts pair also has a
@@ -29,47 +29,46 @@ emitters are not 180 +- 5 degrees apart.
 
 ## Results
 
-Two runs give the figures below. **Extracted**: `.ci/run` of commit ed3c6d1 on a clean clone,
+Two runs give the figures below. **Extracted**: `.ci/run` of commit 5f145a0 on a clean clone,
 where every whole-LO row runs with `colpitts_core` and `push_push_doubler` simulated from their
 extracted layouts and the other three cells from their schematics, and the model takes its
-inputs from those cells (CI wall time 1587 s on 8 cores). **Schematic**: `signoff sim
-signoff/dband_lo.toml lo tune startup vce model --schematic` of commit 99d02e8, whose circuit
-differs only by the disabled pull-down MPD (off while the LO runs) and which had no frequency
-model yet. Benches that run was not given say "not run". The tank is centred for the extracted
-cells, so the schematic tunes about 10% high. Figures are the worst over the row's corners; the
-last line of `signoff run signoff/dband_lo.toml` is SIGNOFF OPEN, with the one unmet row in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`) gathers the figures with their
-conditions and plots.
+inputs from those cells (CI wall time 1675 s on 8 cores). **Schematic**: `signoff sim
+signoff/dband_lo.toml lo tune startup vce model --schematic` of commit 99d02e8, an earlier
+circuit with a 36 pH tank and a 35 pH collector feed and without the disabled pull-down MPD (off
+while the LO runs), which had no frequency model yet. Benches that run was not given say "not
+run". The tank is centred for the extracted cells, so the schematic tunes about 10% high. Figures
+are the worst over the row's corners; the last line of `signoff run signoff/dband_lo.toml` is
+SIGNOFF OPEN, with the one unmet row in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
+gathers the figures with their conditions and plots.
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
-| `lo_fout_tt`, fout at Vtune = 0.6 V | 110 to 170 GHz | 158.48 GHz | 143.66 GHz |
+| `lo_fout_tt`, fout at Vtune = 0.6 V | 110 to 170 GHz | 158.48 GHz | 144.60 GHz |
 | `lo_p2_tt`, P2 at Vtune = 0.6 V | at least -10 dBm | -2.75 dBm | -2.69 dBm |
-| `lo_p2`, three corners | at least -10 dBm | -5.33 dBm (slow_cold) | -5.17 dBm (slow_cold) |
-| `span_low` | at most 134 GHz | 143.6 GHz (fast_hot), missed | 132.52 GHz (fast_hot) |
-| `span_high` | at least 146 GHz | 162.02 GHz (slow_cold) | 146.34 GHz (slow_cold) |
-| `p2_span`, 134 to 146 GHz | at least -10 dBm | -3.45 dBm at slow_cold; tt and fast_hot gave no value (they do not reach 134 GHz) | -9.12 dBm (slow_cold) |
-| `fund_rejection`, 16 mismatch samples at tt | at least 15 dB | not run | 37.55 dB (sample 12) |
+| `lo_p2`, three corners | at least -10 dBm | -5.33 dBm (slow_cold) | -5.15 dBm (slow_cold) |
+| `span_low` | at most 134 GHz | 143.6 GHz (fast_hot), missed | 133.40 GHz (fast_hot) |
+| `span_high` | at least 146 GHz | 162.02 GHz (slow_cold) | 147.24 GHz (slow_cold) |
+| `p2_span`, 134 to 146 GHz | at least -10 dBm | -3.45 dBm at slow_cold; tt and fast_hot gave no value (they do not reach 134 GHz) | -8.48 dBm (slow_cold) |
+| `fund_rejection`, 16 mismatch samples at tt | at least 15 dB | not run | 39.25 dB (sample 12) |
 | `startup_time`, slow_cold | at most 2 ns | 0.98 ns | 1.02 ns |
 | `startup_modes`, kicks at three corners | at most 2 ns | not run | 1.07 ns (slow_cold) |
 | `vce_peak` | at most 1.6 V | 1.5765 V (fast_hot) | 1.5765 V (fast_hot) |
-| `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4781 V (slow_cold) |
-| `dc_power`, tt | at most 60 mW | 47.71 mW | 47.35 mW |
-| `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.20 dBc/Hz |
-| `model_agreement`, five Vtune points at tt | at most 2% | not built | 0.70% (worst at Vtune = 0.3 V) |
+| `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4757 V (slow_cold) |
+| `dc_power`, tt | at most 60 mW | 47.71 mW | 46.95 mW |
+| `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.18 dBc/Hz |
+| `model_agreement`, five Vtune points at tt | at most 2% | not built | 0.60% (worst at Vtune = 0.3 V) |
 | `cv_midpoint`, tt | 0.4 to 0.8 V | not run | 0.403 V |
-| `cv_monotonic` | monotonic at every corner | not run | folds above 1.1 V at fast_hot (pending) |
-| `startup_kick_size` | at least 10.5 uA | not run | 10.70 uA (fast_hot) |
-| stretch: span at tt | 128 to 152 GHz | 138.0 to 167.6 GHz | 127.98 to 150.50 GHz (top missed) |
-| stretch: phase noise | at most -86 dBc/Hz | -81.95, missed | -80.20, missed |
+| `cv_monotonic` | monotonic at every corner | not run | folds above 1.0 V at fast_hot (pending) |
+| `startup_kick_size` | at least 10.5 uA | not run | 10.71 uA (fast_hot) |
+| stretch: span at tt | 128 to 152 GHz | 138.0 to 167.6 GHz | 128.80 to 151.45 GHz (both ends missed) |
+| stretch: phase noise | at most -86 dBc/Hz | -81.95, missed | -80.18, missed |
 
-The phase-noise terms of the extracted run: devices -83.92, tank -90.95, FM from `ct` -84.97
-(319 ohm of noise at 1 MHz), tune feeds -93.03 and the 100 ohm driver -90.00 dBc/Hz, at a local K
-of 34.7 GHz/V (design notes). The model's amplitude part predicts the base swing within 9.6% and
-P2 within 1.8 dB at the five Vtune points, and its leakage part puts the 15 dB rejection limit at
-a 17% common-mode share of the doubler's drive (`signoff sim signoff/dband_lo.toml model --corner
-tt` of commit e3d0591, extracted cells). `make lo` runs one whole-LO transient at tt, which took 164 s in
-the CI run, where it shares the cores.
+The phase-noise terms of the extracted run: devices -84.11, tank -91.02, FM from `ct` -84.76
+(319 ohm of noise at 1 MHz), tune feeds -92.82 and the 100 ohm driver -89.79 dBc/Hz, at a local K
+of 35.6 GHz/V (design notes). The model's amplitude part predicts the base swing within 10.0% and
+P2 within 2.0 dB at the five Vtune points, and its leakage part puts the 15 dB rejection limit at
+a 21% common-mode share of the doubler's drive. `make lo` runs one whole-LO transient at tt,
+which took 182 s in the CI run, where it shares the cores.
 
 ![Tuning](doc/plots/tuning.png)
 
@@ -128,7 +127,7 @@ last `make test`.
 | `tail_mirror` | npn13G2 mirror from `iref`, reference at the units' density, eight Nx = 4 units per side, 38 mV degeneration, enable switch |
 | `interstage_match` | per side 150 fF series cap_cmim and a 250 pH shunt `ind_q15` to the doubler bias |
 | `push_push_doubler` (drawn) | Q3, Q4 as six Nx = 1 devices each with tied collectors, four Nx = 1 replica diodes, bias switch |
-| `output_match` | 35 pH collector feed, 32 ohm drop with an enabled standing current, 150 fF series cap |
+| `output_match` | 31 pH collector feed, 32 ohm drop with an enabled standing current, 150 fF series cap |
 
 Every inductor is the lumped `ind_q15` model, a series inductance and resistance with Q = 15 at
 its block's frequency. The schematics of the cells that are not drawn carry estimated wire loads
