@@ -359,7 +359,8 @@ def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figure
     vb, p2, rejection = [], [], []
     for index, ((volts, run), hertz) in enumerate(zip(agreement, fundamentals)):
         sums = one_half(folder, "base", volts, hertz, header, netlist, groups, f"model_base_point_{index}")
-        point_excess = loop_excess(table_value(conductance, volts), base_loss(sums) / thermal_density(1.0, kelvin))
+        point_loss = base_loss(sums) / thermal_density(1.0, kelvin)
+        point_excess = loop_excess(table_value(conductance, volts), point_loss)
         swing = base_amplitude(scale, point_excess)
         drive = swing * found["vdrive_v"] / found["vb_v"]
         z21_fundamental, z21_second = z21[2 + 2 * index: 4 + 2 * index]
@@ -367,9 +368,14 @@ def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figure
         vb.append((swing, run["vb_v"]))
         p2.append((output_power_dbm(found["p2_dbm"], drive, found["vdrive_v"], z21_second, z21[1]), run["p2_dbm"]))
         rejection.append((rejection_db(share, 0.0, z21_fundamental, z21_second), run["h1_below_h2_db"]))
-        result.update({f"point_{index}_loop_excess": point_excess, f"point_{index}_vb_model_v": swing,
-                       f"point_{index}_p2_model_dbm": p2[-1][0], f"point_{index}_rejection_model_db": rejection[-1][0],
-                       f"point_{index}_rejection_db": run["h1_below_h2_db"], f"point_{index}_cm_share_db": 20 * math.log10(abs(share))})
+        result.update({
+            f"point_{index}_loop_excess": point_excess,
+            f"point_{index}_vb_model_v": swing,
+            f"point_{index}_p2_model_dbm": p2[-1][0],
+            f"point_{index}_rejection_model_db": rejection[-1][0],
+            f"point_{index}_rejection_db": run["h1_below_h2_db"],
+            f"point_{index}_cm_share_db": 20 * math.log10(abs(share)),
+        })
     result["vb_error_pct"] = worst_error_pct(*zip(*vb))
     result["p2_error_db"] = max(abs(model - value) for model, value in p2)
     result["rejection_error_db"] = max(abs(model - value) for model, value in rejection)
@@ -422,7 +428,8 @@ def run(folder, header, netlist, kelvin):
 
     # the model reads its inputs back as written
     inputs = {
-        "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n, "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
+        "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n,
+        "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
         "vtune_ohm": ohms["vtune"], "tune_ohm": {name: ohms[name] for name in TUNE_NODES},
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=2) + "\n")
