@@ -180,7 +180,7 @@ everything but the core and its tail, read as a conductance, from a .noise run a
 model frequency. The core alone then gives r = 1 - G/Gl times the loss, and its fundamental
 conductance falls as an exponential junction's, by 2 I1(x) / (x I0(x)) at a drive of x scale
 voltages. The swing settles where that factor is 1/r. The scale voltage at the base is read once
-from the 140 GHz transient and held across the band, as dC is. At tt it is 75.7 mV, about three
+from the 140 GHz transient and held across the band, as dC is. At tt it is 75.5 mV, about three
 times kT/q, because the junction sees only part of the base swing and the series resistances
 soften it at 70 GHz.
 
