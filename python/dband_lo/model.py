@@ -231,6 +231,11 @@ def output_power_dbm(reference_dbm, drive, reference_drive, z21, reference_z21):
             + 20 * math.log10(_number("Z21", z21) / _number("reference Z21", reference_z21)))
 
 
+def _match_gain_db(z21_fundamental, z21_second):
+    """How much better the output match passes the second harmonic than the fundamental."""
+    return 20 * math.log10(_number("Z21 at 2 f0", z21_second) / _number("Z21 at f0", z21_fundamental))
+
+
 def rejection_db(common_mode, mismatch, z21_fundamental, z21_second):
     """P2 - P1 at the output, in dB, for a common-mode share (complex, of the drive) and a current
     mismatch between the pair."""
@@ -241,14 +246,12 @@ def rejection_db(common_mode, mismatch, z21_fundamental, z21_second):
                 + MISMATCH_WEIGHT * _number("mismatch", mismatch, positive=False, nonzero=False))
     if ratio == 0:
         raise MeasurementError("no imbalance, so no fundamental to reject")
-    return 20 * math.log10(_number("Z21 at 2 f0", z21_second) / _number("Z21 at f0", z21_fundamental)) \
-        - 20 * math.log10(ratio)
+    return _match_gain_db(z21_fundamental, z21_second) - 20 * math.log10(ratio)
 
 
 def imbalance_limit(rejection, weight, z21_fundamental, z21_second):
     """The imbalance alone (common-mode share or mismatch, by its weight) that leaves rejection dB."""
-    room = 20 * math.log10(_number("Z21 at 2 f0", z21_second) / _number("Z21 at f0", z21_fundamental)) \
-        - _number("rejection", rejection, positive=False, nonzero=False)
+    room = _match_gain_db(z21_fundamental, z21_second) - _number("rejection", rejection, positive=False, nonzero=False)
     return 10 ** (room / 20) / _number("weight", weight)
 
 

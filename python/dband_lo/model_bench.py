@@ -249,7 +249,7 @@ def tuning(folder, header, netlist):
         runs += together(folder, jobs, header, netlist)
     vtune, found = runs[-len(jobs)]
     gain = local_slope([(volts, run["fout_ghz"] * 1e9) for volts, run in runs], TARGET_GHZ * 1e9)
-    return vtune, {**found, "name": jobs[0][0]}, gain, agreement
+    return vtune, found, gain, agreement
 
 
 def echoed_points(log, key, place):
@@ -277,7 +277,7 @@ def capacitance(folder, header, netlist, inductance, quality_hz):
 
 
 def transimpedance(folder, vtune, frequencies, header, netlist):
-    """|Z21| from the doubler's collector to rfout at each frequency, as {hertz: ohms}."""
+    """|Z21| from the doubler's collector to rfout at each frequency, in ohms, in the order given."""
     place = folder / "model_output"
     log = run_deck(place, transimpedance_deck(vtune, frequencies, header, netlist), "in the output deck")
     points = echoed_points(log, "z21_point", place)
@@ -349,24 +349,26 @@ def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figure
     scale = amplitude_scale(found["vb_v"], excess)
     result = {"loop_excess": excess, "amplitude_scale_mv": scale * 1e3}
     fundamentals = [figures[f"point_{index}_fout_model_ghz"] * 0.5e9 for index in range(len(agreement))]
-    own = found["f1_ghz"] * 1e9
-    z21 = transimpedance(folder, vtune, [own, 2 * own] + [hertz * harmonic for hertz in fundamentals
-                                                          for harmonic in (1, 2)], header, netlist)
-    result.update({"z21_f0_ohm": z21[0], "z21_2f0_ohm": z21[1]})
+
+    # Z21 at f0 and 2 f0, first of the 140 GHz run, then of each point
+    ohms = transimpedance(folder, vtune, [hertz * harmonic for hertz in [found["f1_ghz"] * 1e9, *fundamentals]
+                                          for harmonic in (1, 2)], header, netlist)
+    (own_fundamental, own_second), *point_z21 = zip(ohms[::2], ohms[1::2])
+    result.update({"z21_f0_ohm": own_fundamental, "z21_2f0_ohm": own_second})
     for name, weight in (("cm_share", COMMON_MODE_WEIGHT), ("mismatch", MISMATCH_WEIGHT)):
-        result[f"{name}_limit_pct"] = 100 * imbalance_limit(FUND_REJECTION_DB, weight, *z21[:2])
+        result[f"{name}_limit_pct"] = 100 * imbalance_limit(FUND_REJECTION_DB, weight, own_fundamental, own_second)
 
     vb, p2, rejection = [], [], []
-    for index, ((volts, run), hertz) in enumerate(zip(agreement, fundamentals)):
+    for index, ((volts, run), hertz, (z21_fundamental, z21_second)) in enumerate(zip(agreement, fundamentals,
+                                                                                       point_z21)):
         sums = one_half(folder, "base", volts, hertz, header, netlist, groups, f"model_base_point_{index}")
         point_loss = base_loss(sums) / thermal_density(1.0, kelvin)
         point_excess = loop_excess(table_value(conductance, volts), point_loss)
         swing = base_amplitude(scale, point_excess)
         drive = swing * found["vdrive_v"] / found["vb_v"]
-        z21_fundamental, z21_second = z21[2 + 2 * index: 4 + 2 * index]
         share = drive_share(folder / f"model_point_{index}" / "lo.dat", START_S)
         vb.append((swing, run["vb_v"]))
-        p2.append((output_power_dbm(found["p2_dbm"], drive, found["vdrive_v"], z21_second, z21[1]), run["p2_dbm"]))
+        p2.append((output_power_dbm(found["p2_dbm"], drive, found["vdrive_v"], z21_second, own_second), run["p2_dbm"]))
         rejection.append((rejection_db(share, 0.0, z21_fundamental, z21_second), run["h1_below_h2_db"]))
         result.update({
             f"point_{index}_loop_excess": point_excess,
