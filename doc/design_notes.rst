@@ -756,6 +756,12 @@ ngspice traps
 * In a control block, ``j`` is a function and not the imaginary unit: ``j * x`` leaves the vector
   empty with no error, so a scratch capacitance deck printed nothing. The model bench reads the
   real and imaginary parts of the impedance and does the complex arithmetic in Python.
+* A control-block ``echo`` can't index a vector with another variable (``$&fr[$&ii]`` is "no
+  such variable"), so a scratch AC sweep printed nothing. The model bench's decks run one AC
+  point per loop pass and echo scalars, and scratch sweeps use ``wrdata``.
+* Without ``wr_singlescale``, ``wrdata`` writes a scale column before every vector, so a scratch
+  reader took the frequency for the real part of Z21. Every bench deck that uses ``wrdata`` sets
+  ``wr_singlescale``.
 * ``.ci/run`` installs the package editable from its own clone, so ``signoff`` commands started in
   the working copy afterwards ran the clone's older model bench (a fault run named its slope
   points the old way). Rerunning ``pip install -e .`` in the working copy, or setting
