@@ -44,15 +44,21 @@ def test_deck_text_sets_vtune_and_includes_the_run(tmp_path):
     assert any(line.split()[:4] == ["vtune_drive", "tune_drive", "0", "0.681500"] for line in lines)
 
 
-def test_refine_steps_until_within_the_tolerance(monkeypatch):
-    # a made-up curve of 30 GHz/V through 140 GHz at 0.5 V; runs at 0.3 V (134) and 0.4 V (137)
+def straight_curve(monkeypatch, vtune_at_140):
+    """Stand in a made-up curve of 30 GHz/V through 140 GHz for the simulator; returns the run names."""
     calls = []
 
     def fake(folder, name, vtune, header, netlist):
         calls.append(name)
-        return {"fout_ghz": 140.0 + 30.0 * (vtune - 0.5)}
+        return {"fout_ghz": 140.0 + 30.0 * (vtune - vtune_at_140)}
 
     monkeypatch.setattr(reject, "simulate", fake)
+    return calls
+
+
+def test_refine_steps_until_within_the_tolerance(monkeypatch):
+    # 140 GHz at 0.5 V; runs at 0.3 V (134) and 0.4 V (137)
+    calls = straight_curve(monkeypatch, 0.5)
     runs = [(0.3, {"fout_ghz": 134.0}), (0.4, {"fout_ghz": 137.0})]
     new = reject.refine(None, "h", "n", runs, "model", 3)
     assert calls == ["model_3"]
@@ -76,13 +82,7 @@ def test_second_start_steps_along_the_tt_slope():
 
 
 def test_search_takes_two_runs_on_a_curve_near_the_tt_slope(monkeypatch):
-    calls = []
-
-    def fake(folder, name, vtune, header, netlist):
-        calls.append(name)
-        return {"fout_ghz": 140.0 + 30.0 * (vtune - 0.44)}
-
-    monkeypatch.setattr(reject, "simulate", fake)
+    calls = straight_curve(monkeypatch, 0.44)
     runs = reject.search(None, "h", "n")
     assert calls == ["reject_0", "reject_1"]
     assert abs(runs[-1][1]["fout_ghz"] - 140.0) <= reject.TOLERANCE_GHZ
