@@ -1,4 +1,5 @@
 core: drawn Colpitts core with its tank, tail and doubler load at Vtune = 0.6 V
+.include ../spice/dband_lo.spice
 
 * supply and bench drivers
 vcc vcc 0 {vdd}
@@ -9,8 +10,7 @@ ren en_drive en 1k
 iref vcc iref 0.5m
 
 * tank halves, centre tap ct
-xtank_p base_p ct ind_q15 l=35.5p f0=70g
-xtank_n ct base_n ind_q15 l=35.5p f0=70g
+xtank base_p ct base_n lo_tank
 
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc 0 iref en emit_p emit_n tail_mirror

@@ -1,4 +1,5 @@
 Varactor C(V) at 70 GHz with the base at the core's own DC level
+.include ../spice/dband_lo.spice
 
 * core and tail for the base DC
 vcc vcc 0 {vdd}
@@ -8,8 +9,7 @@ vdrive vtune_src 0 0
 rdrive vtune_src vtune 100
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc 0 iref en emit_p emit_n tail_mirror
-xtank_p base_p ct ind_q15 l=35.5p f0=70g
-xtank_n ct base_n ind_q15 l=35.5p f0=70g
+xtank base_p ct base_n lo_tank
 
 * varactor and DC block as placed in colpitts_core
 vgate gate 0 1.2 ac 1

@@ -554,7 +554,7 @@ def spice_number(text):
 
 def tank_value(path, key):
     """One parameter of the tank halves (l or f0), from the xtank_p and xtank_n lines of the top
-    level, which must agree."""
+    level's lo_tank, which must agree."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")

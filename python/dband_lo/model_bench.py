@@ -72,7 +72,7 @@ TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
 # connection (model.core_device_groups), so that the extracted core groups like its schematic
 OTHER_GROUPS = (
     ("tail", r"xlo\.xtail\."),
-    ("tank", r"xlo\.xtank_"),
+    ("tank", r"xlo\.xtank\."),
     ("bias", r"xlo\.xcore\."),
     ("doubler", r"xlo\.x(match|doubler|out)\."),
     ("bench", r"^[^.]*$"),
