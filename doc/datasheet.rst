@@ -103,7 +103,9 @@ Tuning and output power
 The curves are the ``tune`` bench of the CI run, on the extracted cells, in seven steps of
 0.2 V. At fast_hot the curve folds back above Vtune = 1.0 V (see Unmet rows). The local gain at
 140 GHz is about 1.7 times the average, because the pmos varactor's C(V) is steep between 0.3
-and 0.6 V and flat above 0.8 V.
+and 0.6 V and flat above 0.8 V. That gain, 33.0 GHz/V, is the ``tune`` bench's slope between its
+0.2 V steps around 140 GHz; the phase noise takes the ``model`` bench's 35.6 GHz/V, from runs
+0.05 V either side of its 140 GHz point, where the curve is steeper than its 0.2 V chord.
 
 The model predicts the tuning curve from three inputs at the same corner: the small-signal base
 capacitance from an AC run of the extracted LO at 70 GHz over Vtune (165.6 fF at 0 V to 116.9 fF

@@ -153,12 +153,13 @@ halves taken out of the impedance across the bases. dC is the charge that the os
 resonates the tank there minus Cb,ss at that Vtune, and held across the band. The tank's own
 resistance (Q = 15 at 70 GHz) is kept in the resonance.
 
-``signoff sim signoff/dband_lo.toml model --corner tt`` of the commit that adds the model (whole
-LO at Vtune 0, 0.3, 0.6, 0.9 and 1.2 V, extracted cells) reads a worst error of 0.70% at
-Vtune = 0.3 V, within the specification's 2% and the plan's 1% aim. The small-signal
-capacitance runs from 165.6 fF at 0 V to 116.9 fF at 1.2 V, and dC is 7.6 fF (5.3% of Cb at
-140 GHz). The model reads low by 0.7% at the bottom of the band and by 0.3% at the top, where the
-swing is 0.35 and 0.24 V against 0.31 V at 140 GHz: a larger swing holds more large-signal
+The ``model`` bench in the CI run of commit 5f145a0 (whole LO at Vtune 0, 0.3, 0.6, 0.9 and
+1.2 V, extracted cells, 35.5 pH tank) reads a worst error of 0.60% at Vtune = 0.3 V, within the
+specification's 2% and the plan's 1% aim; ``signoff sim signoff/dband_lo.toml model --corner tt``
+of the commit that added the model (36 pH tank) read 0.70%. The small-signal capacitance runs
+from 165.6 fF at 0 V to 116.9 fF at 1.2 V, and dC is 7.5 fF (5.2% of the 145.6 fF of Cb at
+140 GHz). The model reads low by 0.6% at the bottom of the band and by 0.2% at the top, where the
+swing is 0.35 and 0.23 V against 0.31 V at 140 GHz: a larger swing holds more large-signal
 charge, which a single dC does not follow.
 
 The one attempt before the model that landed was small-signal Cb alone (dC = 0), which put
