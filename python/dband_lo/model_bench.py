@@ -42,12 +42,11 @@ from .model import (  # noqa: E402
     tank_inductance,
     thermal_density,
 )
-from .post import drive_share, emit  # noqa: E402
-from .reject import (  # noqa: E402
-    ROOT, SEARCH_RUNS, START_S, START_VTUNE, TARGET_GHZ, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
+from .post import TARGET_GHZ, drive_share, emit  # noqa: E402
+from .runs import (  # noqa: E402
+    SEARCH_RUNS, START_S, START_VTUNE, TOP, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
 )
 
-TOP = ROOT / "spice" / "dband_lo.spice"
 LOW_HZ = 1e6
 SLOPE_STEP_V = 0.05  # one run each side of the 140 GHz point
 SHORT_LIMIT_A = 1e-6
