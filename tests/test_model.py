@@ -40,12 +40,16 @@ from dband_lo.model import (
     power_sum_dbc,
     read_noise_print,
     spice_number,
+    tail_device_groups,
     span_average,
     tank_inductance,
     thermal_density,
 )
 import dband_lo.model_bench as model_bench
-from dband_lo.model_bench import across_deck, agreement_figures, capacitance, capacitance_deck, emitter_deck, noise_groups
+from dband_lo.model_bench import (
+    across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, check_emitter_shares, device_counts,
+    doubler_load, emitter_deck, noise_groups, shares,
+)
 
 CASES = Path(__file__).parent / "cases"
 TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
@@ -362,8 +366,15 @@ def test_extracted_core_noise_lands_in_its_groups():
     assert sums["varactor"] == pytest.approx(2e-23)
     assert sums["feed"] == pytest.approx(3e-23)
     assert sums["tail"] == pytest.approx(7e-22)
-    # x1 must not catch x198 or x19, nor x19 catch x198
-    assert group_noise({"q.xlo.xcore.x19.qnpn13g2": 1.0}, groups)["bias"] == 1.0
+    # x1 must not catch x198 or x19, nor x19 catch x198; a MOS and a plain resistor that no rule
+    # names are bias, a transistor that the netlist does not list is refused
+    assert group_noise({"n.xlo.xcore.x19.nsg13_lv_pmos": 1.0}, groups)["bias"] == 1.0
+    assert group_noise({"r.xlo.xcore.rfloat0": 1.0}, groups)["bias"] == 1.0
+    assert group_noise({"r.xlo.xcore.x198.rsub": 1.0}, groups)["core"] == 1.0
+    assert group_noise({"q.xlo.xtail.xqr.qnpn13g2": 1.0}, groups)["tail"] == 1.0
+    for device in ("q.xlo.xcore.x19.qnpn13g2", "q.xlo.xtail.xqp[2].qnpn13g2"):
+        with pytest.raises(MeasurementError, match="not named in any noise group"):
+            group_noise({device: 1.0}, groups)
 
 
 def test_core_groups_need_the_core():
@@ -373,6 +384,84 @@ def test_core_groups_need_the_core():
         core_device_groups(".subckt colpitts_core a b\nX1 a b c rppd w=1u l=1u\n.ends\n")
     with pytest.raises(MeasurementError, match="no nodes"):
         core_device_groups(".subckt colpitts_core a b\nX1 w=1u\n.ends\n")
+
+
+# Every npn13G2 of the core and the tail in its group, and the shares that the bench holds
+
+def test_tail_groups_from_the_schematic_netlist():
+    assert tail_device_groups((CASES / "core_schematic.spice").read_text()) == {"xqr": "tail", "xqp[1]": "tail"}
+
+
+def test_device_counts_of_the_extracted_netlist():
+    assert device_counts((CASES / "core_extracted.spice").read_text()) == {
+        "npn_core_count": 1, "npn_bias_count": 1, "npn_tail_count": 2}
+
+
+def test_a_core_device_that_the_rule_misses_fails():
+    text = (CASES / "core_missed_npn.spice").read_text()
+    with pytest.raises(MeasurementError, match="npn13G2 x199 of colpitts_core has its base on a_n312_488#"):
+        core_device_groups(text)
+    with pytest.raises(MeasurementError, match="x199"):
+        noise_groups(text)
+
+
+def test_a_tail_device_that_the_rule_misses_fails():
+    text = (CASES / "tail_missed_npn.spice").read_text()
+    with pytest.raises(MeasurementError, match=r"npn13G2 xqn\[1\] of tail_mirror has its base on bias_n"):
+        tail_device_groups(text)
+    with pytest.raises(MeasurementError, match="xqn"):
+        noise_groups(text)
+
+
+def test_the_tail_must_be_in_the_netlist():
+    core = (CASES / "core_schematic.spice").read_text().split(".subckt tail_mirror")[0]
+    with pytest.raises(MeasurementError, match="no .subckt tail_mirror"):
+        noise_groups(core)
+    with pytest.raises(MeasurementError, match="holds no npn13G2"):
+        tail_device_groups(core + ".subckt tail_mirror a b\nXR1 a b b rppd w=1u l=1u\n.ends\n")
+    with pytest.raises(MeasurementError, match="not collector, base, emitter"):
+        tail_device_groups(core + ".subckt tail_mirror a b\nXQ1 a b npn13G2\n.ends\n")
+
+
+EMITTER_SUMS = {"core": 45.0, "tail": 24.0, "tank": 13.0, "bias": 8.0, "varactor": 6.0, "feed": 2.0, "doubler": 2.0,
+                "bench": 0.0}
+
+
+def test_emitter_shares_in_range_pass():
+    check_emitter_shares(EMITTER_SUMS)
+    # a filtered tail: the pair takes the tail's place
+    check_emitter_shares({**EMITTER_SUMS, "tail": 0.1, "core": 69.0})
+    assert shares("emitter", EMITTER_SUMS)["emitter_core_pct"] == pytest.approx(45.0)
+
+
+@pytest.mark.parametrize("change, group", [
+    ({"core": 0.0, "bias": 53.0}, "core"),
+    ({"core": 10.0, "bias": 43.0}, "core"),
+    ({"core": 90.0, "tail": 1.0, "tank": 9.0, "bias": 0.0, "varactor": 0.0, "feed": 0.0, "doubler": 0.0}, "core"),
+    ({"tail": 0.0, "tank": 37.0}, "tail"),
+    ({"tail": 55.0, "core": 30.0, "tank": 7.0, "bias": 8.0, "varactor": 0.0, "feed": 0.0, "doubler": 0.0}, "tail"),
+])
+def test_emitter_share_out_of_range_fails(change, group):
+    sums = {**EMITTER_SUMS, **change}
+    assert sum(sums.values()) == pytest.approx(100.0)
+    with pytest.raises(MeasurementError, match=f"the {group} group gives"):
+        check_emitter_shares(sums)
+
+
+def test_doubler_load_by_hand_and_with_no_share():
+    # 4kT / 480 ohm at 300 K is the noise of a 480 ohm load
+    sums = {"doubler": thermal_density(1.0, 300.0) / 480.0, "tank": 1e-22}
+    assert doubler_load(sums, 300.0) == pytest.approx(480.0, rel=1e-12)
+    with pytest.raises(MeasurementError, match="doubler group holds no noise"):
+        doubler_load({**sums, "doubler": 0.0}, 300.0)
+
+
+def test_no_noise_fails_cleanly():
+    with pytest.raises(MeasurementError, match="holds no noise"):
+        shares("base_half", {name: 0.0 for name in EMITTER_SUMS})
+    with pytest.raises(MeasurementError, match="loss can't be read"):
+        base_loss({"core": 1e-22, "tail": 1e-22, "tank": 0.0, "doubler": 0.0})
+    assert base_loss({"core": 1e-22, "tail": 1e-22, "tank": 3e-23, "doubler": 1e-23}) == pytest.approx(4e-23)
 
 
 # Oscillation frequency

@@ -468,12 +468,16 @@ def device_noise(values):
     return devices
 
 
-# Core devices by connection. A netlist extracted from the layout names its devices X0, X1, ...,
-# so the core's devices are told apart by what they connect to, the same way in either netlist.
+# Core and tail devices by connection. A netlist extracted from the layout names its devices X0,
+# X1, ..., so the core's devices are told apart by what they connect to, the same way in either
+# netlist. Every npn13G2 must meet a rule of its own: one that no rule places fails the run rather
+# than falling into bias, whose noise is read at the base, where a transistor shunts it.
 
 CORE_CELL = "colpitts_core"
+TAIL_CELL = "tail_mirror"
 CORE_BASES = {"base_p", "base_n"}
 CORE_TUNES = {"tune_p", "tune_n"}
+NPN = "npn13g2"
 
 
 def subckt_instances(text, cell):
@@ -507,32 +511,68 @@ def subckt_instances(text, cell):
     return instances
 
 
+def npn_devices(text, cell):
+    """The npn13G2 instances of one .subckt as (name, nodes), collector and base first."""
+    devices = [(name, nodes) for name, nodes, model in subckt_instances(text, cell) if model == NPN]
+    for name, nodes in devices:
+        if len(nodes) < 3:
+            raise MeasurementError(f"npn13G2 {name} of {cell} has {len(nodes)} nodes, not collector, base, emitter")
+    return devices
+
+
 def core_device_groups(text, cell=CORE_CELL):
-    """Each device of the core in its noise group: core (an npn13G2 on a base), varactor (a MOS gated
-    by a base, or a cap_cmim on a tune node), feed (an rppd on a tune node) or bias (the rest)."""
+    """Each device of the core in its noise group: core (an npn13G2 on a base), bias (an npn13G2
+    wired as a diode, and every other device that no rule names), varactor (a MOS gated by a base,
+    or a cap_cmim on a tune node) or feed (an rppd on a tune node). Any other npn13G2 fails."""
     groups = {}
     for name, nodes, model in subckt_instances(text, cell):
-        if model == "npn13g2" and nodes[1] in CORE_BASES:
-            groups[name] = "core"
-        elif model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[1] in CORE_BASES:
+        groups[name] = "bias"
+        if model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[1] in CORE_BASES:
             groups[name] = "varactor"
         elif model == "cap_cmim" and CORE_TUNES & set(nodes):
             groups[name] = "varactor"
         elif model == "rppd" and CORE_TUNES & set(nodes):
             groups[name] = "feed"
-        else:
-            groups[name] = "bias"
+    for name, nodes in npn_devices(text, cell):
+        if nodes[1] in CORE_BASES:
+            groups[name] = "core"
+        elif nodes[0] != nodes[1]:
+            raise MeasurementError(f"npn13G2 {name} of {cell} has its base on {nodes[1]}, neither a core base "
+                                   f"{sorted(CORE_BASES)} nor its own collector, so no rule places it in a noise group")
     if "core" not in groups.values():
         raise MeasurementError(f"no npn13G2 of {cell} sits on {sorted(CORE_BASES)}")
     return groups
 
 
+def tail_device_groups(text, cell=TAIL_CELL):
+    """Each npn13G2 of the tail mirror in the tail group: a reference wired as a diode, or a unit whose
+    base is a reference's. Any other npn13G2 fails."""
+    devices = npn_devices(text, cell)
+    references = {nodes[1] for _, nodes in devices if nodes[0] == nodes[1]}
+    groups = {}
+    for name, nodes in devices:
+        if nodes[1] not in references:
+            raise MeasurementError(f"npn13G2 {name} of {cell} has its base on {nodes[1]}, which no reference diode "
+                                   "sets, so no rule places it in a noise group")
+        groups[name] = "tail"
+    if not groups:
+        raise MeasurementError(f"{cell} holds no npn13G2")
+    return groups
+
+
 def group_noise(devices, groups):
-    """Device densities summed into groups, given as (name, pattern) with the first match winning."""
-    sums = {name: 0.0 for name, _ in groups}
+    """Device densities summed into groups, given as (name, pattern) with the first match winning.
+
+    A group named None refuses the devices that it matches: it stands ahead of a catch-all group
+    for devices that must be named in a group of their own.
+    """
+    sums = {name: 0.0 for name, _ in groups if name is not None}
     for device, density in devices.items():
         for name, pattern in groups:
             if re.search(pattern, device):
+                if name is None:
+                    raise MeasurementError(f"device {device} is not named in any noise group, so the netlist's "
+                                           "device list missed it")
                 sums[name] += density
                 break
         else:

@@ -30,8 +30,11 @@ from .model import (  # noqa: E402
     output_frequency,
     tank_quality_frequency,
     worst_error_pct,
+    CORE_CELL,
     core_device_groups,
     device_noise,
+    npn_devices,
+    tail_device_groups,
     group_noise,
     load_inputs,
     local_slope,
@@ -67,8 +70,10 @@ VTUNE = "vtune"
 # node is taken to move an equal share of K.
 TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
 
-# Device groups for the noise shares, first match wins; the core's groups list its devices by
-# connection (model.core_device_groups), so that the extracted core groups like its schematic
+# Device groups for the noise shares, first match wins. Every npn13G2 of the core and the tail is
+# named in its group (model.core_device_groups, tail_device_groups), so that the extracted core
+# groups like its schematic, and any other transistor there is refused ahead of the catch-alls.
+UNNAMED_TRANSISTORS = r"^q\.xlo\.x(core|tail)\."
 OTHER_GROUPS = (
     ("tail", r"xlo\.xtail\."),
     ("tank", r"xlo\.xtank\."),
@@ -77,20 +82,46 @@ OTHER_GROUPS = (
     ("bench", r"^[^.]*$"),
 )
 
+EMITTER_GROUPS = ("core", "tail")
+
+# Shares of one half's emitter noise, in percent, that the core pair and the tail must give. At tt
+# they are about 45% and 24%. The corners move them by a few points, and a tail noise filter would
+# take the tail down to a fraction of a percent and the pair up to about 60%, so the ranges are
+# wide: they catch a group that lost its devices (the extracted core's pair once read 0%).
+CORE_SHARE_PCT = (25.0, 85.0)
+TAIL_SHARE_PCT = (0.01, 50.0)
+
+
+def named(instance, names):
+    """A pattern for the devices of the given instances under one cell instance."""
+    if not names:
+        return r"(?!)"
+    return rf"(^|\.)xlo\.{instance}\.(" + "|".join(sorted(re.escape(name) for name in names)) + r")(\.|$)"
+
 
 def noise_groups(netlist_text):
     """The (group, pattern) list for group_noise, from the netlist that the runs include."""
     core = core_device_groups(netlist_text)
+    tail = tail_device_groups(netlist_text)
+    npn = {name for name, _ in npn_devices(netlist_text, CORE_CELL)}
 
-    def devices(group):
-        names = sorted(re.escape(name) for name, found in core.items() if found == group)
-        return r"(^|\.)xlo\.xcore\.(" + "|".join(names) + r")(\.|$)" if names else r"(?!)"
+    def core_devices(group, transistors):
+        return named("xcore", [name for name, found in core.items() if found == group and (name in npn) == transistors])
 
-    # the core's own groups name exact devices, so they come first, ahead of bias
-    return tuple((group, devices(group)) for group in ("core", "varactor", "feed")) + OTHER_GROUPS
+    transistors = (("core", core_devices("core", True)), ("bias", core_devices("bias", True)),
+                   ("tail", named("xtail", tail)), (None, UNNAMED_TRANSISTORS))
+    return transistors + (("varactor", core_devices("varactor", False)),
+                          ("feed", core_devices("feed", False))) + OTHER_GROUPS
 
 
-EMITTER_GROUPS = ("core", "tail")
+def device_counts(netlist_text):
+    """How many npn13G2 of the core and the tail each group names."""
+    core = core_device_groups(netlist_text)
+    counts = {f"npn_{group}_count": 0 for group in ("core", "bias")}
+    for name, _ in npn_devices(netlist_text, CORE_CELL):
+        counts[f"npn_{core[name]}_count"] += 1
+    counts["npn_tail_count"] = len(tail_device_groups(netlist_text))
+    return counts
 
 
 # Decks
@@ -206,7 +237,26 @@ def check_shorts(path, count):
 
 def shares(prefix, groups):
     total = sum(groups.values())
+    if not total > 0:
+        raise MeasurementError(f"the {prefix} noise print holds no noise in any group")
     return {f"{prefix}_{name}_pct": 100 * value / total for name, value in groups.items()}
+
+
+def check_emitter_shares(sums):
+    """The core pair's and the tail's shares of one half's emitter noise, each within its range."""
+    percent = shares("emitter", sums)
+    for group, (low, high) in (("core", CORE_SHARE_PCT), ("tail", TAIL_SHARE_PCT)):
+        share = percent[f"emitter_{group}_pct"]
+        if not low <= share <= high:
+            raise MeasurementError(f"the {group} group gives {share:.3g}% of the emitter noise, outside {low:g} to "
+                                   f"{high:g}%, so a device of the core or the tail may sit in the wrong group")
+
+
+def doubler_load(sums, kelvin):
+    """The doubler's load at each base, as the resistance whose noise its share is (S3)."""
+    if not sums["doubler"] > 0:
+        raise MeasurementError("the doubler group holds no noise at the bases, so its load can't be read")
+    return thermal_density(1.0, kelvin) / sums["doubler"]
 
 
 # Bench
@@ -338,7 +388,10 @@ def one_half(folder, where, vtune, frequency, header, netlist, groups, name=None
 
 def base_loss(sums):
     """The loss at each base as a noise current: every source there but the core and its tail."""
-    return sum(value for name, value in sums.items() if name not in EMITTER_GROUPS)
+    loss = sum(value for name, value in sums.items() if name not in EMITTER_GROUPS)
+    if not loss > 0:
+        raise MeasurementError("no source but the core and the tail makes noise at the bases, so the loss can't be read")
+    return loss
 
 
 def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figures, header, netlist, groups, kelvin):
@@ -385,9 +438,13 @@ def amplitude_figures(folder, found, vtune, conductance, loss, agreement, figure
 
 def run(folder, header, netlist, kelvin):
     try:
-        groups = noise_groups(Path(netlist).read_text())
+        text = Path(netlist).read_text()
     except OSError as error:
         raise MeasurementError(f"the netlist can't be read: {error}") from error
+    groups = noise_groups(text)
+    counts = device_counts(text)
+    print("npn13G2 by noise group: " + ", ".join(f"{name.split('_')[1]} {count}" for name, count in counts.items()),
+          file=sys.stderr)
     vtune, found, gain, agreement = tuning(folder, header, netlist)
 
     # base capacitance from the fundamental; the emitter sits on the C1, C2 divider, so Ve = n Vb
@@ -397,7 +454,7 @@ def run(folder, header, netlist, kelvin):
     n = found["ve_v"] / found["vb_v"]
     figures = {"vtune_v": vtune, "fout_ghz": found["fout_ghz"], "f0_ghz": found["f1_ghz"], "vb_v": found["vb_v"],
                "ve_v": found["ve_v"], "n": n, "l_ph": inductance * 1e12, "cb_ff": cb * 1e15,
-               "k_local_ghz_per_v": gain / 1e9}
+               "k_local_ghz_per_v": gain / 1e9, **counts}
 
     # tuning: small-signal Cb over Vtune plus the large-signal shift at 140 GHz
     table, conductance = capacitance(folder, header, netlist, inductance, quality_hz)
@@ -415,13 +472,13 @@ def run(folder, header, netlist, kelvin):
     for where, sums in half.items():
         figures[f"{where}_half_noise_a2hz"] = sum(sums.values())
         figures.update(shares(f"{where}_half", sums))
+    check_emitter_shares(half["emitter"])
     emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
     base = base_loss(half["base"])
     loss = base / thermal_density(1.0, kelvin)
     figures["rp_ohm"] = 1 / loss
 
-    # the doubler's load at each base, as the resistance whose noise its share is (S3)
-    figures["doubler_load_ohm"] = thermal_density(1.0, kelvin) / half["base"]["doubler"]
+    figures["doubler_load_ohm"] = doubler_load(half["base"], kelvin)
     figures["drive_mw"] = drive_power(found["vb_v"], figures["doubler_load_ohm"]) * 1e3
 
     figures.update(amplitude_figures(folder, found, vtune, conductance, loss, agreement, figures, header, netlist,

@@ -1,4 +1,5 @@
-* a shortened colpitts_core as Magic extracts it: devices X0, X1, ... and parasitic caps
+* a shortened colpitts_core as Magic extracts it: devices X0, X1, ... and parasitic caps;
+* the tail stays a schematic in the runs
 .subckt colpitts_core vcc vss en vtune base_p base_n ct emit_p emit_n
 X0 diode diode ct ct sg13_lv_pmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=0.13u
 + pre_layout=0
@@ -10,4 +11,9 @@ X157 emit_p emit_n cap_cmim l=8.2u w=8.2u
 X198 vcc base_p emit_p vss npn13g2 nx=1
 X230 diode diode vss vss npn13g2 nx=1
 Cw47 en_b feed 5.0915e-16
+.ends
+.subckt tail_mirror vcc vss iref en tail_p tail_n
+XQR iref iref ref_emit vss npn13G2 Nx=2
+XQP[1] tail_p iref degen_p vss npn13G2 Nx=4
+XRP degen_p vss vss rppd w=30e-6 l=0.3e-6 m=1 b=0
 .ends

@@ -11,5 +11,6 @@ XCB1 tune_p emit_p cap_cmim w=20e-6 l=20e-6 m=1
 XRT1 vtune tune_p vss rppd w=2e-6 l=0.5e-6 m=1 b=0
 .ends
 .subckt tail_mirror vcc vss iref en tail_p tail_n
-XQP[1] tail_p bias vss vss npn13G2 Nx=4
+XQR iref iref ref_emit vss npn13G2 Nx=2
+XQP[1] tail_p iref degen_p vss npn13G2 Nx=4
 .ends

@@ -1,0 +1,13 @@
+* the shortened extracted core with one pair device whose base Magic left on a net of its own,
+* so the connection rule misses it
+.subckt colpitts_core vcc vss en vtune base_p base_n ct emit_p emit_n
+X1 tune_n base_n tune_n tune_n sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
+X58 tune_n vtune vss rppd l=0.5u w=2u b=0
+X198 vcc base_p emit_p vss npn13g2 nx=1
+X199 vcc a_n312_488# emit_p vss npn13g2 nx=1
+X230 diode diode vss vss npn13g2 nx=1
+.ends
+.subckt tail_mirror vcc vss iref en tail_p tail_n
+XQR iref iref ref_emit vss npn13G2 Nx=2
+XQP[1] tail_p iref degen_p vss npn13G2 Nx=4
+.ends
