@@ -23,6 +23,7 @@ from dband_lo.model import (
     colpitts_half,
     drive_power,
     large_signal_shift,
+    leave_one_out_error_pct,
     output_frequency,
     resonance,
     resonant_capacitance,
@@ -50,6 +51,8 @@ from dband_lo.model_bench import (
     across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, check_emitter_shares, device_counts,
     doubler_load, emitter_deck, noise_groups, shares,
 )
+
+from waves import F1, lo_columns, time_grid, tone, write_wrdata
 
 CASES = Path(__file__).parent / "cases"
 TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
@@ -695,6 +698,58 @@ def test_agreement_takes_the_worst_point():
     assert figures["point_1_fout_model_ghz"] == pytest.approx(140.0, rel=1e-9)
     assert agreement_figures(TABLE, shift, agreement[::-1], 36e-12, 70e9)["fout_error_pct"] == \
         pytest.approx(100 * 0.02 / 0.98)
+
+
+def test_agreement_prints_the_error_with_no_shift_and_left_out():
+    # runs exactly on the model with the 12.95 fF shift; with no shift each point reads high by
+    # sqrt((Cb + 12.95 fF) / Cb): 3.74% at 0 V, 4.86% at 0.6 V and 5.26% at 1.2 V, the worst, which the
+    # tank's loss makes 5.28%
+    shift = large_signal_shift(TABLE, 0.6, 70e9, 36e-12, 70e9)
+    agreement = [(volts, {"fout_ghz": output_frequency(TABLE, shift, volts, 36e-12, 70e9) / 1e9, "vb_v": 0.3,
+                          "p2_dbm": -3.0}) for volts in (0.0, 0.6, 1.2)]
+    for runs in (agreement, agreement[::-1]):
+        figures = agreement_figures(TABLE, shift, runs, 36e-12, 70e9)
+        assert figures["fout_error_pct"] == pytest.approx(0.0, abs=1e-9)
+        assert figures["fout_error_uncal_pct"] == pytest.approx(5.28, abs=0.01)
+        assert figures["fout_error_loo_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["point_1_cb_shift_ff"] == pytest.approx(12.95, rel=2e-3)
+
+
+def test_leave_one_out_by_hand():
+    # 140 GHz at 0.6 V takes a 12.95 fF shift and 140 GHz at 1.2 V a 22.95 fF shift. Left out, 0.6 V
+    # is predicted with 22.95 fF: 140 sqrt(142.95 / 152.95) = 135.35 GHz, 3.32% low; 1.2 V with
+    # 12.95 fF: 140 sqrt(142.95 / 132.95) = 145.17 GHz, 3.69% high, the worse (3.71% with the tank's loss)
+    runs = [(0.6, 140e9), (1.2, 140e9)]
+    assert leave_one_out_error_pct(TABLE, runs, 36e-12, 70e9) == pytest.approx(3.71, abs=0.01)
+    assert leave_one_out_error_pct(TABLE, runs[::-1], 36e-12, 70e9) == pytest.approx(3.71, abs=0.01)
+    # a third run with the 0.6 V shift at 0 V holds 1.2 V's prediction on the same 12.95 fF
+    runs.append((0.0, output_frequency(TABLE, 12.95e-15, 0.0, 36e-12, 70e9)))
+    assert leave_one_out_error_pct(TABLE, runs, 36e-12, 70e9) == pytest.approx(3.71, abs=0.01)
+    with pytest.raises(MeasurementError, match="at least two"):
+        leave_one_out_error_pct(TABLE, runs[:1], 36e-12, 70e9)
+
+
+def test_block_run_reads_the_core_bench_at_its_own_vtune(monkeypatch, tmp_path):
+    deck = tmp_path / "core.sp"
+    deck.write_text("core: a stand-in\n.include ../spice/dband_lo.spice\nvtune_drive tune_drive 0 0.45\n.end\n")
+    sent = {}
+
+    def fake(place, text, what):
+        sent["text"] = text
+        place.mkdir(parents=True)
+        time = time_grid(1.2e-9)
+        columns = lo_columns(time, tone(time, 0.1, 2 * F1))
+        write_wrdata(place / "core.dat", time, {name.replace("xlo.", ""): value for name, value in columns.items()})
+        return ""
+
+    monkeypatch.setattr(model_bench, "CORE_DECK", deck)
+    monkeypatch.setattr(model_bench, "START_S", 0.2e-9)
+    monkeypatch.setattr(model_bench, "run_deck", fake)
+    volts, figures = model_bench.block_run(tmp_path, "/run/h.spice", "/run/c.spice")
+    assert volts == pytest.approx(0.45)
+    assert figures["f1_ghz"] == pytest.approx(70.0, abs=1e-3)
+    assert sent["text"].splitlines()[1:3] == [".include /run/h.spice", ".include /run/c.spice"]
+    assert (tmp_path / "model_core" / "core.dat").is_file()
 
 
 # The model bench's 140 GHz search

@@ -3,7 +3,7 @@
 import pytest
 
 from dband_lo.measure import MeasurementError
-from dband_lo.runs import deck_text, next_vtune
+from dband_lo.runs import CORE_DECK, TOP, bench_text, deck_text, deck_vtune, next_vtune
 
 
 def test_secant_step_before_the_target_is_bracketed():
@@ -41,3 +41,28 @@ def test_deck_text_sets_vtune_and_includes_the_run(tmp_path):
     lines = text.splitlines()
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert any(line.split()[:4] == ["vtune_drive", "tune_drive", "0", "0.681500"] for line in lines)
+
+
+def test_core_deck_keeps_its_own_vtune_and_includes_the_run():
+    text = bench_text(CORE_DECK, "/run/header.spice", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0] == CORE_DECK.read_text().splitlines()[0]
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert f".include {TOP}" in lines
+    assert deck_vtune(text, "core") == deck_vtune(CORE_DECK.read_text(), "core")
+
+
+def test_deck_vtune_reads_the_source(tmp_path):
+    assert deck_vtune("title\nvtune_drive tune_drive 0 0.6\n", "deck") == pytest.approx(0.6)
+    assert deck_vtune("title\nvtune_drive tune_drive 0 750m\n", "deck") == pytest.approx(0.75)
+    for text in ("title\nvdd vdd 0 1.5\n", "title\nvtune_drive a 0 0.3\nvtune_drive b 0 0.9\n",
+                 "title\nvtune_drive a 0 high\n"):
+        with pytest.raises(MeasurementError):
+            deck_vtune(text, "deck")
+
+
+def test_bench_text_needs_one_top_level(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ../spice/other.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="no single .include of dband_lo.spice"):
+        bench_text(deck, "h", "n")

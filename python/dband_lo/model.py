@@ -65,8 +65,8 @@ def at_output_dbc(half):
 # with R = 2 pi fq L / Q (the ind_q15 model), so the tank resonates where w Cb = w L / (R^2 + w^2 L^2).
 # Cb is the small-signal base capacitance from an AC run plus a large-signal shift: the HBT's Cpi
 # and the varactor over a whole cycle (fundamental charge over fundamental voltage) hold more
-# charge than at the DC point. The shift is read from the core's transient at 140 GHz and held
-# across the band.
+# charge than at the DC point. The shift is read from one transient of the core that no row
+# judges, the core bench's circuit at its own Vtune, and held across the band.
 
 TANK_Q = 15.0
 
@@ -135,6 +135,19 @@ def large_signal_shift(table, vtune, frequency, inductance, quality_hz, q=TANK_Q
 def output_frequency(table, shift, vtune, inductance, quality_hz, q=TANK_Q):
     """The doubled output frequency at vtune."""
     return 2 * resonance(small_signal_cb(table, vtune) + shift, inductance, quality_hz, q)
+
+
+def leave_one_out_error_pct(table, runs, inductance, quality_hz, q=TANK_Q):
+    """The worst error over runs given as (vtune, fout), each predicted with the mean shift of the
+    others, in percent."""
+    if len(runs) < 2:
+        raise MeasurementError(f"{len(runs)} runs, and leaving one out needs at least two")
+    shifts = [large_signal_shift(table, volts, fout / 2, inductance, quality_hz, q) for volts, fout in runs]
+    predicted = []
+    for index, (volts, _) in enumerate(runs):
+        others = shifts[:index] + shifts[index + 1:]
+        predicted.append(output_frequency(table, sum(others) / len(others), volts, inductance, quality_hz, q))
+    return worst_error_pct(predicted, [fout for _, fout in runs])
 
 
 def worst_error_pct(predicted, measured):

@@ -27,6 +27,7 @@ from .model import (  # noqa: E402
     table_value,
     drive_power,
     large_signal_shift,
+    leave_one_out_error_pct,
     output_frequency,
     tank_quality_frequency,
     worst_error_pct,
@@ -45,9 +46,10 @@ from .model import (  # noqa: E402
     tank_inductance,
     thermal_density,
 )
-from .post import TARGET_GHZ, drive_share, emit  # noqa: E402
+from .post import CORE_PROBES, TARGET_GHZ, drive_share, emit, lo_figures  # noqa: E402
 from .runs import (  # noqa: E402
-    SEARCH_RUNS, START_S, START_VTUNE, TOP, VTUNE_RANGE, next_vtune, run_deck, simulate, within,
+    CORE_DECK, SEARCH_RUNS, START_S, START_VTUNE, TOP, VTUNE_RANGE, bench_text, deck_vtune, next_vtune, run_deck,
+    simulate, within,
 )
 
 LOW_HZ = 1e6
@@ -335,17 +337,35 @@ def transimpedance(folder, vtune, frequencies, header, netlist):
     return [abs(z21) for _, z21 in points]
 
 
+def block_run(folder, header, netlist):
+    """The core bench's circuit at its own Vtune, with the run's own models and cells, as (vtune,
+    figures). No row judges this run, so the shift read from it makes the agreement a prediction."""
+    place = folder / "model_core"
+    text = bench_text(CORE_DECK, header, netlist)
+    volts = deck_vtune(text, CORE_DECK)
+    run_deck(place, text, "in the core bench's circuit")
+    figures = lo_figures(place / "core.dat", START_S, CORE_PROBES)
+    print(f"run model_core: Vtune {volts:.4f} V, fout {figures['fout_ghz']:.3f} GHz", file=sys.stderr)
+    return volts, figures
+
+
 def agreement_figures(table, shift, agreement, inductance, quality_hz):
-    """The model's output frequency beside each agreement run's, and the worst error."""
-    figures, predicted, measured = {}, [], []
+    """The model's output frequency beside each agreement run's, and the worst error; beside it the
+    worst error with no shift, and with each point's shift taken from the other runs."""
+    figures, predicted, uncalibrated, measured = {}, [], [], []
     for index, (volts, run) in enumerate(agreement):
         guess = output_frequency(table, shift, volts, inductance, quality_hz) / 1e9
         predicted.append(guess)
+        uncalibrated.append(output_frequency(table, 0.0, volts, inductance, quality_hz) / 1e9)
         measured.append(run["fout_ghz"])
+        own = large_signal_shift(table, volts, run["fout_ghz"] * 0.5e9, inductance, quality_hz)
         figures.update({f"point_{index}_vtune_v": volts, f"point_{index}_fout_model_ghz": guess,
                         f"point_{index}_fout_ghz": run["fout_ghz"], f"point_{index}_vb_v": run["vb_v"],
-                        f"point_{index}_p2_dbm": run["p2_dbm"]})
+                        f"point_{index}_p2_dbm": run["p2_dbm"], f"point_{index}_cb_shift_ff": own * 1e15})
     figures["fout_error_pct"] = worst_error_pct(predicted, measured)
+    figures["fout_error_uncal_pct"] = worst_error_pct(uncalibrated, measured)
+    figures["fout_error_loo_pct"] = leave_one_out_error_pct(
+        table, [(volts, run["fout_ghz"] * 1e9) for volts, run in agreement], inductance, quality_hz)
     return figures
 
 
@@ -390,7 +410,8 @@ def base_loss(sums):
     """The loss at each base as a noise current: every source there but the core and its tail."""
     loss = sum(value for name, value in sums.items() if name not in EMITTER_GROUPS)
     if not loss > 0:
-        raise MeasurementError("no source but the core and the tail makes noise at the bases, so the loss can't be read")
+        raise MeasurementError("no source but the core and the tail makes noise at the bases, "
+                               "so the loss can't be read")
     return loss
 
 
@@ -443,9 +464,16 @@ def run(folder, header, netlist, kelvin):
         raise MeasurementError(f"the netlist can't be read: {error}") from error
     groups = noise_groups(text)
     counts = device_counts(text)
-    print("npn13G2 by noise group: " + ", ".join(f"{name.split('_')[1]} {count}" for name, count in counts.items()),
-          file=sys.stderr)
-    vtune, found, gain, agreement = tuning(folder, header, netlist)
+    print(f"npn13G2 named: {counts['npn_core_count']} core, {counts['npn_bias_count']} bias, "
+          f"{counts['npn_tail_count']} tail", file=sys.stderr)
+
+    # the core bench's circuit runs beside the first batch of whole-LO runs
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        block = pool.submit(block_run, folder, header, netlist)
+        vtune, found, gain, agreement = tuning(folder, header, netlist)
+        block_vtune, block_figures = block.result()
+    if not found["vb_v"] > 0:
+        raise MeasurementError(f"the 140 GHz run's bases swing {found['vb_v']:.3g} V, so n and the drive can't be read")
 
     # base capacitance from the fundamental; the emitter sits on the C1, C2 divider, so Ve = n Vb
     fundamental = found["f1_ghz"] * 1e9
@@ -456,10 +484,12 @@ def run(folder, header, netlist, kelvin):
                "ve_v": found["ve_v"], "n": n, "l_ph": inductance * 1e12, "cb_ff": cb * 1e15,
                "k_local_ghz_per_v": gain / 1e9, **counts}
 
-    # tuning: small-signal Cb over Vtune plus the large-signal shift at 140 GHz
+    # tuning: small-signal Cb over Vtune plus the large-signal shift of the core bench's run
     table, conductance = capacitance(folder, header, netlist, inductance, quality_hz)
-    shift = large_signal_shift(table, vtune, fundamental, inductance, quality_hz)
-    figures.update({"cb_shift_ff": shift * 1e15, "cb_min_ff": min(farads for _, farads in table) * 1e15,
+    shift = large_signal_shift(table, block_vtune, block_figures["f1_ghz"] * 1e9, inductance, quality_hz)
+    figures.update({"cb_shift_ff": shift * 1e15, "block_vtune_v": block_vtune,
+                    "block_fout_ghz": block_figures["fout_ghz"], "block_vb_v": block_figures["vb_v"],
+                    "cb_min_ff": min(farads for _, farads in table) * 1e15,
                     "cb_max_ff": max(farads for _, farads in table) * 1e15})
     figures.update(agreement_figures(table, shift, agreement, inductance, quality_hz))
 

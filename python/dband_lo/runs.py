@@ -7,11 +7,14 @@ import sys
 from pathlib import Path
 
 from .measure import MeasurementError
+from .model import spice_number
 from .post import TARGET_GHZ, lo_figures
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "dband_lo.spice"
 LO_DECK = ROOT / "benches" / "lo.sp"
+CORE_DECK = ROOT / "benches" / "core.sp"
+VTUNE_SOURCE = r"(?m)^(vtune_drive\s+\S+\s+\S+\s+)(\S+)"
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
 START_VTUNE = 0.459  # the extracted tt curve's 140 GHz point, so most samples need one run
@@ -19,18 +22,31 @@ SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 
 
-def deck_text(vtune, header, netlist):
-    """The lo bench at another Vtune, with the run's own models and cells."""
-    text = LO_DECK.read_text()
-    text, found = re.subn(r"(?m)^(vtune_drive\s+\S+\s+\S+\s+)\S+", rf"\g<1>{vtune:.6f}", text)
-    if found != 1:
-        raise MeasurementError(f"{LO_DECK}: no single vtune_drive source to set")
+def bench_text(deck, header, netlist):
+    """A bench deck with the run's own models and cells, and the top level of this tree."""
+    text = deck.read_text()
     top = f".include {TOP}"
     text, found = re.subn(r"(?m)^\.include\s+\S*dband_lo\.spice\s*$", lambda match: top, text)
     if found != 1:
-        raise MeasurementError(f"{LO_DECK}: no single .include of dband_lo.spice")
+        raise MeasurementError(f"{deck}: no single .include of dband_lo.spice")
     title, body = text.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def deck_text(vtune, header, netlist):
+    """The lo bench at another Vtune, with the run's own models and cells."""
+    text, found = re.subn(VTUNE_SOURCE, rf"\g<1>{vtune:.6f}", bench_text(LO_DECK, header, netlist))
+    if found != 1:
+        raise MeasurementError(f"{LO_DECK}: no single vtune_drive source to set")
+    return text
+
+
+def deck_vtune(text, where):
+    """The DC level of a deck's vtune_drive source."""
+    found = re.findall(VTUNE_SOURCE, text)
+    if len(found) != 1:
+        raise MeasurementError(f"{where}: no single vtune_drive source to read")
+    return spice_number(found[0][1])
 
 
 def run_deck(run, text, what):
