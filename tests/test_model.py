@@ -434,12 +434,14 @@ def test_emitter_shares_in_range_pass():
     check_emitter_shares(EMITTER_SUMS)
     # a filtered tail: the pair takes the tail's place
     check_emitter_shares({**EMITTER_SUMS, "tail": 0.1, "core": 69.0})
+    # across the pair at tt the pair gives 37% and the tail 26%
+    check_emitter_shares({**EMITTER_SUMS, "core": 37.0, "tail": 26.0, "tank": 22.0, "bias": 0.0, "doubler": 7.0})
     assert shares("emitter", EMITTER_SUMS)["emitter_core_pct"] == pytest.approx(45.0)
 
 
 @pytest.mark.parametrize("change, group", [
     ({"core": 0.0, "bias": 53.0}, "core"),
-    ({"core": 10.0, "bias": 43.0}, "core"),
+    ({"core": 19.0, "bias": 34.0}, "core"),
     ({"core": 90.0, "tail": 1.0, "tank": 9.0, "bias": 0.0, "varactor": 0.0, "feed": 0.0, "doubler": 0.0}, "core"),
     ({"tail": 0.0, "tank": 37.0}, "tail"),
     ({"tail": 55.0, "core": 30.0, "tank": 7.0, "bias": 8.0, "varactor": 0.0, "feed": 0.0, "doubler": 0.0}, "tail"),
@@ -447,8 +449,8 @@ def test_emitter_shares_in_range_pass():
 def test_emitter_share_out_of_range_fails(change, group):
     sums = {**EMITTER_SUMS, **change}
     assert sum(sums.values()) == pytest.approx(100.0)
-    with pytest.raises(MeasurementError, match=f"the {group} group gives"):
-        check_emitter_shares(sums)
+    with pytest.raises(MeasurementError, match=f"the {group} group gives .* at emit_p, outside"):
+        check_emitter_shares(sums, "emit_p")
 
 
 def test_doubler_load_by_hand_and_with_no_share():

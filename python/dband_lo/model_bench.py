@@ -86,11 +86,12 @@ OTHER_GROUPS = (
 
 EMITTER_GROUPS = ("core", "tail")
 
-# Shares of one half's emitter noise, in percent, that the core pair and the tail must give. At tt
-# they are about 45% and 24%. The corners move them by a few points, and a tail noise filter would
-# take the tail down to a fraction of a percent and the pair up to about 60%, so the ranges are
-# wide: they catch a group that lost its devices (the extracted core's pair once read 0%).
-CORE_SHARE_PCT = (25.0, 85.0)
+# Shares of the emitter noise, in percent, that the core pair and the tail must give. At tt the pair
+# gives 45% at each emitter and 37% across the pair, the tail 25%. The corners move them by a few
+# points, and a tail noise filter would take the tail down to a fraction of a percent and the pair
+# up to about 60%, so the ranges are wide: they catch a group that lost its devices (the extracted
+# core's pair once read 0%).
+CORE_SHARE_PCT = (20.0, 85.0)
 TAIL_SHARE_PCT = (0.01, 50.0)
 
 
@@ -244,14 +245,14 @@ def shares(prefix, groups):
     return {f"{prefix}_{name}_pct": 100 * value / total for name, value in groups.items()}
 
 
-def check_emitter_shares(sums):
-    """The core pair's and the tail's shares of one half's emitter noise, each within its range."""
+def check_emitter_shares(sums, where="the emitters"):
+    """The core pair's and the tail's shares of the noise at the emitters, each within its range."""
     percent = shares("emitter", sums)
     for group, (low, high) in (("core", CORE_SHARE_PCT), ("tail", TAIL_SHARE_PCT)):
         share = percent[f"emitter_{group}_pct"]
         if not low <= share <= high:
-            raise MeasurementError(f"the {group} group gives {share:.3g}% of the emitter noise, outside {low:g} to "
-                                   f"{high:g}%, so a device of the core or the tail may sit in the wrong group")
+            raise MeasurementError(f"the {group} group gives {share:.3g}% of the noise at {where}, outside {low:g} "
+                                   f"to {high:g}%, so a device of the core or the tail may sit in the wrong group")
 
 
 def doubler_load(sums, kelvin):
@@ -394,6 +395,7 @@ def each_emitter(folder, vtune, levels, frequency, header, netlist, groups):
         sums = group_noise(device_noise(read_noise_print(place / f"{name}.txt", frequency)), groups)
         figures[f"{name}_noise_a2hz"] = sum(sums.values())
         figures.update(shares(name, sums))
+        check_emitter_shares(sums, name)
     return figures
 
 
@@ -502,7 +504,7 @@ def run(folder, header, netlist, kelvin):
     for where, sums in half.items():
         figures[f"{where}_half_noise_a2hz"] = sum(sums.values())
         figures.update(shares(f"{where}_half", sums))
-    check_emitter_shares(half["emitter"])
+    check_emitter_shares(half["emitter"], "one half's emitter across the pair")
     emitter = sum(value for name, value in half["emitter"].items() if name in EMITTER_GROUPS)
     base = base_loss(half["base"])
     loss = base / thermal_density(1.0, kelvin)
