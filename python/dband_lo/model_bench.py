@@ -340,7 +340,12 @@ def transimpedance(folder, vtune, frequencies, header, netlist):
 
 def block_run(folder, header, netlist):
     """The core bench's circuit at its own Vtune, with the run's own models and cells, as (vtune,
-    figures). No row judges this run, so the shift read from it makes the agreement a prediction."""
+    figures).
+
+    This block run, not a judged one, sets the shift. Its circuit and Vtune are those of the 0.6 V
+    agreement point, so the model's error there is zero by construction; fout_error_loo_pct is the
+    figure that predicts every point from runs other than its own.
+    """
     place = folder / "model_core"
     text = bench_text(CORE_DECK, header, netlist)
     volts = deck_vtune(text, CORE_DECK)
