@@ -12,12 +12,15 @@ from dband_lo.measure import (
     drift,
     edge_time,
     frequency,
+    gate_oxide,
     harmonic_power_dbm,
     phase_deg,
     power_dbm,
     read_wrdata,
+    settled_extreme,
     settling_time,
     span_minimum,
+    window_values,
     worst,
     zero_crossings,
 )
@@ -151,6 +154,58 @@ def test_phase_check_window():
     for phase in (0.0, 174.0, 186.0):
         with pytest.raises(MeasurementError, match="differential mode"):
             check_phase(phase)
+
+
+# Headroom and gate oxide
+
+def test_settled_trough_and_peak():
+    time = time_grid(1e-9)
+    wave = 0.5 + tone(time, 0.25, F1)
+    assert settled_extreme(time, wave, 0.2e-9) == pytest.approx(0.25, abs=1e-3)
+    assert settled_extreme(time, wave, 0.2e-9, largest=True) == pytest.approx(0.75, abs=1e-3)
+
+
+def test_settled_extreme_takes_the_worse_half():
+    # The trough falls by 6 mV across the window: within 10 mV, and the lower half is read
+    time = time_grid(1e-9)
+    for ramp in (-0.006, 0.006):
+        wave = 0.5 + ramp * time / 1e-9 + tone(time, 0.25, F1)
+        low = settled_extreme(time, wave, 0.0)
+        assert low == pytest.approx(0.25 + min(ramp, 0.0), abs=1e-3)
+
+
+def test_settled_extreme_refuses_a_moving_trough():
+    time = time_grid(1e-9)
+    wave = 0.5 + tone(time, 0.25 * (1 + time / 1e-9), F1)
+    with pytest.raises(MeasurementError, match="trough moves"):
+        settled_extreme(time, wave, 0.0)
+    with pytest.raises(MeasurementError, match="peak moves"):
+        settled_extreme(time, wave, 0.0, largest=True)
+
+
+def test_window_refuses_outside_the_run():
+    time = time_grid(1e-9)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        window_values(time, time, 0.5e-9, 2e-9)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        settled_extreme(time, time, 2e-9)
+
+
+@pytest.mark.parametrize("terminals, expected", [
+    ((1.5, 0.2, 0.0, 0.0), 1.5),    # gate to source
+    ((1.5, -0.1, 0.0, 0.5), 1.6),   # gate to drain, below ground
+    ((0.0, 0.1, 0.2, 1.575), 1.575),  # gate to bulk
+    ((1.2, 1.4, 1.4, 1.4), 0.2),    # varactor with its gate below the channel
+])
+def test_gate_oxide_takes_the_largest_terminal(terminals, expected):
+    gate, drain, source, bulk = (np.array([value]) for value in terminals)
+    assert gate_oxide(gate, drain, source, bulk)[0] == pytest.approx(expected)
+
+
+def test_gate_oxide_against_ground_and_over_time():
+    gate = np.array([0.0, 1.5, -0.2])
+    drain = np.array([1.5, 0.0, 0.0])
+    assert list(gate_oxide(gate, drain, 0.0, 0.0)) == pytest.approx([1.5, 1.5, 0.2])
 
 
 # Worst and span

@@ -270,6 +270,45 @@ def settling_time(time, values, start, fundamental, fraction=0.9, final_periods=
     return float(t0 + (target - a0) / (a1 - a0) * (t1 - t0) - start)
 
 
+# Headroom and gate oxide
+
+def window_values(time, values, start, stop=None):
+    """Values at the time points inside [start, stop]."""
+    start, stop = _window_bounds(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasurementError(f"no time point between {start:.4g} s and {stop:.4g} s")
+    return np.asarray(values, dtype=float)[inside]
+
+
+def settled_extreme(time, values, start, stop=None, largest=False, tolerance=0.01):
+    """Lowest (or highest) value over the window, which must agree between its two halves.
+
+    A trough or peak that still moves by more than tolerance (volts) from the first half of the
+    window to the second is not settled, and the figure is refused.
+    """
+    start, stop = _window_bounds(time, start, stop)
+    middle = 0.5 * (start + stop)
+    pick = np.max if largest else np.min
+    first = float(pick(window_values(time, values, start, middle)))
+    second = float(pick(window_values(time, values, middle, stop)))
+    if not (math.isfinite(first) and math.isfinite(second)):
+        raise MeasurementError("the waveform holds NaN or inf in the window")
+    if abs(second - first) > tolerance:
+        kind = "peak" if largest else "trough"
+        raise MeasurementError(
+            f"the {kind} moves from {first:.4f} to {second:.4f} V across the window, more than the "
+            f"{tolerance:g} V allowed for a settled run")
+    return max(first, second) if largest else min(first, second)
+
+
+def gate_oxide(gate, drain, source, bulk):
+    """Gate-oxide voltage at each time point: the largest of |Vg - Vd|, |Vg - Vs| and |Vg - Vb|."""
+    gate = np.asarray(gate, dtype=float)
+    return np.max([np.abs(gate - np.broadcast_to(np.asarray(terminal, dtype=float), gate.shape))
+                   for terminal in (drain, source, bulk)], axis=0)
+
+
 # Figures over several runs
 
 def worst(figures, largest=True):
