@@ -232,6 +232,111 @@ def test_startup_fails_when_the_emitters_swing_in_phase(monkeypatch, capsys, tmp
     assert "case cm_vt0" in err
 
 
+# vce
+
+VCE_CASES = ("edge_vt0", "edge_vt12")
+
+
+def write_vce(folder, case, trough=0.3, peak=0.5, emitter_phase_deg=180.0, growth=0.0, nets=None):
+    """One vce case: the tail's swing between trough and trough + 0.5 V, and static MOS nets.
+
+    Every gate oxide of the plain case is at most 1.5 V (the inverters and switches across vcc);
+    nets replaces a column with a function of time and the enable.
+    """
+    time = time_grid(1.2e-9)
+    en = enable(time)
+    swing = tone(time, 0.25, F1) * (1 + growth * time / 1.2e-9)
+    columns = {
+        "tail_vce_p": trough + 0.25 + swing, "tail_vce_n": trough + 0.25 - swing,
+        "tail_vbc_p": peak - 0.25 - swing, "tail_vbc_n": peak - 0.25 + swing,
+        "v(xlo.emit_p)": 1.0 + tone(time, 0.3, F1), "v(xlo.emit_n)": 1.0 + tone(time, 0.3, F1, emitter_phase_deg),
+        "v(vcc)": 1.5 + 0 * time, "v(en)": en, "v(iref)": 0.8 * en / 1.5,
+        "v(xlo.base_p)": 1.1 + tone(time, 0.3, F1, 20.0), "v(xlo.base_n)": 1.1 + tone(time, 0.3, F1, 200.0),
+        "v(xlo.ct)": 1.1 + 0 * time, "v(xlo.xcore.diode)": 0.6 + 0 * time,
+        "v(xlo.xcore.tune_p)": 0 * time, "v(xlo.xcore.tune_n)": 0 * time,
+        "v(xlo.xcore.en_b)": 1.5 - en, "v(xlo.xcore.feed)": en,
+        "v(xlo.xtail.en_b)": 1.5 - en,
+        "v(xlo.xdoubler.en_b)": 1.5 - en, "v(xlo.xdoubler.feed)": en,
+        "v(xlo.xout.stand)": 0.1 * en / 1.5,
+    }
+    for name, value in (nets or {}).items():
+        columns[name] = value(time, en)
+    return write_wrdata(folder / f"vce_{case}.dat", time, columns)
+
+
+def run_vce(monkeypatch, capsys, folder, cases=VCE_CASES):
+    return run_post(monkeypatch, capsys, folder, "vce", "--start", "0.4e-9", "--cases", ",".join(cases))
+
+
+@pytest.mark.parametrize("cases", [VCE_CASES, VCE_CASES[::-1]])
+def test_vce_prints_the_worst_case(monkeypatch, capsys, tmp_path, cases):
+    write_vce(tmp_path, "edge_vt0", trough=0.23, peak=0.45)
+    write_vce(tmp_path, "edge_vt12", trough=0.30, peak=0.53)
+    status, figures, err = run_vce(monkeypatch, capsys, tmp_path, cases)
+    assert status == 0
+    assert figures["tail_vce_min_v"] == pytest.approx(0.23, abs=1e-3)
+    assert figures["tail_vbc_max_v"] == pytest.approx(0.53, abs=1e-3)
+    assert figures["mos_vox_max_v"] == pytest.approx(1.5, abs=1e-6)
+    assert "lowest tail vce: case edge_vt0; highest tail vbc: case edge_vt12" in err
+
+
+@pytest.mark.parametrize("stand, tune, device, case, value", [
+    (-0.25, -0.3, "xout.M1", "edge_vt12", 1.75),
+    (-0.15, -0.3, "xcore.MV1", "edge_vt0", 1.7),
+])
+def test_vce_names_the_worst_device(monkeypatch, capsys, tmp_path, stand, tune, device, case, value):
+    # xout.M1 sees en against its drain below ground; MV1 sees the base peak of 1.4 V over a
+    # tune node below ground
+    write_vce(tmp_path, "edge_vt0", nets={"v(xlo.xcore.tune_p)": lambda time, en: tune + 0 * time})
+    write_vce(tmp_path, "edge_vt12", nets={"v(xlo.xout.stand)": lambda time, en: stand * en / 1.5})
+    status, figures, err = run_vce(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["mos_vox_max_v"] == pytest.approx(value, abs=1e-3)
+    assert f"largest gate oxide: {value:.4f} V, {device} (case {case}, " in err
+
+
+def test_vce_reads_the_disabled_state(monkeypatch, capsys, tmp_path):
+    # Before en rises, the tail's reference node sits 0.2 V below ground under MN2's gate at vcc
+    write_vce(tmp_path, "edge_vt0")
+    write_vce(tmp_path, "edge_vt12", nets={"v(iref)": lambda time, en: np.where(en > 0, 0.8 * en / 1.5, -0.2)})
+    status, figures, err = run_vce(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["mos_vox_max_v"] == pytest.approx(1.7, abs=1e-6)
+    assert "largest gate oxide: 1.7000 V, xtail.MN2 (case edge_vt12, disabled)" in err
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"growth": 0.5}, "trough moves"),
+    ({"emitter_phase_deg": 90.0}, "differential mode"),
+])
+def test_vce_refuses_an_unsettled_or_wrong_mode_tail(monkeypatch, capsys, tmp_path, options, message):
+    # The tail's figures are left out, so its row fails as not measured, and the oxide stands
+    write_vce(tmp_path, "edge_vt0")
+    write_vce(tmp_path, "edge_vt12", **options)
+    status, figures, err = run_vce(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert sorted(figures) == ["mos_vox_max_v"]
+    assert "vce: no tail headroom: case edge_vt12" in err and message in err
+
+
+@pytest.mark.parametrize("damage", ["column", "file", "garbled"])
+def test_vce_fails_on_damaged_input(monkeypatch, capsys, tmp_path, damage):
+    write_vce(tmp_path, "edge_vt0")
+    path = write_vce(tmp_path, "edge_vt12")
+    if damage == "column":
+        text = path.read_text().replace("v(xlo.xout.stand)", "v(xlo.xout.other)", 1)
+        path.write_text(text)
+    elif damage == "file":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        lines[400] = lines[400].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    status, figures, err = run_vce(monkeypatch, capsys, tmp_path)
+    assert status == 1 and not figures
+    assert err.startswith("vce: case edge_vt12: ")
+
+
 # doubler
 
 def write_doubler(path, drive=0.2, rfout_amplitudes=(0.001, 0.1), base_phase_deg=180.0):

@@ -1,4 +1,4 @@
-"""Post-processing of the lo, tune, startup, core and doubler benches."""
+"""Post-processing of the lo, tune, startup, vce, core and doubler benches."""
 
 import argparse
 import os
@@ -7,6 +7,8 @@ from pathlib import Path
 
 # One BLAS thread, because the command runs beside the simulations on shared cores
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 from .model import local_slope, span_average  # noqa: E402
 from .measure import (  # noqa: E402
@@ -24,6 +26,8 @@ from .measure import (  # noqa: E402
     settling_time,
     span_minimum,
     edge_values,
+    gate_oxide,
+    settled_extreme,
     worst,
 )
 
@@ -43,6 +47,31 @@ def startup_probes(case):
     copy, enable = STARTUP_COPIES.get(case.split("_")[0], ("xlo", "en"))
     return {"emit_p": f"v({copy}.emit_p)", "emit_n": f"v({copy}.emit_n)", "en": f"v({enable})"}
 
+
+# Gate, drain, source and bulk of every MOS device in the LO, as the vce bench writes them.
+# The drawn core and doubler keep these net names in their extracted netlists. vss is ground.
+GROUND = "0"
+MOS_TERMINALS = {
+    "xcore.MI1": ("v(en)", "v(xlo.xcore.en_b)", "v(vcc)", "v(vcc)"),
+    "xcore.MI2": ("v(en)", "v(xlo.xcore.en_b)", GROUND, GROUND),
+    "xcore.MS": ("v(xlo.xcore.en_b)", "v(xlo.xcore.feed)", "v(vcc)", "v(vcc)"),
+    "xcore.MPD": ("v(xlo.xcore.en_b)", "v(xlo.xcore.feed)", GROUND, GROUND),
+    "xcore.MB": ("v(xlo.xcore.diode)", "v(xlo.xcore.diode)", "v(xlo.ct)", "v(xlo.ct)"),
+    "xcore.MV1": ("v(xlo.base_p)", "v(xlo.xcore.tune_p)", "v(xlo.xcore.tune_p)", "v(xlo.xcore.tune_p)"),
+    "xcore.MV2": ("v(xlo.base_n)", "v(xlo.xcore.tune_n)", "v(xlo.xcore.tune_n)", "v(xlo.xcore.tune_n)"),
+    "xtail.MP1": ("v(en)", "v(xlo.xtail.en_b)", "v(vcc)", "v(vcc)"),
+    "xtail.MN1": ("v(en)", "v(xlo.xtail.en_b)", GROUND, GROUND),
+    "xtail.MN2": ("v(xlo.xtail.en_b)", "v(iref)", GROUND, GROUND),
+    "xdoubler.M1": ("v(en)", "v(xlo.xdoubler.en_b)", GROUND, GROUND),
+    "xdoubler.M2": ("v(en)", "v(xlo.xdoubler.en_b)", "v(vcc)", "v(vcc)"),
+    "xdoubler.M3": ("v(xlo.xdoubler.en_b)", "v(xlo.xdoubler.feed)", "v(vcc)", "v(vcc)"),
+    "xout.M1": ("v(en)", "v(xlo.xout.stand)", GROUND, GROUND),
+}
+TAIL_COLUMNS = ("tail_vce_p", "tail_vce_n", "tail_vbc_p", "tail_vbc_n")
+# The tail trough still rises by a few mV after start-up at slow_cold, as the base level
+# settles, so the halves of the window may differ by this much and no more
+SETTLED_TOLERANCE_V = 0.01
+ENABLE_FRACTION = 0.1
 
 DRIFT_LIMIT = 1e-3
 DRIVE_TOLERANCE = 0.01
@@ -218,6 +247,94 @@ def startup_case(path, probes):
     return t90, phase
 
 
+def run_vce(folder, args):
+    cases = [case for case in args.cases.split(",") if case]
+    if not cases:
+        raise MeasurementError("no vce cases given")
+
+    nets = sorted({net for terminals in MOS_TERMINALS.values() for net in terminals if net != GROUND})
+    columns = list(TAIL_COLUMNS) + ["v(xlo.emit_p)", "v(xlo.emit_n)"] + nets
+    waves = {}
+    for case in cases:
+        try:
+            waves[case] = read_wrdata(folder / f"vce_{case}.dat", columns)
+        except MeasurementError as error:
+            raise MeasurementError(f"case {case}: {error}") from None
+
+    # A figure that cannot be measured is left out with its reason, and its row fails as not
+    # measured, while the other group keeps its figures
+    figures = {}
+    for name, measure in (("tail headroom", lambda: tail_headroom(waves, args.start)),
+                          ("gate oxide", lambda: mos_oxide(waves))):
+        try:
+            figures.update(measure())
+        except MeasurementError as error:
+            print(f"vce: no {name}: {error}", file=sys.stderr)
+    return figures
+
+
+def tail_headroom(waves, start):
+    """Lowest collector-emitter and highest forward base-collector voltage of the tail units."""
+    troughs, peaks = {}, {}
+    for case, wave in waves.items():
+        time = wave["time"]
+        emit_p, emit_n = wave["v(xlo.emit_p)"], wave["v(xlo.emit_n)"]
+        try:
+            fundamental = frequency(time, emit_p - emit_n, start)
+            phase = check_phase(phase_deg(time, emit_p, emit_n, fundamental, start), 180.0, PHASE_TOLERANCE_DEG)
+            vce = np.minimum(wave["tail_vce_p"], wave["tail_vce_n"])
+            vbc = np.maximum(wave["tail_vbc_p"], wave["tail_vbc_n"])
+            troughs[case] = settled_extreme(time, vce, start, tolerance=SETTLED_TOLERANCE_V)
+            peaks[case] = settled_extreme(time, vbc, start, largest=True, tolerance=SETTLED_TOLERANCE_V)
+        except MeasurementError as error:
+            raise MeasurementError(f"case {case}: {error}") from None
+        print(f"vce case {case}: tail vce min {troughs[case]:.4f} V, tail vbc max {peaks[case]:.4f} V, "
+              f"f1 {fundamental / 1e9:.2f} GHz, emitter phase {phase:.2f} deg", file=sys.stderr)
+
+    low_case, low = worst(troughs, largest=False)
+    high_case, high = worst(peaks, largest=True)
+    print(f"lowest tail vce: case {low_case}; highest tail vbc: case {high_case}", file=sys.stderr)
+    return {"tail_vce_min_v": low, "tail_vbc_max_v": high}
+
+
+def mos_oxide(waves):
+    """Largest gate-oxide voltage of every MOS device over every case, disabled and enabled.
+
+    A case counts as disabled until en first reaches a tenth of its swing.
+    """
+    found = {}
+    for case, wave in waves.items():
+        time = wave["time"]
+        try:
+            enable = edge_time(time, wave["v(en)"], ENABLE_FRACTION)
+        except MeasurementError as error:
+            raise MeasurementError(f"case {case}: {error}") from None
+        disabled = time < enable
+        for device, terminals in MOS_TERMINALS.items():
+            oxide = gate_oxide(*(0.0 if net == GROUND else wave[net] for net in terminals))
+            for state, inside in (("disabled", disabled), ("enabled", ~disabled)):
+                if np.any(inside):
+                    index = int(np.argmax(np.where(inside, oxide, -np.inf)))
+                    found[(device, case, state)] = (float(oxide[index]), float(time[index]))
+
+    by_device = {}
+    for (device, case, state), (value, when) in found.items():
+        if device not in by_device or value > by_device[device][0]:
+            by_device[device] = (value, when, case, state)
+    for device, (value, when, case, state) in by_device.items():
+        print(f"gate oxide {device}: {value:.4f} V at {when * 1e12:.1f} ps (case {case}, {state})", file=sys.stderr)
+
+    disabled = {f"{device} (case {case})": value for (device, case, state), (value, _) in found.items()
+                if state == "disabled"}
+    if disabled:
+        name, value = worst(disabled, largest=True)
+        print(f"largest gate oxide while disabled: {value:.4f} V, {name}", file=sys.stderr)
+    named = {f"{device} (case {case}, {state})": value for (device, case, state), (value, _) in found.items()}
+    name, value = worst(named, largest=True)
+    print(f"largest gate oxide: {value:.4f} V, {name}", file=sys.stderr)
+    return {"mos_vox_max_v": value}
+
+
 def emit(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -248,6 +365,11 @@ def main(argv=None):
     startup = benches.add_parser("startup", parents=[common], help="start-up from the enable edge")
     startup.add_argument("--cases", required=True, help="comma-separated case names, as in startup_CASE.dat")
     startup.set_defaults(run=run_startup)
+
+    vce = benches.add_parser("vce", parents=[common], help="tail headroom and every gate oxide, from en and vcc")
+    vce.add_argument("--start", type=float, required=True, help="start of the settled window, seconds")
+    vce.add_argument("--cases", required=True, help="comma-separated case names, as in vce_CASE.dat")
+    vce.set_defaults(run=run_vce)
 
     doubler = benches.add_parser("doubler", parents=[common], help="the doubler alone at a set base drive")
     doubler.add_argument("--start", type=float, required=True, help="start of the measurement window, seconds")
