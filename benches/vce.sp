@@ -1,4 +1,4 @@
-vce: peak collector-emitter voltage of every npn13G2, from the en edge and from a vcc ramp
+vce: peak collector-emitter voltage of every npn13G2, tail headroom and every MOS gate oxide, from the en edge and from a vcc ramp
 .include ../spice/dband_lo.spice
 
 * supply and bench drivers; the ramp case starts vcc, iref and en from zero, since the
@@ -18,8 +18,17 @@ rload rfout 0 50
 ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
 
 .control
+* Collector of the tail units. It is the core emitter today; if an inductor is placed
+* between them, only these two names change.
+set tail_p = xlo.emit_p
+set tail_n = xlo.emit_n
+
 save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
 + v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n) v(xlo.xtail.ref_emit) v(xlo.xtail.degen_p) v(xlo.xtail.degen_n)
++ v($tail_p) v($tail_n) v(en) v(xlo.ct) v(xlo.xcore.en_b) v(xlo.xcore.feed) v(xlo.xtail.en_b)
++ v(xlo.xdoubler.en_b) v(xlo.xdoubler.feed) v(xlo.xout.stand)
+set wr_vecnames
+set wr_singlescale
 set case_names = ( edge_vt0 edge_vt12 ramp_vt0 ramp_vt12 )
 set ramps = ( 0 0 1 1 )
 set volts = ( 0 1.2 0 1.2 )
@@ -44,7 +53,9 @@ foreach index 1 2 3 4
 
     * collector-emitter of each npn13G2 at its terminals
     let core = vecmax(max(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)))
-    let tail = vecmax(max(v(xlo.emit_p) - v(xlo.xtail.degen_p), v(xlo.emit_n) - v(xlo.xtail.degen_n)))
+    let tail_vce_p = v($tail_p) - v(xlo.xtail.degen_p)
+    let tail_vce_n = v($tail_n) - v(xlo.xtail.degen_n)
+    let tail = vecmax(max(tail_vce_p, tail_vce_n))
     let doubler = vecmax(max(v(xlo.col), v(xlo.dbias)))
     let bias = vecmax(max(v(xlo.xcore.diode), v(iref) - v(xlo.xtail.ref_emit)))
     let worst = vecmax(max(max(core, tail), max(doubler, bias)))
@@ -59,6 +70,14 @@ foreach index 1 2 3 4
     let oxide = vecmax(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_p)), abs(v(xlo.base_n) - v(xlo.xcore.tune_n))))
     set vox_found = ( $vox_found $&oxide )
     echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias oxide $&oxide
+
+    * waveforms for the post: tail headroom, emitters, and every MOS terminal net
+    let tail_vbc_p = v(iref) - v($tail_p)
+    let tail_vbc_n = v(iref) - v($tail_n)
+    wrdata vce_$case_names[$index].dat tail_vce_p tail_vce_n tail_vbc_p tail_vbc_n
+    + v(xlo.emit_p) v(xlo.emit_n) v(vcc) v(en) v(iref) v(xlo.base_p) v(xlo.base_n) v(xlo.ct)
+    + v(xlo.xcore.en_b) v(xlo.xcore.feed) v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n)
+    + v(xlo.xtail.en_b) v(xlo.xdoubler.en_b) v(xlo.xdoubler.feed) v(xlo.xout.stand)
     destroy all
 end
 compose vce_values values $vce_found
