@@ -3,13 +3,24 @@
 # pair (npn13G2, Nx = 1), one Q1 and one Q2 in each row
 set pair_rows 8
 
-# varactor, DC block and tune feed, one of each per side
-set mv_w 16u
+# Varactor per side in two sections of 1 um by 1 um fingers (hi above lo), each with a DC block of
+# cb_area um^2 a finger, its side on the kit's 5 nm grid
+set hi_fingers 13
+set lo_fingers 15
 set mv_l 1u
-set mv_ng 16
-set cb_side 20u
-set rt_w 2u
-set rt_l 0.5u
+set cb_area 20
+set cb_hi_side [format %.3fu [expr {round(sqrt($cb_area * $hi_fingers) / 0.005) * 0.005}]]
+set cb_lo_side [format %.3fu [expr {round(sqrt($cb_area * $lo_fingers) / 0.005) * 0.005}]]
+
+# tune feeds: hi from vtune and from ct, lo from vtune and to vss
+set rha_w 2u
+set rha_l 2.45u
+set rhb_w 1u
+set rhb_l 7.45u
+set rla_w 2u
+set rla_l 3.6u
+set rlb_w 2u
+set rlb_l 5.5u
 
 # tap capacitor and vtune decoupling on the axis
 set c2_side 8.2u
@@ -18,19 +29,20 @@ set cv_side 10u
 # gated base bias
 set mi1_w 1u
 set mi1_l 0.13u
-set mi2_w 0.5u
+set mi2_w 4u
 set mi2_l 0.13u
-set ms_w 20u
-set ms_l 0.13u
+set ms_w 80u
+set ms_l 0.52u
 set ms_ng 10
 set mpd_w 1u
 set mpd_l 0.13u
 set rf_w 5.5u
 set rf_l 2.5u
-set mb_w 2880u
-set mb_l 0.13u
-set mb_ng 144
+set mb_w 5760u
+set mb_l 0.15u
+set mb_ng 288
 set mb_rows 2
+set mb_segments 3
 set qb_count 16
 set rc_w 2.3u
 set rc_l 0.5u
@@ -46,6 +58,10 @@ set base_width 0.3
 set emit_width 0.4
 set strap_width 0.8
 set ring_gap 2.0
+
+# varactor routing, um
+set section_gap 3.9
+set feed_gap 0.6
 
 # kit cell npn13G2 about its emitter
 set ring_half 3.15
@@ -147,26 +163,32 @@ proc mos {cell x top width length fingers} {
 
 proc draw {} {
     global pcell pair_rows ring_half ring_bottom ring_top axis_gap emit_inward emit_outward base_inner base_clear \
-        base_width emit_width strap_width ring_gap qb_count mb_rows
+        base_width emit_width strap_width ring_gap qb_count mb_rows mb_segments section_gap feed_gap
 
     # devices
     gds readonly true
     gds read $::pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-    pcell mv pmos w=$::mv_w l=$::mv_l ng=$::mv_ng turn=1
-    pcell cb cmim w=$::cb_side l=$::cb_side
+    foreach section {lo hi} {
+        set fingers [set ::${section}_fingers]
+        set plate [set ::cb_${section}_side]
+        pcell mv_$section pmos w=${fingers}u l=$::mv_l ng=$fingers turn=1
+        pcell cb_$section cmim w=$plate l=$plate
+        lassign [lindex $pcell(mv_$section,activ) 0] - - - active_length
+        pcell tap_$section ntap1 w=1u l=${active_length}u
+    }
+    foreach resistor {rha rhb rla rlb} {
+        pcell $resistor rppd w=[set ::${resistor}_w] l=[set ::${resistor}_l] b=0
+    }
     pcell c2 cmim w=$::c2_side l=$::c2_side
     pcell cv cmim w=$::cv_side l=$::cv_side
     pcell cm cmim w=$::cm_side l=$::cm_side
-    pcell rt rppd w=$::rt_w l=$::rt_l b=0
     pcell rf rppd w=$::rf_w l=$::rf_l b=0
     pcell rc rppd w=$::rc_w l=$::rc_l b=0
-    pcell mb pmos w=[expr {[um $::mb_w] / $mb_rows}]u l=$::mb_l ng=[expr {$::mb_ng / $mb_rows}]
+    pcell mb pmos w=[expr {[um $::mb_w] / $mb_rows / $mb_segments}]u l=$::mb_l ng=[expr {$::mb_ng / $mb_rows / $mb_segments}]
     pcell ms pmos w=$::ms_w l=$::ms_l ng=$::ms_ng
     pcell mi1 pmos w=$::mi1_w l=$::mi1_l ng=1
     pcell mi2 nmos w=$::mi2_w l=$::mi2_l ng=1
     pcell mpd nmos w=$::mpd_w l=$::mpd_l ng=1
-    lassign [lindex $pcell(mv,activ) 0] - - - mv_length
-    pcell tune_tap ntap1 w=1u l=${mv_length}u
     load colpitts_core
 
     # Pair: two columns beside the axis, rings abutting along each column, ABBA along it. A cell
@@ -177,6 +199,7 @@ proc draw {} {
     set pitch [expr {$ring_top - $ring_bottom}]
     set top_row [expr {($pair_rows - 1) * $pitch}]
     set array_top [expr {$top_row + $ring_top}]
+    set qb_y [expr {$array_top + 1.5 - $ring_bottom}]
     set base_far [expr {$column + $ring_half + $base_clear}]
     set emit_far [expr {$column + $emit_outward}]
     set emit_near [expr {$column - $emit_inward}]
@@ -250,74 +273,148 @@ proc draw {} {
         set emit_strap($net) [lsort -real $ends]
     }
 
-    # varactor part, one per side: MV turned along the array with its gate bar under the outer
-    # base bus, its n-well tie on the tune node beside it, then the tune stack and CB
-    lassign [lindex $pcell(mv,activ) 0] mv_left - mv_right
+    # Varactor sections along the outer base bus, lo from the bottom row up and hi above it, each
+    # turned along the array with its gate bar under the bus. Between the active and the n-well
+    # tie a Metal1 column takes the sources and drains to vss. Left of the tie stand the tune
+    # stack, the feed column and the vtune run, then the two DC blocks with their bottom plates
+    # joined, lo on the emitter strap and hi above it.
+    lassign [lindex $pcell(mv_lo,activ) 0] mv_left - mv_right
     set active_right [expr {-$base_far - 0.31}]
     set active_left [expr {$active_right - ($mv_right - $mv_left)}]
     set mv_x [expr {$active_right - $mv_right}]
-    set mv_y 0.0
-    set tap_x [expr {$active_left - 1.7}]
+    set tap_x [expr {$active_left - 2.0}]
     set tune_x [expr {$tap_x - 1.0}]
-    set tune_y [expr {$mv_y + $mv_length / 2}]
-    lassign [lindex $pcell(cb,metal5) 0] cb_m5_left cb_m5_bottom cb_m5_right cb_m5_top
-    lassign [lindex $pcell(cb,topmetal1) 0] - - cb_tm1_right
-    set cb_x [expr {$tune_x - 1.01 - $cb_m5_right}]
-    set cb_y [expr {$strap_y(n,emit) - $strap_width / 2 - $cb_m5_bottom}]
-    set cb_edge [expr {$cb_x + $cb_m5_right}]
-    lassign [lindex $pcell(rt,metal1) 0] - rt_low_bottom - rt_low_top
-    lassign [lindex $pcell(rt,metal1) end] - rt_high_bottom - rt_high_top
-    lassign $pcell(rt,bbox) rt_bbox_left - rt_bbox_right
-    set rt_x [expr {$tap_x + 0.5 - ($rt_bbox_left + $rt_bbox_right) / 2}]
-    set rt_y [expr {$mv_y - 1.0 - $rt_high_top}]
-    set vtune_drop_y [expr {$rt_y + ($rt_low_bottom + $rt_low_top) / 2}]
-    lassign [lindex $pcell(mv,poly) 0] - first_gate
-    lassign [lindex $pcell(mv,poly) end] - - - last_gate
-    foreach side {-1 1} {
-        place core_mv [mx $side $mv_x] $mv_y [mirror $side]
+    set source_left [expr {$active_left - 0.75}]
+    set source_right [expr {$active_left - 0.5}]
+    set section_y(lo) 0.0
+    lassign [lindex $pcell(mv_lo,activ) 0] - - - span(lo)
+    lassign [lindex $pcell(mv_hi,activ) 0] - - - span(hi)
+    set section_y(hi) [expr {$span(lo) + $section_gap}]
+    set sections_top [expr {$section_y(hi) + $span(hi)}]
 
-        # Gates: each finger runs on past the active to a contact of its own under a Metal1 bar,
-        # with one via to the base bus per finger. A poly bar joining the fingers would add about
-        # 2 fF on the base, most of it to the n-well.
-        set bar [expr {$active_right + 0.31}]
-        rect m1 [mx $side [expr {$bar - 0.13}]] [expr {$mv_y + $first_gate}] [mx $side [expr {$bar + 0.13}]] [expr {$mv_y + $last_gate}]
-        foreach finger $pcell(mv,poly) {
-            lassign $finger - y1 - y2
-            set y [expr {$mv_y + ($y1 + $y2) / 2}]
-            rect poly [mx $side $active_right] [expr {$mv_y + $y1}] [mx $side [expr {$bar + 0.15}]] [expr {$mv_y + $y2}]
-            rect pc [mx $side [expr {$bar - 0.08}]] [expr {$y - 0.08}] [mx $side [expr {$bar + 0.08}]] [expr {$y + 0.08}]
-            set clear 1
-            foreach base_y $base_rows(p,[expr {-$base_far}]) {
-                if {abs($base_y + 0.12 - $y) < 0.45} { set clear 0 }
-            }
-            if {$clear} {
-                rect via1 [mx $side [expr {$bar - 0.1}]] [expr {$y - 0.1}] [mx $side [expr {$bar + 0.1}]] [expr {$y + 0.1}]
-            }
-        }
+    # feeds: right edges in one column, each pair's tune heads facing each other across feed_gap
+    set feed_right [expr {$tune_x - 0.9}]
+    foreach resistor {rha rhb rla rlb} {
+        lassign $pcell($resistor,bbox) - bbox_bottom($resistor) bbox_right bbox_top($resistor)
+        set res_x($resistor) [expr {$feed_right - $bbox_right}]
+        set head_left($resistor) [expr {$res_x($resistor) + [lindex $pcell($resistor,metal1) 0 0]}]
+        set head_right($resistor) [expr {$res_x($resistor) + [lindex $pcell($resistor,metal1) 0 2]}]
+        lassign [lindex $pcell($resistor,metal1) 0] - low_bottom($resistor) - low_top($resistor)
+        lassign [lindex $pcell($resistor,metal1) end] - high_bottom($resistor) - high_top($resistor)
+    }
+    set feed_left [tcl::mathfunc::min $head_left(rha) $head_left(rla) $head_left(rlb)]
+    foreach {low high} {rlb rla rha rhb} {
+        set feed_pitch($high) [expr {$bbox_top($low) + $feed_gap - $bbox_bottom($high)}]
+        set feed_joint($high) [expr {($high_bottom($low) + $high_top($low) + 2 * $feed_pitch($high) + $low_bottom($high) + $low_top($high)) / 4}]
+    }
+    set vtune_x [expr {$feed_left - 0.2 - 1.0}]
 
-        # sources and drains out to the tune column over the n-well tie
-        foreach strip $pcell(mv,metal1) {
-            lassign $strip - y1 - y2
-            rect m1 [mx $side [expr {$active_left - 0.5}]] [expr {$mv_y + $y1}] [mx $side $active_left] [expr {$mv_y + $y2}]
-        }
-        place core_tune_tap [mx $side [expr {$side < 0 ? $tap_x : $tap_x + 1.0}]] $mv_y
-        rect m1 [mx $side [expr {$tap_x + 0.08}]] [expr {$mv_y + 0.16}] [mx $side [expr {$active_left - 0.22}]] [expr {$mv_y + $mv_length - 0.16}]
-        rect nwell [mx $side [expr {$tap_x - 0.24}]] [expr {$mv_y - 0.31}] [mx $side [expr {$active_right + 0.31}]] [expr {$mv_y + $mv_length + 0.31}]
-
-        # tune node up to CB's top plate, and RT below the column
-        stack [mx $side $tune_x] $tune_y 1 6
-        rect m1 [mx $side [expr {$tune_x - 0.4}]] [expr {$tune_y - 0.4}] [mx $side [expr {$tap_x + 0.5}]] [expr {$tune_y + 0.4}]
-        place core_cb [mx $side $cb_x] $cb_y [mirror $side]
-        rect m6 [mx $side [expr {$cb_x + $cb_tm1_right - 1.0}]] [expr {$tune_y - 0.82}] [mx $side $tune_x] [expr {$tune_y + 0.82}]
-        place core_rt [mx $side $rt_x] $rt_y [mirror $side]
-        rect m1 [mx $side [expr {$tap_x + 0.2}]] [expr {$rt_y + $rt_high_bottom}] [mx $side [expr {$tap_x + 0.8}]] [expr {$mv_y + 0.5}]
-
-        # vtune leaves RT's far end on Metal3, down to CV on the axis
-        stack [mx $side [expr {$tap_x + 0.5}]] $vtune_drop_y 1 3
-        set vtune_x($side) [mx $side [expr {$tap_x + 0.5}]]
+    # DC blocks right-aligned beside the vtune run, lo's bottom on the lower emitter strap's edge
+    set cb_edge [expr {$vtune_x - 0.8}]
+    set cb_bottom [expr {$strap_y(n,emit) - $strap_width / 2}]
+    foreach section {lo hi} {
+        lassign [lindex $pcell(cb_$section,metal5) 0] - m5_bottom m5_right m5_top
+        lassign [lindex $pcell(cb_$section,topmetal1) 0] - tm1_bottom tm1_right tm1_top
+        set cb_x($section) [expr {$cb_edge - $m5_right}]
+        set cb_y($section) [expr {$cb_bottom - $m5_bottom}]
+        set plate_right($section) [expr {$cb_x($section) + $tm1_right}]
+        set plate_low($section) [expr {$cb_y($section) + $tm1_bottom}]
+        set plate_high($section) [expr {$cb_y($section) + $tm1_top}]
+        set cb_bottom [expr {$cb_y($section) + $m5_top}]
     }
 
-    # emitter straps, each out to its own DC block's bottom plate
+    # Tune nodes: lo at the joint of RLB and RLA from the bottom row up, hi low on its tie so that
+    # its TopMetal1 strip keeps 1.64 um inside the hi plate (TM1.b)
+    set res_y(rlb) $section_y(lo)
+    set res_y(rla) [expr {$res_y(rlb) + $feed_pitch(rla)}]
+    set tune_y(lo) [expr {$res_y(rlb) + $feed_joint(rla)}]
+    set tune_y(hi) [expr {min($section_y(hi) + 1.5, $plate_high(hi) - 1.64 - 0.82)}]
+    set res_y(rha) [expr {$tune_y(hi) - $feed_joint(rhb)}]
+    set res_y(rhb) [expr {$res_y(rha) + $feed_pitch(rhb)}]
+    set vtune_y [expr {($res_y(rla) + $high_top(rla) + $res_y(rha) + $low_bottom(rha)) / 2}]
+    foreach section {lo hi} {
+        if {$tune_y($section) - 0.82 < $plate_low($section) + 1.64 || $tune_y($section) + 0.82 > $plate_high($section) - 1.64 ||
+            $tune_y($section) < $section_y($section) + 0.6 || $tune_y($section) > $section_y($section) + $span($section) - 0.6} {
+            error "tune strip of section $section at [fmt $tune_y($section)] fits neither its plate nor its tie"
+        }
+    }
+
+    foreach side {-1 1} {
+        foreach section {lo hi} {
+            set y0 $section_y($section)
+            place core_mv_$section [mx $side $mv_x] $y0 [mirror $side]
+
+            # Gates: each finger runs on past the active to a contact of its own under a Metal1
+            # bar, with one via to the base bus per finger. A poly bar joining the fingers would
+            # add about 2 fF on the base, most of it to the n-well.
+            lassign [lindex $pcell(mv_$section,poly) 0] - first_gate
+            lassign [lindex $pcell(mv_$section,poly) end] - - - last_gate
+            set bar [expr {$active_right + 0.31}]
+            rect m1 [mx $side [expr {$bar - 0.13}]] [expr {$y0 + $first_gate}] [mx $side [expr {$bar + 0.13}]] [expr {$y0 + $last_gate}]
+            foreach finger $pcell(mv_$section,poly) {
+                lassign $finger - y1 - y2
+                set y [expr {$y0 + ($y1 + $y2) / 2}]
+                rect poly [mx $side $active_right] [expr {$y0 + $y1}] [mx $side [expr {$bar + 0.15}]] [expr {$y0 + $y2}]
+                rect pc [mx $side [expr {$bar - 0.08}]] [expr {$y - 0.08}] [mx $side [expr {$bar + 0.08}]] [expr {$y + 0.08}]
+                set clear 1
+                foreach base_y $base_rows(p,[expr {-$base_far}]) {
+                    if {abs($base_y + 0.12 - $y) < 0.45} { set clear 0 }
+                }
+                if {$clear} {
+                    rect via1 [mx $side [expr {$bar - 0.1}]] [expr {$y - 0.1}] [mx $side [expr {$bar + 0.1}]] [expr {$y + 0.1}]
+                }
+            }
+
+            # sources and drains out to the vss column, clear of the tie's Metal1
+            foreach strip $pcell(mv_$section,metal1) {
+                lassign $strip - y1 - y2
+                rect m1 [mx $side $source_left] [expr {$y0 + $y1}] [mx $side $active_left] [expr {$y0 + $y2}]
+            }
+            place core_tap_$section [mx $side [expr {$side < 0 ? $tap_x : $tap_x + 1.0}]] $y0
+            rect nwell [mx $side [expr {$tap_x - 0.24}]] [expr {$y0 - 0.31}] [mx $side [expr {$active_right + 0.31}]] [expr {$y0 + $span($section) + 0.31}]
+
+            # tie to the tune stack and on to the feeds, stack up to the block's top plate
+            set y $tune_y($section)
+            stack [mx $side $tune_x] $y 1 6
+            rect m1 [mx $side [expr {$feed_right - 1.0}]] [expr {$y - 0.4}] [mx $side [expr {$tap_x + 0.5}]] [expr {$y + 0.4}]
+            place core_cb_$section [mx $side $cb_x($section)] $cb_y($section) [mirror $side]
+            rect m6 [mx $side [expr {$plate_right($section) - 1.0}]] [expr {$y - 0.82}] [mx $side $tune_x] [expr {$y + 0.82}]
+        }
+
+        # vss column from below lo to above hi
+        rect m1 [mx $side $source_left] [expr {$section_y(lo) - 0.9}] [mx $side $source_right] [expr {$sections_top + 0.8}]
+
+        # feeds, and the tune heads of each pair joined over feed_gap
+        foreach resistor {rha rhb rla rlb} {
+            place core_$resistor [mx $side $res_x($resistor)] $res_y($resistor) [mirror $side]
+        }
+        foreach {low high} {rlb rla rha rhb} {
+            rect m1 [mx $side [expr {$feed_right - 1.18}]] [expr {$res_y($low) + $high_bottom($low)}] \
+                [mx $side [expr {$feed_right - 0.22}]] [expr {$res_y($high) + $low_top($high)}]
+        }
+
+        # RLB's far head to the vss column under lo's tie
+        rect m1 [mx $side $head_left(rlb)] [expr {$section_y(lo) - 0.9}] [mx $side $head_right(rlb)] [expr {$res_y(rlb) + $low_top(rlb)}]
+        rect m1 [mx $side $head_left(rlb)] [expr {$section_y(lo) - 0.9}] [mx $side $source_right] [expr {$section_y(lo) - 0.6}]
+
+        # vtune: RLA's and RHA's far heads joined along the column's outer edge, then a Metal3 run
+        # down to CV on the axis
+        rect m1 [mx $side $head_left(rla)] [expr {$res_y(rla) + $high_bottom(rla)}] [mx $side [expr {$head_left(rla) + 0.6}]] [expr {$res_y(rha) + $low_top(rha)}]
+        rect m1 [mx $side $vtune_x] [expr {$vtune_y - 0.2}] [mx $side [expr {$head_left(rla) + 0.6}]] [expr {$vtune_y + 0.2}]
+        stack [mx $side $vtune_x] $vtune_y 1 3 1 1
+
+        # ct leaves RHB's far head on Metal4, up to the ct bar (drawn with the base bias)
+        set ct_x($side) [mx $side [expr {($head_left(rhb) + $head_right(rhb)) / 2}]]
+        set ct_from [expr {$res_y(rhb) + ($high_bottom(rhb) + $high_top(rhb)) / 2}]
+        stack $ct_x($side) $ct_from 1 4 1 1
+
+        # vss column up to the QB emitters' Metal3 bar
+        set riser_x [mx $side [expr {($source_left + $source_right) / 2}]]
+        stack $riser_x [expr {$sections_top + 0.6}] 1 3 1 1
+        rect m3 [expr {$riser_x - 0.2}] [expr {$sections_top + 0.6}] [expr {$riser_x + 0.2}] $qb_y
+    }
+
+    # emitter straps, each out to its own DC blocks' bottom plates
     set y $strap_y(p,emit)
     rect m5 [expr {$cb_edge - 0.5}] [expr {$y - $strap_width / 2}] [expr {[lindex $emit_strap(p) end] + 0.3}] [expr {$y + $strap_width / 2}]
     set y $strap_y(n,emit)
@@ -343,8 +440,9 @@ proc draw {} {
     set cv_middle [expr {$cv_y + $cv_side / 2}]
     foreach side {-1 1} {
         set x [mx $side [expr {$cv_x + $cv_m5_left - 1.01}]]
-        rect m3 [expr {$vtune_x($side) - 0.2}] $cv_middle [expr {$vtune_x($side) + 0.2}] $vtune_drop_y
-        rect m3 $vtune_x($side) [expr {$cv_middle - 0.2}] $x [expr {$cv_middle + 0.2}]
+        set run [mx $side $vtune_x]
+        rect m3 [expr {$run - 0.2}] $cv_middle [expr {$run + 0.2}] $vtune_y
+        rect m3 $run [expr {$cv_middle - 0.2}] $x [expr {$cv_middle + 0.2}]
         stack $x $cv_middle 3 6
         rect m6 $x [expr {$cv_middle - 0.82}] [mx $side [expr {$cv_x + $cv_tm1_left + 0.5}]] [expr {$cv_middle + 0.82}]
     }
@@ -358,7 +456,6 @@ proc draw {} {
 
     # Base bias above the array: the QB diodes in one row with rings abutting, the MB rows, then
     # RF and RC on the axis and the en switch on top
-    set qb_y [expr {$array_top + 1.5 - $ring_bottom}]
     set qb_half [expr {$qb_count / 2}]
     set qb_far [expr {(2 * $qb_half - 1) * $ring_half + 0.925}]
     foreach side {-1 1} {
@@ -371,41 +468,55 @@ proc draw {} {
     }
     rect m1 [expr {-$qb_far}] [expr {$qb_y + 1.01}] $qb_far [expr {$qb_y + 1.40}]
 
+    # MB: each row in segments with an n-well tie to ct between them and at either end, so that no
+    # pmos lies more than 20 um from a tie (LU.a)
     lassign [lindex $pcell(mb,activ) 0] - - mb_length mb_width
-    set mb_x [expr {-$mb_length / 2}]
+    set segment_pitch [expr {$mb_length + 3.4}]
     set mb_pitch [expr {$mb_width + 1.8}]
     set mb_y0 [expr {$qb_y + $ring_top + 2.5}]
     set mb_last [expr {$mb_y0 + ($mb_rows - 1) * $mb_pitch}]
-    set mb_tap_x [expr {$mb_length / 2 + 1.7}]
+    set mb_tap_x [expr {$mb_segments * $segment_pitch / 2}]
     set tap_bottom [expr {$mb_y0 - 0.5}]
     set tap_length [expr {$mb_last + $mb_width + 0.78 - $tap_bottom}]
     pcell ct_tap ntap1 w=1u l=${tap_length}u
+    pcell middle_tap ntap1 w=1u l=${mb_width}u
     lassign [lindex $pcell(mb,poly) 0] first_finger
     lassign [lindex $pcell(mb,poly) end] - - last_finger
     lassign [lindex $pcell(mb,metal1) 1] first_drain
     lassign [lindex $pcell(mb,metal1) end-1] - - last_drain
+    set segments {}
+    for {set segment 0} {$segment < $mb_segments} {incr segment} {
+        lappend segments [expr {($segment - ($mb_segments - 1) / 2.0) * $segment_pitch - $mb_length / 2}]
+    }
     for {set row 0} {$row < $mb_rows} {incr row} {
         set y [expr {$mb_y0 + $row * $mb_pitch}]
         set y_top [expr {$y + $mb_width}]
-        place core_mb $mb_x $y
+        foreach x0 $segments {
+            place core_mb $x0 $y
 
-        # sources down to the ct bar; drains up over the poly bar, which they contact
-        set index 0
-        foreach strip $pcell(mb,metal1) {
-            lassign $strip x1 - x2
-            set x1 [expr {$mb_x + $x1}]
-            set x2 [expr {$mb_x + $x2}]
-            if {$index % 2 == 0} {
-                rect m1 $x1 [expr {$y - 0.5}] $x2 $y
-            } else {
-                rect m1 $x1 $y_top $x2 [expr {$y_top + 0.78}]
-                rect pc $x1 [expr {$y_top + 0.25}] $x2 [expr {$y_top + 0.41}]
+            # sources down to the ct bar; drains up over the poly bar, which they contact
+            set index 0
+            foreach strip $pcell(mb,metal1) {
+                lassign $strip x1 - x2
+                set x1 [expr {$x0 + $x1}]
+                set x2 [expr {$x0 + $x2}]
+                if {$index % 2 == 0} {
+                    rect m1 $x1 [expr {$y - 0.5}] $x2 $y
+                } else {
+                    rect m1 $x1 $y_top $x2 [expr {$y_top + 0.78}]
+                    rect pc $x1 [expr {$y_top + 0.25}] $x2 [expr {$y_top + 0.41}]
+                }
+                incr index
             }
-            incr index
+        }
+        foreach x0 [lrange $segments 0 end-1] {
+            set tie [expr {$x0 + $mb_length + 1.7}]
+            place core_middle_tap [expr {$tie - 0.5}] $y
+            rect m1 [expr {$tie - 0.42}] [expr {$y - 0.5}] [expr {$tie + 0.42}] [expr {$y + 0.2}]
         }
         rect m1 [expr {-$mb_tap_x}] [expr {$y - 0.5}] $mb_tap_x [expr {$y - 0.22}]
-        rect poly [expr {$mb_x + $first_finger}] [expr {$y_top + 0.18}] [expr {$mb_x + $last_finger}] [expr {$y_top + 0.48}]
-        rect m1 [expr {$mb_x + $first_drain}] [expr {$y_top + 0.5}] [expr {$mb_x + $last_drain}] [expr {$y_top + 0.78}]
+        rect poly [expr {[lindex $segments 0] + $first_finger}] [expr {$y_top + 0.18}] [expr {[lindex $segments end] + $last_finger}] [expr {$y_top + 0.48}]
+        rect m1 [expr {[lindex $segments 0] + $first_drain}] [expr {$y_top + 0.5}] [expr {[lindex $segments end] + $last_drain}] [expr {$y_top + 0.78}]
         stack 0 [expr {$y_top + 0.64}] 1 2 1 1
     }
     rect m2 -0.3 [expr {$qb_y + 1.0}] 0.3 [expr {$mb_last + $mb_width + 0.84}]
@@ -423,6 +534,10 @@ proc draw {} {
         stack [expr {$side * $mb_tap_x}] $ct_y 1 2 1 1
     }
     label_at ct m2 [expr {$mb_tap_x / 2}] $ct_y
+    foreach side {-1 1} {
+        rect m4 [expr {$ct_x($side) - 0.2}] $ct_from [expr {$ct_x($side) + 0.2}] $ct_y
+        stack $ct_x($side) $ct_y 2 4 1 1
+    }
     foreach resistor {rf rc} {
         lassign [lindex $pcell($resistor,metal1) 0] head_left($resistor) low_bottom($resistor) head_right($resistor) low_top($resistor)
         lassign [lindex $pcell($resistor,metal1) end] - high_bottom($resistor) - high_top($resistor)
@@ -450,7 +565,7 @@ proc draw {} {
     rect m6 [expr {$cm_x + $cm_tm1_right - 1.0}] [expr {$rc_far_y + 1.2 - 0.82}] $damp_x [expr {$rc_far_y + 1.2 + 0.82}]
 
     # en switch on top: MI2 and MI1 invert en, MS feeds RF from vcc
-    set switch_top [expr {$res_y(rf) + $high_top(rf) + 4.5}]
+    set switch_top [expr {$res_y(rf) + $high_top(rf) + 2.5 + [um $::ms_w] / $::ms_ng}]
     set mi1_x 0.9
     set mi2_x [expr {$mi1_x - 1.59 - 0.68 - [um $::mi2_l]}]
     set ms_x [expr {$mi1_x + 0.68 + [um $::mi1_l] + 1.39}]
