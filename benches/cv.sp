@@ -1,7 +1,7 @@
-Varactor C(V) at 70 GHz with the base at the core's own DC level
+Split varactor of one side, C(V) at 70 GHz with the base and ct at the core's own DC levels
 .include ../spice/dband_lo.spice
 
-* core and tail for the base DC
+* core and tail for the DC levels
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 iref vcc iref 0.5m
@@ -11,33 +11,53 @@ xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
 xtail vcc 0 iref en emit_p emit_n tail_mirror
 xtank base_p ct base_n lo_tank
 
-* varactor and DC block as placed in colpitts_core
+* Both sections with their DC blocks and feeds as placed in colpitts_core. The feeds carry DC
+* current, so at each point the gate, ct and vtune sources take the core's own levels.
 vgate gate 0 1.2 ac 1
-XMV tune gate tune tune sg13_lv_pmos w=16e-6 l=1.0e-6 ng=16 m=1
-XCB tune emit cap_cmim w=20e-6 l=20e-6 m=1
-XRT vset tune 0 rppd w=2e-6 l=0.5e-6 m=1 b=0
+vct ct_level 0 1.2
 vset vset 0 0
 vemit emit 0 0.4
+XMVH 0 gate 0 tune_hi sg13_lv_pmos w=13e-6 l=1.0e-6 ng=13 m=1
+XMVL 0 gate 0 tune_lo sg13_lv_pmos w=15e-6 l=1.0e-6 ng=15 m=1
+XCBH tune_hi emit cap_cmim w=16.125e-6 l=16.125e-6 m=1
+XCBL tune_lo emit cap_cmim w=17.32e-6 l=17.32e-6 m=1
+XRHA tune_hi vset 0 rppd w=2e-6 l=2.45e-6 m=1 b=0
+XRHB tune_hi ct_level 0 rppd w=1e-6 l=7.45e-6 m=1 b=0
+XRLA tune_lo vset 0 rppd w=2e-6 l=3.6e-6 m=1 b=0
+XRLB tune_lo 0 0 rppd w=2e-6 l=5.5e-6 m=1 b=0
 
 .control
-op
-setplot const
-let base_dc = op1.v(base_p)
-let emit_dc = op1.v(emit_p)
-print base_dc emit_dc
-alter vgate dc = base_dc
-alter vemit dc = emit_dc
-
 let points = 25
 let vtune_pts = vector(points) * 0.05
 let cap_pts = vector(points) * 0
+let base_pts = vector(points) * 0
+let ct_pts = vector(points) * 0
+let pin_pts = vector(points) * 0
+let emit_pts = vector(points) * 0
 let index = 0
 while index < points
   let vnow = vtune_pts[index]
-  alter vset dc = vnow
+  alter vdrive dc = vnow
+
+  * the core's levels at this Vtune
+  op
+  let const.base_pts[const.index] = v(base_p)
+  let const.ct_pts[const.index] = v(ct)
+  let const.pin_pts[const.index] = v(vtune)
+  let const.emit_pts[const.index] = v(emit_p)
+  setplot const
+  let base_now = base_pts[index]
+  let ct_now = ct_pts[index]
+  let pin_now = pin_pts[index]
+  let emit_now = emit_pts[index]
+  alter vgate dc = base_now
+  alter vct dc = ct_now
+  alter vset dc = pin_now
+  alter vemit dc = emit_now
+
   ac lin 1 70g 70g
   let const.cap_pts[const.index] = -imag(i(vgate)) / (2 * pi * 70e9)
-  destroy
+  destroy all
   setplot const
   let index = index + 1
 end
@@ -64,7 +84,7 @@ while index < points
   let index = index + 1
 end
 
-print vtune_pts cap_pts
+print vtune_pts pin_pts base_pts ct_pts cap_pts
 print cv_mid_v
 print cv_ratio
 print cv_monotonic

@@ -24,7 +24,8 @@ set tail_p = xlo.emit_p
 set tail_n = xlo.emit_n
 
 save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
-+ v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n) v(xlo.xtail.ref_emit) v(xlo.xtail.degen_p) v(xlo.xtail.degen_n)
++ v(xlo.xcore.diode) v(xlo.xcore.tune_hi_p) v(xlo.xcore.tune_lo_p) v(xlo.xcore.tune_hi_n) v(xlo.xcore.tune_lo_n)
++ v(xlo.xtail.ref_emit) v(xlo.xtail.degen_p) v(xlo.xtail.degen_n)
 + v($tail_p) v($tail_n) v(en) v(xlo.ct) v(xlo.xcore.en_b) v(xlo.xcore.feed) v(xlo.xtail.en_b)
 + v(xlo.xdoubler.en_b) v(xlo.xdoubler.feed) v(xlo.xout.stand)
 set wr_vecnames
@@ -66,8 +67,11 @@ foreach index 1 2 3 4
     let core_low = vecmin(min(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)) + 10 * (1 - settled))
     set core_found = ( $core_found $&core_low )
 
-    * varactor gate oxide: gate on the base; channel, source, drain and n-well all on the tune node
-    let oxide = vecmax(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_p)), abs(v(xlo.base_n) - v(xlo.xcore.tune_n))))
+    * varactor gate oxide: gate on the base, each section's n-well on its own tune node, and
+    * source and drain on vss
+    let oxide_p = max(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_hi_p)), abs(v(xlo.base_p) - v(xlo.xcore.tune_lo_p))), abs(v(xlo.base_p)))
+    let oxide_n = max(max(abs(v(xlo.base_n) - v(xlo.xcore.tune_hi_n)), abs(v(xlo.base_n) - v(xlo.xcore.tune_lo_n))), abs(v(xlo.base_n)))
+    let oxide = vecmax(max(oxide_p, oxide_n))
     set vox_found = ( $vox_found $&oxide )
     echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias oxide $&oxide
 
@@ -76,7 +80,8 @@ foreach index 1 2 3 4
     let tail_vbc_n = v(iref) - v($tail_n)
     wrdata vce_$case_names[$index].dat tail_vce_p tail_vce_n tail_vbc_p tail_vbc_n
     + v(xlo.emit_p) v(xlo.emit_n) v(vcc) v(en) v(iref) v(xlo.base_p) v(xlo.base_n) v(xlo.ct)
-    + v(xlo.xcore.en_b) v(xlo.xcore.feed) v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n)
+    + v(xlo.xcore.en_b) v(xlo.xcore.feed) v(xlo.xcore.diode)
+    + v(xlo.xcore.tune_hi_p) v(xlo.xcore.tune_lo_p) v(xlo.xcore.tune_hi_n) v(xlo.xcore.tune_lo_n)
     + v(xlo.xtail.en_b) v(xlo.xdoubler.en_b) v(xlo.xdoubler.feed) v(xlo.xout.stand)
     destroy all
 end

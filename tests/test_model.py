@@ -342,7 +342,8 @@ def test_core_groups_from_the_schematic_netlist():
     groups = core_device_groups((CASES / "core_schematic.spice").read_text())
     assert groups == {
         "xms": "bias", "xrf": "bias", "xmb": "bias", "xqb[1]": "bias", "xq1[1]": "core", "xq2[1]": "core",
-        "xmv1": "varactor", "xcb1": "varactor", "xrt1": "feed",
+        "xmvh1": "varactor", "xmvl1": "varactor", "xcbh1": "varactor", "xcbl1": "varactor",
+        "xrha1": "feed", "xrhb1": "feed", "xrla1": "feed", "xrlb1": "feed",
     }
 
 

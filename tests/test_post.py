@@ -253,7 +253,8 @@ def write_vce(folder, case, trough=0.3, peak=0.5, emitter_phase_deg=180.0, growt
         "v(vcc)": 1.5 + 0 * time, "v(en)": en, "v(iref)": 0.8 * en / 1.5,
         "v(xlo.base_p)": 1.1 + tone(time, 0.3, F1, 20.0), "v(xlo.base_n)": 1.1 + tone(time, 0.3, F1, 200.0),
         "v(xlo.ct)": 1.1 + 0 * time, "v(xlo.xcore.diode)": 0.6 + 0 * time,
-        "v(xlo.xcore.tune_p)": 0 * time, "v(xlo.xcore.tune_n)": 0 * time,
+        "v(xlo.xcore.tune_hi_p)": 0 * time, "v(xlo.xcore.tune_lo_p)": 0 * time,
+        "v(xlo.xcore.tune_hi_n)": 0 * time, "v(xlo.xcore.tune_lo_n)": 0 * time,
         "v(xlo.xcore.en_b)": 1.5 - en, "v(xlo.xcore.feed)": en,
         "v(xlo.xtail.en_b)": 1.5 - en,
         "v(xlo.xdoubler.en_b)": 1.5 - en, "v(xlo.xdoubler.feed)": en,
@@ -282,12 +283,12 @@ def test_vce_prints_the_worst_case(monkeypatch, capsys, tmp_path, cases):
 
 @pytest.mark.parametrize("stand, tune, device, case, value", [
     (-0.25, -0.3, "xout.M1", "edge_vt12", 1.75),
-    (-0.15, -0.3, "xcore.MV1", "edge_vt0", 1.7),
+    (-0.15, -0.3, "xcore.MVH1", "edge_vt0", 1.7),
 ])
 def test_vce_names_the_worst_device(monkeypatch, capsys, tmp_path, stand, tune, device, case, value):
-    # xout.M1 sees en against its drain below ground; MV1 sees the base peak of 1.4 V over a
+    # xout.M1 sees en against its drain below ground; MVH1 sees the base peak of 1.4 V over a
     # tune node below ground
-    write_vce(tmp_path, "edge_vt0", nets={"v(xlo.xcore.tune_p)": lambda time, en: tune + 0 * time})
+    write_vce(tmp_path, "edge_vt0", nets={"v(xlo.xcore.tune_hi_p)": lambda time, en: tune + 0 * time})
     write_vce(tmp_path, "edge_vt12", nets={"v(xlo.xout.stand)": lambda time, en: stand * en / 1.5})
     status, figures, err = run_vce(monkeypatch, capsys, tmp_path)
     assert status == 0

@@ -489,7 +489,7 @@ def device_noise(values):
 CORE_CELL = "colpitts_core"
 TAIL_CELL = "tail_mirror"
 CORE_BASES = {"base_p", "base_n"}
-CORE_TUNES = {"tune_p", "tune_n"}
+CORE_TUNES = {"tune_hi_p", "tune_lo_p", "tune_hi_n", "tune_lo_n"}
 NPN = "npn13g2"
 
 

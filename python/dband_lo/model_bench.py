@@ -68,9 +68,9 @@ PAIRS = {"emitter": tuple(EMITTERS.values()), "base": ("xlo.base_p", "xlo.base_n
 CT = "xlo.ct"
 VTUNE = "vtune"
 
-# Every varactor tune node of colpitts_core. A split varactor lists each section here, and each
-# node is taken to move an equal share of K.
-TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
+# Every varactor tune node of colpitts_core, one for each section of each side. Each node is
+# taken to move an equal share of K.
+TUNE_NODES = {name: f"xlo.xcore.{name}" for name in ("tune_hi_p", "tune_lo_p", "tune_hi_n", "tune_lo_n")}
 
 # Device groups for the noise shares, first match wins. Every npn13G2 of the core and the tail is
 # named in its group (model.core_device_groups, tail_device_groups), so that the extracted core
