@@ -22,7 +22,11 @@ from dband_lo.model import (
     settled_drive,
     colpitts_half,
     drive_power,
+    follow_ratios,
     large_signal_shift,
+    node_gains,
+    node_sensitivities,
+    vtune_sensitivity,
     leave_one_out_error_pct,
     output_frequency,
     resonance,
@@ -778,3 +782,84 @@ def test_model_search_runs_each_step_with_its_slopes(monkeypatch):
     assert found["name"] == "model_1"
     assert abs(found["fout_ghz"] - 140.0) <= 0.5
     assert gain == pytest.approx(36e9 - 20e9 * (vtune - 0.539), rel=1e-3)
+
+# Gain of each low-frequency node
+
+def test_sensitivities_of_a_two_node_case():
+    # dCb/dV of 10 and -20 fF/V: the first injection (2 mV, 1 mV) leaves Cb where it was, the second
+    # (1 mV, 3 mV) takes 50 aF off it
+    moves = [[2e-3, 1e-3], [1e-3, 3e-3]]
+    found = node_sensitivities(["a", "b"], moves, [0.0, -50e-18])
+    assert found["a"] == pytest.approx(10e-15, rel=1e-9)
+    assert found["b"] == pytest.approx(-20e-15, rel=1e-9)
+    # the same case with the nodes in the other order
+    found = node_sensitivities(["b", "a"], [[3e-3, 1e-3], [1e-3, 2e-3]], [-50e-18, 0.0])
+    assert found == pytest.approx({"a": 10e-15, "b": -20e-15}, rel=1e-9)
+
+
+# the committed core at 0.46 V: ct at 89 ohm, vtune at 100 ohm, each tune node 100 ohm behind it
+TODAY_NAMES = ["ct", "vtune", "tune_p", "tune_n"]
+TODAY_MOVES = [[1.78e-3, 0, 0, 0], [0, 4e-3, 4e-3, 4e-3], [0, 4e-3, 8e-3, 4e-3], [0, 4e-3, 4e-3, 8e-3]]
+TODAY_CB = {"ct": 80e-15, "vtune": 0.0, "tune_p": -43e-15, "tune_n": -43e-15}
+
+
+def test_the_committed_core_gives_half_k_at_each_tune_node():
+    changes = np.asarray(TODAY_MOVES) @ np.asarray([TODAY_CB[name] for name in TODAY_NAMES])
+    found = node_sensitivities(TODAY_NAMES, TODAY_MOVES, changes)
+    assert found == pytest.approx(TODAY_CB, abs=1e-20)
+    ratios = follow_ratios(TODAY_NAMES, TODAY_MOVES, "vtune")
+    assert ratios == pytest.approx({"ct": 0.0, "vtune": 1.0, "tune_p": 1.0, "tune_n": 1.0})
+    # Cb moves by -86 fF/V with vtune; ct at 80 / -86 of K, each tune node at K/2
+    assert vtune_sensitivity(found, ratios) == pytest.approx(-86e-15, rel=1e-9)
+    gains = node_gains(found, ratios, 35.6e9)
+    assert gains["tune_p"] == pytest.approx(17.8e9, rel=1e-9)
+    assert gains["tune_n"] == pytest.approx(17.8e9, rel=1e-9)
+    assert gains["ct"] == pytest.approx(-35.6e9 * 80 / 86, rel=1e-9)
+    assert gains["vtune"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_split_sections_take_unequal_gains_in_either_order():
+    # ct follows vtune by 0.05, hi nodes by 0.85, lo nodes by 0.6; dCb/dVtune is
+    # 0.05 * 80 - 2 * 0.85 * 25 - 2 * 0.6 * 20 = -62.5 fF/V, so hi takes 25 / 62.5 = 0.4 of K, lo 0.32
+    # and ct -1.28
+    sensitivities = {"ct": 80e-15, "vtune": 0.0, "tune_hi_p": -25e-15, "tune_hi_n": -25e-15,
+                     "tune_lo_p": -20e-15, "tune_lo_n": -20e-15}
+    ratios = {"ct": 0.05, "vtune": 1.0, "tune_hi_p": 0.85, "tune_hi_n": 0.85, "tune_lo_p": 0.6, "tune_lo_n": 0.6}
+    expected = {"ct": -1.28 * 40e9, "vtune": 0.0, "tune_hi_p": 16e9, "tune_hi_n": 16e9, "tune_lo_p": 12.8e9,
+                "tune_lo_n": 12.8e9}
+    assert node_gains(sensitivities, ratios, 40e9) == pytest.approx(expected, rel=1e-9, abs=1.0)
+    backwards = {name: sensitivities[name] for name in reversed(list(sensitivities))}
+    assert node_gains(backwards, ratios, 40e9) == pytest.approx(expected, rel=1e-9, abs=1.0)
+    # swapping the sections' sensitivities swaps their gains' roles: -0.85 * 40 - 0.6 * 50 + 4 = -60 fF/V
+    swapped = {**sensitivities, "tune_hi_p": -20e-15, "tune_hi_n": -20e-15, "tune_lo_p": -25e-15,
+               "tune_lo_n": -25e-15}
+    gains = node_gains(swapped, ratios, 40e9)
+    assert gains["tune_hi_p"] == pytest.approx(40e9 * 20 / 60.0, rel=1e-9)
+    assert gains["tune_lo_p"] == pytest.approx(40e9 * 25 / 60.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("moves, changes", [
+    ([[2e-3, 1e-3], [4e-3, 2e-3]], [0.0, 1e-18]),
+    ([[2e-3, 1e-3], [2e-3, 1.00001e-3]], [0.0, 1e-18]),
+    ([[0.0, 1e-3], [1e-3, 3e-3]], [0.0, 1e-18]),
+    ([[2e-3, math.nan], [1e-3, 3e-3]], [0.0, 1e-18]),
+    ([[2e-3, 1e-3], [1e-3, 3e-3]], [0.0, math.inf]),
+    ([[2e-3, 1e-3], [1e-3, 3e-3]], [0.0]),
+    ([[2e-3, 1e-3, 0.0], [1e-3, 3e-3, 0.0]], [0.0, 1e-18]),
+    ([[2e-3, "x"], [1e-3, 3e-3]], [0.0, 1e-18]),
+])
+def test_sensitivities_refuse_dependent_or_garbled_injections(moves, changes):
+    with pytest.raises(MeasurementError):
+        node_sensitivities(["a", "b"], moves, changes)
+
+
+def test_gains_refuse_a_flat_vtune_or_unpaired_tables():
+    with pytest.raises(MeasurementError, match="no injection into vtune"):
+        follow_ratios(["a", "b"], [[2e-3, 1e-3], [1e-3, 3e-3]], "vtune")
+    with pytest.raises(MeasurementError, match="does not move it"):
+        follow_ratios(["ct", "vtune"], [[2e-3, 0.0], [1e-3, 0.0]], "vtune")
+    with pytest.raises(MeasurementError, match="with vtune"):
+        node_gains({"ct": 80e-15, "vtune": 0.0}, {"ct": 0.0, "vtune": 1.0}, 35.6e9)
+    with pytest.raises(MeasurementError, match="ratios for"):
+        node_gains({"ct": 80e-15, "vtune": -1e-15}, {"vtune": 1.0}, 35.6e9)
+

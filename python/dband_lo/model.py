@@ -283,6 +283,71 @@ def fm(gain, density, offset=OFFSET_HZ):
     return gain ** 2 * density / (2 * offset ** 2)
 
 
+# Gain of each low-frequency node
+#
+# A small DC current into each node in turn moves every node a little and changes Cb. With one row
+# per injection (the DC change of every node) the changes of Cb give dCb/dV of each node with the
+# others held. The local K is the output's slope against vtune with every node following it, so a
+# node tunes the output with K (dCb/dV of the node) / (dCb/dVtune of vtune and all that follows).
+
+# condition number of the injections' moves, each row over its own node's, above which the solve
+# is refused
+MAX_CONDITION = 1e4
+
+
+def node_sensitivities(names, moves, changes):
+    """dCb/dV of each named node, from rows of DC changes (one row per injection, one column per
+    node, both in the order of names) and the change of Cb in each injection."""
+    try:
+        matrix = np.asarray(moves, dtype=float)
+        vector = np.asarray(changes, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the injections' node and Cb changes are not numbers") from None
+    count = len(names)
+    if count == 0 or matrix.shape != (count, count) or vector.shape != (count,):
+        raise MeasurementError(f"{matrix.shape} node changes and {vector.shape} Cb changes for {count} nodes")
+    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(vector))):
+        raise MeasurementError("an injection's node or Cb change is NaN or infinite")
+    own = np.diag(matrix)
+    if np.any(own == 0):
+        raise MeasurementError(f"the injection into {names[int(np.argmin(np.abs(own)))]} does not move it")
+
+    scaled = matrix / own[:, None]
+    if np.linalg.cond(scaled) > MAX_CONDITION:
+        raise MeasurementError("the injections do not move the nodes independently, so their sensitivities "
+                               "can't be told apart")
+    return dict(zip(names, (float(value) for value in np.linalg.solve(matrix, vector))))
+
+
+def follow_ratios(names, moves, reference):
+    """Each node's DC change over the reference node's, in the reference node's own injection."""
+    if reference not in names:
+        raise MeasurementError(f"no injection into {reference}")
+    row = [float(value) for value in moves[names.index(reference)]]
+    own = row[names.index(reference)]
+    if not math.isfinite(own) or own == 0:
+        raise MeasurementError(f"the injection into {reference} does not move it")
+    return {name: _number(f"{name}'s change", value, positive=False, nonzero=False) / own
+            for name, value in zip(names, row)}
+
+
+def vtune_sensitivity(sensitivities, ratios):
+    """dCb/dVtune with every node following vtune by its ratio (vtune's own ratio is 1)."""
+    if set(ratios) != set(sensitivities):
+        raise MeasurementError(f"ratios for {sorted(ratios)} but sensitivities for {sorted(sensitivities)}")
+    total = sum(sensitivities[name] * ratios[name] for name in sensitivities)
+    if not math.isfinite(total) or total == 0:
+        raise MeasurementError(f"Cb moves by {total:.4g} F/V with vtune, so no node's gain can be scaled from K")
+    return total
+
+
+def node_gains(sensitivities, ratios, gain):
+    """Each node's tuning gain at the output, in Hz/V, from its dCb/dV, its DC ratio to vtune and
+    the local K."""
+    total = vtune_sensitivity(sensitivities, ratios)
+    return {name: _number("K", gain, positive=False) * value / total for name, value in sensitivities.items()}
+
+
 # Tuning slope
 
 def _tuning_points(points, least):
