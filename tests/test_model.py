@@ -52,8 +52,8 @@ from dband_lo.model import (
 )
 import dband_lo.model_bench as model_bench
 from dband_lo.model_bench import (
-    across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, check_emitter_shares, device_counts,
-    doubler_load, emitter_deck, noise_groups, shares,
+    TUNE_NODES, across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, check_emitter_shares,
+    device_counts, doubler_load, emitter_deck, noise_groups, shares,
 )
 
 from waves import F1, lo_columns, time_grid, tone, write_wrdata
@@ -343,21 +343,43 @@ def test_capacitance_deck_sweeps_the_whole_range():
 # Core noise groups by connection
 
 def test_core_groups_from_the_schematic_netlist():
-    groups = core_device_groups((CASES / "core_schematic.spice").read_text())
+    groups = core_device_groups((CASES / "core_schematic.spice").read_text(), TUNE_NODES)
     assert groups == {
         "xms": "bias", "xrf": "bias", "xmb": "bias", "xqb[1]": "bias", "xq1[1]": "core", "xq2[1]": "core",
-        "xmv1": "varactor", "xcb1": "varactor", "xrt1": "feed",
+        **{f"xmv{index}": "varactor" for index in range(1, 5)}, "xcb1": "varactor", "xcb2": "varactor",
+        **{f"xrt{index}": "feed" for index in range(1, 5)},
     }
 
 
 def test_core_groups_from_the_extracted_netlist():
     # the same devices named X0, X1, ...; the pmos diode X0 (gate on diode) is bias, not varactor,
-    # and the QB diode X230 (base on diode) is bias, not core
-    groups = core_device_groups((CASES / "core_extracted.spice").read_text())
+    # the QB diode X230 (base on diode) is bias, not core, and the bias feed X21 on ct is bias while
+    # the tune feed X59 from ct is feed
+    groups = core_device_groups((CASES / "core_extracted.spice").read_text(), TUNE_NODES)
     assert groups == {
-        "x0": "bias", "x1": "varactor", "x21": "bias", "x58": "feed", "x82": "varactor", "x157": "bias",
-        "x198": "core", "x230": "bias",
+        "x0": "bias", "x1": "varactor", "x2": "varactor", "x5": "varactor", "x6": "varactor", "x21": "bias",
+        "x58": "feed", "x59": "feed", "x82": "varactor", "x157": "bias", "x198": "core", "x230": "bias",
     }
+
+
+def test_the_bench_names_the_four_tune_nodes():
+    assert TUNE_NODES == {name: f"xlo.xcore.{name}" for name in ("tune_hi_p", "tune_hi_n", "tune_lo_p", "tune_lo_n")}
+
+
+def test_a_missing_tune_node_fails():
+    # the committed core's varactor, one section a side on tune_p and tune_n
+    text = (CASES / "core_schematic.spice").read_text().replace("tune_hi_p", "tune_p")
+    with pytest.raises(MeasurementError, match=r"no device of colpitts_core sits on the tune nodes \['tune_hi_p'\]"):
+        core_device_groups(text, TUNE_NODES)
+    with pytest.raises(MeasurementError, match="tune_hi_p"):
+        noise_groups(text)
+
+
+def test_a_varactor_on_an_unlisted_well_fails():
+    text = (CASES / "core_schematic.spice").read_text().replace(
+        ".ends", "XMV9 tune_mid_p base_p tune_mid_p tune_mid_p sg13_lv_pmos w=16e-6 l=1.0e-6 ng=8 m=1\n.ends", 1)
+    with pytest.raises(MeasurementError, match="varactor xmv9 of colpitts_core has its well on tune_mid_p"):
+        core_device_groups(text, TUNE_NODES)
 
 
 def test_extracted_core_noise_lands_in_its_groups():
@@ -386,11 +408,12 @@ def test_extracted_core_noise_lands_in_its_groups():
 
 def test_core_groups_need_the_core():
     with pytest.raises(MeasurementError, match="no .subckt colpitts_core"):
-        core_device_groups((CASES / "core_schematic.spice").read_text().replace("colpitts_core", "other_cell"))
+        core_device_groups((CASES / "core_schematic.spice").read_text().replace("colpitts_core", "other_cell"),
+                           TUNE_NODES)
     with pytest.raises(MeasurementError, match="no npn13G2"):
-        core_device_groups(".subckt colpitts_core a b\nX1 a b c rppd w=1u l=1u\n.ends\n")
+        core_device_groups(".subckt colpitts_core a b\nX1 a b c rppd w=1u l=1u\n.ends\n", {"c"})
     with pytest.raises(MeasurementError, match="no nodes"):
-        core_device_groups(".subckt colpitts_core a b\nX1 w=1u\n.ends\n")
+        core_device_groups(".subckt colpitts_core a b\nX1 w=1u\n.ends\n", {"c"})
 
 
 # Every npn13G2 of the core and the tail in its group, and the shares that the bench holds
@@ -407,7 +430,7 @@ def test_device_counts_of_the_extracted_netlist():
 def test_a_core_device_that_the_rule_misses_fails():
     text = (CASES / "core_missed_npn.spice").read_text()
     with pytest.raises(MeasurementError, match="npn13G2 x199 of colpitts_core has its base on a_n312_488#"):
-        core_device_groups(text)
+        core_device_groups(text, TUNE_NODES)
     with pytest.raises(MeasurementError, match="x199"):
         noise_groups(text)
 

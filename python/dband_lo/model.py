@@ -554,7 +554,6 @@ def device_noise(values):
 CORE_CELL = "colpitts_core"
 TAIL_CELL = "tail_mirror"
 CORE_BASES = {"base_p", "base_n"}
-CORE_TUNES = {"tune_p", "tune_n"}
 NPN = "npn13g2"
 
 
@@ -598,18 +597,27 @@ def npn_devices(text, cell):
     return devices
 
 
-def core_device_groups(text, cell=CORE_CELL):
+def core_device_groups(text, tunes, cell=CORE_CELL):
     """Each device of the core in its noise group: core (an npn13G2 on a base), bias (an npn13G2
     wired as a diode, and every other device that no rule names), varactor (a MOS gated by a base,
-    or a cap_cmim on a tune node) or feed (an rppd on a tune node). Any other npn13G2 fails."""
+    or a cap_cmim on a tune node) or feed (an rppd on a tune node). Any other npn13G2 fails, and so
+    do a tune node that no device sits on and a varactor whose well is not a tune node."""
+    tunes = set(tunes)
+    instances = subckt_instances(text, cell)
+    missing = tunes - {node for _, nodes, _ in instances for node in nodes}
+    if missing:
+        raise MeasurementError(f"no device of {cell} sits on the tune nodes {sorted(missing)}")
     groups = {}
-    for name, nodes, model in subckt_instances(text, cell):
+    for name, nodes, model in instances:
         groups[name] = "bias"
         if model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[1] in CORE_BASES:
+            if nodes[3] not in tunes:
+                raise MeasurementError(f"varactor {name} of {cell} has its well on {nodes[3]}, which is not "
+                                       f"one of the tune nodes {sorted(tunes)}")
             groups[name] = "varactor"
-        elif model == "cap_cmim" and CORE_TUNES & set(nodes):
+        elif model == "cap_cmim" and tunes & set(nodes):
             groups[name] = "varactor"
-        elif model == "rppd" and CORE_TUNES & set(nodes):
+        elif model == "rppd" and tunes & set(nodes):
             groups[name] = "feed"
     for name, nodes in npn_devices(text, cell):
         if nodes[1] in CORE_BASES:

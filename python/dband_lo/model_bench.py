@@ -68,9 +68,10 @@ PAIRS = {"emitter": tuple(EMITTERS.values()), "base": ("xlo.base_p", "xlo.base_n
 CT = "xlo.ct"
 VTUNE = "vtune"
 
-# Every varactor tune node of colpitts_core. A split varactor lists each section here, and each
-# node is taken to move an equal share of K.
-TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
+# Every varactor well node of colpitts_core, one per section and side. A name that the netlist
+# lacks fails the run, and so does a varactor well on a node not listed here. Each node is taken to
+# move an equal share of K.
+TUNE_NODES = {name: f"xlo.xcore.{name}" for name in ("tune_hi_p", "tune_hi_n", "tune_lo_p", "tune_lo_n")}
 
 # Device groups for the noise shares, first match wins. Every npn13G2 of the core and the tail is
 # named in its group (model.core_device_groups, tail_device_groups), so that the extracted core
@@ -104,7 +105,7 @@ def named(instance, names):
 
 def noise_groups(netlist_text):
     """The (group, pattern) list for group_noise, from the netlist that the runs include."""
-    core = core_device_groups(netlist_text)
+    core = core_device_groups(netlist_text, TUNE_NODES)
     tail = tail_device_groups(netlist_text)
     npn = {name for name, _ in npn_devices(netlist_text, CORE_CELL)}
 
@@ -119,7 +120,7 @@ def noise_groups(netlist_text):
 
 def device_counts(netlist_text):
     """How many npn13G2 of the core and the tail each group names."""
-    core = core_device_groups(netlist_text)
+    core = core_device_groups(netlist_text, TUNE_NODES)
     counts = {f"npn_{group}_count": 0 for group in ("core", "bias")}
     for name, _ in npn_devices(netlist_text, CORE_CELL):
         counts[f"npn_{core[name]}_count"] += 1
