@@ -1,5 +1,6 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -53,7 +54,7 @@ from dband_lo.model import (
 import dband_lo.model_bench as model_bench
 from dband_lo.model_bench import (
     TUNE_NODES, across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, check_emitter_shares,
-    device_counts, doubler_load, emitter_deck, noise_groups, shares,
+    device_counts, doubler_load, emitter_deck, noise_groups, sensitivity_deck, shares, tuning_gains,
 )
 
 from waves import F1, lo_columns, time_grid, tone, write_wrdata
@@ -105,28 +106,74 @@ def test_terms_and_total_by_hand():
     assert terms["pn_devices_dbc"] == pytest.approx(-78.871, abs=0.002)
     # tank: 2e-22 / 9.8696e-14 = 2.0264e-9, at the output 4.0528e-9, -83.922
     assert terms["pn_tank_dbc"] == pytest.approx(-83.922, abs=0.002)
-    # ct: (4e10)^2 * 4kT * 1000 / 2e12 = 1.6e21 * 1.6568e-17 / 2e12 = 1.3254e-8, -78.776
+    # ct at its own gain of -K: (4e10)^2 * 4kT * 1000 / 2e12 = 1.6e21 * 1.6568e-17 / 2e12 = 1.3254e-8, -78.776
     assert terms["pn_fm_ct_dbc"] == pytest.approx(-78.776, abs=0.002)
     # driver: a tenth of ct, -88.776
     assert terms["pn_fm_driver_dbc"] == pytest.approx(-88.776, abs=0.002)
-    # feeds: 350 - 100 = 250 ohm of each node's own at K/2,
-    # 2 * (2e10)^2 * 4kT * 250 / 2e12 = 1.6568e-9, -87.807
-    assert terms["pn_fm_feeds_dbc"] == pytest.approx(-87.807, abs=0.002)
-    # 1.2969e-8 + 4.0528e-9 + 1.3254e-8 + 1.3254e-9 + 1.6568e-9 = 3.3258e-8, -74.781
-    assert terms["pn_1mhz_dbc"] == pytest.approx(-74.781, abs=0.002)
+    # feeds: hi nodes 322.25 - 0.85^2 * 100 = 250 ohm of their own at 16 GHz/V, lo nodes
+    # 286 - 0.6^2 * 100 = 250 ohm at 10 GHz/V: 2 * 4kT * 250 * (2.56e20 + 1e20) / 2e12 = 1.4745e-9, -88.313
+    assert terms["pn_fm_feeds_dbc"] == pytest.approx(-88.313, abs=0.002)
+    # 1.2969e-8 + 4.0528e-9 + 1.3254e-8 + 1.3254e-9 + 1.4745e-9 = 3.3076e-8, -74.805
+    assert terms["pn_1mhz_dbc"] == pytest.approx(-74.805, abs=0.002)
 
 
-def test_a_split_varactor_shares_k_among_its_nodes():
+def one_node(gain, ohms, ratio, vtune_ohm=100.0):
     values = json.loads((CASES / "model_inputs.json").read_text())
-    values["tune_ohm"] = {f"tune_{index}": 350.0 for index in range(4)}
-    # four nodes of 250 ohm each at K/4: 4 * (1e10)^2 * 4kT * 250 / 2e12 = 8.2839e-10, -90.817
-    assert phase_noise(values)["pn_fm_feeds_dbc"] == pytest.approx(-90.817, abs=0.002)
+    values.update(vtune_ohm=vtune_ohm, tune_ohm={"tune_x": ohms}, tune_gain_hz_per_v={"tune_x": gain},
+                  tune_ratio={"tune_x": ratio})
+    return phase_noise(values)
 
 
-def test_tune_node_quieter_than_vtune_fails():
+def test_a_node_at_half_k_is_six_db_down():
+    full = one_node(4e10, 350.0, 1.0)["pn_fm_feeds_dbc"]
+    assert one_node(2e10, 350.0, 1.0)["pn_fm_feeds_dbc"] == pytest.approx(full - 6.0206, abs=1e-4)
+    # the sign of a gain does not matter
+    assert one_node(-2e10, 350.0, 1.0)["pn_fm_feeds_dbc"] == pytest.approx(full - 6.0206, abs=1e-4)
+
+
+def test_a_ratio_takes_its_square_of_vtune():
+    # 136 - 0.6^2 * 100 = 100 ohm of its own at 26 GHz/V, the -92.52 dBc/Hz of the check value above
+    assert one_node(26e9, 136.0, 0.6)["pn_fm_feeds_dbc"] == pytest.approx(-92.52, abs=0.01)
+    # at a ratio of 1 it keeps 36 ohm: -92.52 + 10 log10(0.36) = -96.96
+    assert one_node(26e9, 136.0, 1.0)["pn_fm_feeds_dbc"] == pytest.approx(-96.96, abs=0.01)
+
+
+def test_unequal_gains_in_both_orders():
     values = json.loads((CASES / "model_inputs.json").read_text())
-    values["tune_ohm"]["tune_n"] = 90.0
-    with pytest.raises(MeasurementError, match="tune_n"):
+    values.update(vtune_ohm=100.0, tune_ohm={"tune_a": 300.0, "tune_b": 200.0},
+                  tune_ratio={"tune_a": 1.0, "tune_b": 1.0})
+    # tune_a has 200 ohm of its own, tune_b 100 ohm
+    # a at K, b at K/2: 4kT (1.6e21 * 200 + 4e20 * 100) / 2e12 = 2.9822e-9, -85.255
+    values["tune_gain_hz_per_v"] = {"tune_a": 4e10, "tune_b": 2e10}
+    assert phase_noise(values)["pn_fm_feeds_dbc"] == pytest.approx(-85.255, abs=0.002)
+    # a at K/2, b at K: 4kT (4e20 * 200 + 1.6e21 * 100) / 2e12 = 1.9881e-9, -87.016
+    values["tune_gain_hz_per_v"] = {"tune_a": 2e10, "tune_b": 4e10}
+    assert phase_noise(values)["pn_fm_feeds_dbc"] == pytest.approx(-87.016, abs=0.002)
+    # the tables' order does not matter
+    values["tune_gain_hz_per_v"] = {"tune_b": 4e10, "tune_a": 2e10}
+    values["tune_ohm"] = {"tune_b": 200.0, "tune_a": 300.0}
+    assert phase_noise(values)["pn_fm_feeds_dbc"] == pytest.approx(-87.016, abs=0.002)
+
+
+def test_ct_takes_its_own_gain():
+    values = json.loads((CASES / "model_inputs.json").read_text())
+    values["ct_gain_hz_per_v"] = 2e10
+    assert phase_noise(values)["pn_fm_ct_dbc"] == pytest.approx(-78.776 - 6.0206, abs=0.002)
+    # the driver stays at K
+    assert phase_noise(values)["pn_fm_driver_dbc"] == pytest.approx(-88.776, abs=0.002)
+
+
+def test_tune_node_quieter_than_its_share_of_vtune_fails():
+    # 30 ohm against 0.6^2 * 100 = 36 ohm of vtune's
+    values = json.loads((CASES / "model_inputs.json").read_text())
+    values["tune_ohm"]["tune_lo_n"] = 30.0
+    with pytest.raises(MeasurementError, match="tune_lo_n .* share of vtune"):
+        phase_noise(values)
+    # 40 ohm is enough at 0.6, and not at 0.85
+    values["tune_ohm"]["tune_lo_n"] = 40.0
+    phase_noise(values)
+    values["tune_ratio"]["tune_lo_n"] = 0.85
+    with pytest.raises(MeasurementError, match="tune_lo_n"):
         phase_noise(values)
 
 
@@ -157,6 +204,17 @@ def write_inputs(path, change):
     lambda values: values.update(tune_ohm={}),
     lambda values: values.update(tune_ohm={"tune_p": None}),
     lambda values: values.update(extra=1.0),
+    lambda values: values.pop("ct_gain_hz_per_v"),
+    lambda values: values.update(ct_gain_hz_per_v=0.0),
+    lambda values: values.update(ct_gain_hz_per_v="-40 GHz/V"),
+    lambda values: values.pop("tune_ratio"),
+    lambda values: values["tune_ratio"].pop("tune_lo_p"),
+    lambda values: values["tune_ratio"].update(tune_lo_p=-0.6),
+    lambda values: values["tune_ratio"].update(tune_lo_p=0.0),
+    lambda values: values["tune_ratio"].update(tune_lo_p=math.nan),
+    lambda values: values["tune_gain_hz_per_v"].update(tune_hi_p=0.0),
+    lambda values: values["tune_gain_hz_per_v"].update(tune_x=1e10),
+    lambda values: values.update(tune_gain_hz_per_v=[1.6e10, 1.6e10, 1e10, 1e10]),
 ])
 def test_missing_or_garbled_inputs_fail(tmp_path, change):
     with pytest.raises(MeasurementError):
@@ -806,6 +864,7 @@ def test_model_search_runs_each_step_with_its_slopes(monkeypatch):
     assert abs(found["fout_ghz"] - 140.0) <= 0.5
     assert gain == pytest.approx(36e9 - 20e9 * (vtune - 0.539), rel=1e-3)
 
+
 # Gain of each low-frequency node
 
 def test_sensitivities_of_a_two_node_case():
@@ -886,3 +945,128 @@ def test_gains_refuse_a_flat_vtune_or_unpaired_tables():
     with pytest.raises(MeasurementError, match="ratios for"):
         node_gains({"ct": 80e-15, "vtune": -1e-15}, {"vtune": 1.0}, 35.6e9)
 
+
+# DC conductances among the low-frequency nodes of the split core: the 100 ohm driver at vtune, 90 ohm
+# of bias at ct, each hi node 353 ohm from vtune and 2 kohm from ct, each lo node 500 ohm from vtune and
+# 750 ohm to vss
+SPLIT_BRANCHES = [("vtune", None, 100.0), ("ct", None, 90.0)] + [
+    branch for side in "pn" for branch in ((f"tune_hi_{side}", "vtune", 353.0), (f"tune_hi_{side}", "ct", 2000.0),
+                                           (f"tune_lo_{side}", "vtune", 500.0), (f"tune_lo_{side}", None, 750.0))]
+SPLIT_CB = {"ct": 80e-15, "vtune": 0.0, "tune_hi_p": -25e-15, "tune_hi_n": -24e-15, "tune_lo_p": -20e-15,
+            "tune_lo_n": -21e-15}
+LEVELS = {"ct": 1.23, "vtune": 0.459, "tune_hi_p": 0.5747, "tune_hi_n": 0.5747, "tune_lo_p": 0.2754,
+          "tune_lo_n": 0.2754}
+
+
+def split_resistance(branches=SPLIT_BRANCHES):
+    names = list(model_bench.LOW_NODES)
+    conductance = np.zeros((len(names), len(names)))
+    for first, second, ohms in branches:
+        for node, other in ((first, second), (second, first)):
+            if node is not None:
+                conductance[names.index(node), names.index(node)] += 1 / ohms
+                if other is not None:
+                    conductance[names.index(node), names.index(other)] -= 1 / ohms
+    return np.linalg.inv(conductance)
+
+
+def write_injections(place, resistance, sensitivities=SPLIT_CB):
+    """The sensitivity deck's prints for a linear circuit of the given DC resistances."""
+    place.mkdir(parents=True, exist_ok=True)
+    names = list(model_bench.LOW_NODES)
+    for index, (name, sign) in enumerate(model_bench.injections()):
+        current = np.zeros(len(names))
+        current[names.index(name)] = sign * model_bench.INJECT_A
+        moves = resistance @ current
+        lines = [f"v({net}) = {LEVELS[node] + move:.10e}"
+                 for (node, net), move in zip(model_bench.LOW_NODES.items(), moves)]
+        (place / f"inject_{index}.txt").write_text("\n".join(lines) + "\n")
+        impedance = across_bases(137e-15 + sum(sensitivities[node] * move for node, move in zip(names, moves)), -5e-3)
+        (place / f"inject_{index}_ac.txt").write_text(
+            f"across_re = {impedance.real:.10e}\nacross_im = {impedance.imag:.10e}\n")
+
+
+def fake_sensitivity_run(monkeypatch, resistance, spoil=None):
+    def fake(place, text, what):
+        write_injections(place, resistance)
+        if spoil:
+            spoil(place)
+        return ""
+    monkeypatch.setattr(model_bench, "run_deck", fake)
+
+
+def test_sensitivity_run_of_the_split_core(monkeypatch, tmp_path):
+    resistance = split_resistance()
+    fake_sensitivity_run(monkeypatch, resistance)
+    moves, changes = model_bench.sensitivity(tmp_path, 0.459, "h", "c", 36e-12, 70e9)
+    figures, gains, ratios = tuning_gains(moves, changes, 35.6e9)
+    names = list(model_bench.LOW_NODES)
+    for name in names:
+        assert figures[f"{name}_dcb_ff_per_v"] == pytest.approx(SPLIT_CB[name] * 1e15, abs=2e-4)
+    # the lo nodes sit on a 500 / 750 ohm divider, the hi nodes between vtune (353 ohm) and ct (2 kohm)
+    assert ratios["tune_lo_p"] == pytest.approx(0.6, rel=1e-6)
+    assert ratios["tune_hi_p"] == pytest.approx((2000 + 353 * ratios["ct"]) / 2353, rel=1e-6)
+    # ct follows through the two hi dividers, about 90 / (90 + 2353 / 2)
+    assert ratios["ct"] == pytest.approx(90 / (90 + 2353 / 2), rel=0.02)
+    # the gains, each node followed by its ratio, add up to K
+    assert sum(gains[name] * ratios[name] for name in names) == pytest.approx(35.6e9, rel=1e-6)
+    total = sum(SPLIT_CB[name] * ratios[name] for name in names)
+    for name in names:
+        assert gains[name] == pytest.approx(35.6e9 * SPLIT_CB[name] / total, rel=1e-4, abs=1e3)
+    assert figures["vtune_inject_mv"] == pytest.approx(resistance[1, 1] * 20e-3, rel=1e-6)
+    assert figures["tune_hi_n_gain_ghz_per_v"] == pytest.approx(gains["tune_hi_n"] / 1e9)
+
+
+def drop_line(index, text, suffix=""):
+    def spoil(place):
+        path = place / f"inject_{index}{suffix}.txt"
+        path.write_text("".join(line for line in path.read_text().splitlines(True) if text not in line))
+    return spoil
+
+
+def garble(index, suffix=""):
+    def spoil(place):
+        path = place / f"inject_{index}{suffix}.txt"
+        path.write_text(re.sub(r"= (\S+)", "= 1.23x+00", path.read_text(), count=1))
+    return spoil
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda place: (place / "inject_5.txt").unlink(), "inject_5.txt: file not found"),
+    (lambda place: (place / "inject_7_ac.txt").unlink(), "inject_7_ac.txt: file not found"),
+    (drop_line(3, "tune_lo_n"), r"inject_3.txt: no DC level for \['xlo.xcore.tune_lo_n'\]"),
+    (drop_line(2, "across_im", "_ac"), "no impedance across the bases"),
+    (garble(4), r"inject_4.txt: line 1 does not parse: .v\(xlo.ct\)"),
+    (garble(0, "_ac"), "inject_0_ac.txt: line 1 does not parse: .across_re"),
+    (lambda place: (place / "inject_9.txt").write_text(""), "file is empty"),
+])
+def test_missing_or_garbled_sensitivity_print_fails(monkeypatch, tmp_path, spoil, message):
+    fake_sensitivity_run(monkeypatch, split_resistance(), spoil)
+    with pytest.raises(MeasurementError, match=message):
+        model_bench.sensitivity(tmp_path, 0.459, "h", "c", 36e-12, 70e9)
+
+
+def test_a_node_that_the_injection_does_not_move_fails(monkeypatch, tmp_path):
+    # tune_lo_n tied to vss through 1 ohm moves 20 uV
+    fake_sensitivity_run(monkeypatch, split_resistance(SPLIT_BRANCHES + [("tune_lo_n", None, 1.0)]))
+    with pytest.raises(MeasurementError, match="into tune_lo_n moves it by 0.01994 mV"):
+        model_bench.sensitivity(tmp_path, 0.459, "h", "c", 36e-12, 70e9)
+    # and a node left floating, held by the 1 Tohm shunt alone, moves by megavolts
+    fake_sensitivity_run(monkeypatch, split_resistance(
+        [branch for branch in SPLIT_BRANCHES if "tune_hi_p" not in branch] + [("tune_hi_p", None, 1e12)]))
+    with pytest.raises(MeasurementError, match="into tune_hi_p moves it by"):
+        model_bench.sensitivity(tmp_path, 0.459, "h", "c", 36e-12, 70e9)
+
+
+def test_sensitivity_deck_pushes_each_node_both_ways():
+    lines = sensitivity_deck(0.459, "h", "c").splitlines()
+    assert "vtune_drive tune_drive 0 dc 0.459000 ac 1" in lines
+    for name, net in model_bench.LOW_NODES.items():
+        assert f"iinject_{name} 0 {net} dc 0" in lines
+        assert f"alter iinject_{name} dc = 2e-05" in lines
+        assert f"alter iinject_{name} dc = -2e-05" in lines
+    assert "iinject_tune_hi_p 0 xlo.xcore.tune_hi_p dc 0" in lines
+    assert lines.count("op") == 12
+    assert "print across_re across_im > inject_11_ac.txt" in lines
+    levels = next(line for line in lines if line.endswith("> inject_0.txt"))
+    assert levels.split()[1:-2] == [f"v({net})" for net in model_bench.LOW_NODES.values()]

@@ -421,24 +421,31 @@ def power_sum_dbc(terms):
 # Inputs
 
 SCALARS = ("kelvin", "offset_hz", "emitter_a2hz", "base_a2hz", "n", "cb_f", "vb_v", "k_hz_per_v", "ct_ohm",
-           "vtune_ohm")
-TABLES = ("tune_ohm",)
+           "vtune_ohm", "ct_gain_hz_per_v")
+TABLES = ("tune_ohm", "tune_gain_hz_per_v", "tune_ratio")
+SIGNED = ("k_hz_per_v", "ct_gain_hz_per_v", "tune_gain_hz_per_v")
 
 
 def check_inputs(values):
-    """The model's inputs, checked: every key there, every number finite and positive (K nonzero)."""
+    """The model's inputs, checked: every key there, every number finite, nonzero and positive (gains
+    may be negative), and every table naming the same tune nodes."""
     if not isinstance(values, dict):
         raise MeasurementError(f"model inputs are {type(values).__name__}, not a table")
     missing = [key for key in SCALARS + TABLES if key not in values]
     unknown = [key for key in values if key not in SCALARS + TABLES]
     if missing or unknown:
         raise MeasurementError(f"model inputs lack {missing} or hold unknown {unknown}")
-    checked = {key: _number(key, values[key], positive=key != "k_hz_per_v") for key in SCALARS}
+    checked = {key: _number(key, values[key], positive=key not in SIGNED) for key in SCALARS}
     for key in TABLES:
         table = values[key]
         if not isinstance(table, dict) or not table:
             raise MeasurementError(f"{key} is {table!r}, not a table of named values")
-        checked[key] = {name: _number(f"{key}.{name}", value) for name, value in table.items()}
+        checked[key] = {name: _number(f"{key}.{name}", value, positive=key not in SIGNED)
+                        for name, value in table.items()}
+    nodes = set(checked[TABLES[0]])
+    for key in TABLES[1:]:
+        if set(checked[key]) != nodes:
+            raise MeasurementError(f"{key} names {sorted(checked[key])}, but {TABLES[0]} names {sorted(nodes)}")
     return checked
 
 
@@ -457,7 +464,8 @@ def phase_noise(inputs):
     """Each term at the 140 GHz output in dBc/Hz, and their power sum as pn_1mhz_dbc.
 
     emitter_a2hz is the core and tail noise current at the emitter of one half, and base_a2hz the
-    loaded tank's at its base. The FM terms come out at the output already, since K is taken there.
+    loaded tank's at its base. The FM terms come out at the output already, since every gain is
+    taken there.
     """
     inputs = check_inputs(inputs)
     kelvin, offset = inputs["kelvin"], inputs["offset_hz"]
@@ -467,18 +475,19 @@ def phase_noise(inputs):
     devices = colpitts_half(inputs["emitter_a2hz"], inputs["n"], cb, vb, offset)
     tank = colpitts_half(inputs["base_a2hz"], 1.0, cb, vb, offset)
 
-    # ct and the vtune driver move every varactor, with K; each tune node moves its own share
-    ct = fm(gain, thermal_density(inputs["ct_ohm"], kelvin), offset)
+    # The driver moves vtune and every node that follows it, so it tunes with K. A tune node's noise
+    # holds the driver's times its ratio to vtune, which the driver's term already counts.
+    ct = fm(inputs["ct_gain_hz_per_v"], thermal_density(inputs["ct_ohm"], kelvin), offset)
     driver = fm(gain, thermal_density(inputs["vtune_ohm"], kelvin), offset)
-    share = gain / len(inputs["tune_ohm"])
     feeds = 0.0
     for node, ohms in inputs["tune_ohm"].items():
-        own = ohms - inputs["vtune_ohm"]
+        share = inputs["tune_ratio"][node] ** 2 * inputs["vtune_ohm"]
+        own = ohms - share
         if own <= 0:
             raise MeasurementError(
-                f"tune node {node} ({ohms:.4g} ohm) is no noisier than vtune ({inputs['vtune_ohm']:.4g} ohm), "
+                f"tune node {node} ({ohms:.4g} ohm) is no noisier than its share of vtune ({share:.4g} ohm), "
                 "so its feed's own noise cannot be told apart")
-        feeds += fm(share, thermal_density(own, kelvin), offset)
+        feeds += fm(inputs["tune_gain_hz_per_v"][node], thermal_density(own, kelvin), offset)
 
     terms = {
         "pn_devices_dbc": at_output_dbc(devices),

@@ -26,7 +26,11 @@ from .model import (  # noqa: E402
     rejection_db,
     table_value,
     drive_power,
+    follow_ratios,
     large_signal_shift,
+    node_gains,
+    node_sensitivities,
+    vtune_sensitivity,
     leave_one_out_error_pct,
     output_frequency,
     tank_quality_frequency,
@@ -69,9 +73,15 @@ CT = "xlo.ct"
 VTUNE = "vtune"
 
 # Every varactor well node of colpitts_core, one per section and side. A name that the netlist
-# lacks fails the run, and so does a varactor well on a node not listed here. Each node is taken to
-# move an equal share of K.
+# lacks fails the run, and so does a varactor well on a node not listed here.
 TUNE_NODES = {name: f"xlo.xcore.{name}" for name in ("tune_hi_p", "tune_hi_n", "tune_lo_p", "tune_lo_n")}
+
+# Low-frequency nodes that move Cb, each given a DC current in turn. 20 uA moves ct (about 90 ohm)
+# and vtune (the 100 ohm driver) by 1 to 2 mV and a tune node by a few mV. Each node is pushed both
+# ways and the difference taken, so the varactor's curvature cancels.
+LOW_NODES = {"ct": CT, "vtune": VTUNE, **TUNE_NODES}
+INJECT_A = 20e-6
+INJECT_MOVE_V = (0.2e-3, 20e-3)
 
 # Device groups for the noise shares, first match wins. Every npn13G2 of the core and the tail is
 # named in its group (model.core_device_groups, tail_device_groups), so that the extracted core
@@ -178,6 +188,34 @@ def capacitance_deck(header, netlist):
     ]
     return deck("model: impedance across the bases at 70 GHz over Vtune, at the DC operating point",
                 0.0, header, netlist, ["iprobe xlo.base_n xlo.base_p dc 0 ac 1"], control)
+
+
+def injections():
+    """(node, sign) of each run of the sensitivity deck: every low-frequency node pushed up, then down."""
+    return [(name, sign) for name in LOW_NODES for sign in (1, -1)]
+
+
+def sensitivity_deck(vtune, header, netlist):
+    # Cb is read as in the capacitance deck, after an operating point whose levels are printed. The
+    # impedance is printed rather than echoed, since echo keeps six digits.
+    probes = ["iprobe xlo.base_n xlo.base_p dc 0 ac 1"]
+    probes += [f"iinject_{name} 0 {net} dc 0" for name, net in LOW_NODES.items()]
+    levels = "print " + " ".join(f"v({net})" for net in LOW_NODES.values())
+    control = []
+    for index, (name, sign) in enumerate(injections()):
+        control += [
+            f"alter iinject_{name} dc = {sign * INJECT_A:.6g}",
+            "op",
+            f"{levels} > inject_{index}.txt",
+            f"ac lin 1 {AC_HZ:.9g} {AC_HZ:.9g}",
+            "let across_re = re(v(xlo.base_p) - v(xlo.base_n))",
+            "let across_im = im(v(xlo.base_p) - v(xlo.base_n))",
+            f"print across_re across_im > inject_{index}_ac.txt",
+            "destroy all",
+            f"alter iinject_{name} dc = 0",
+        ]
+    return deck("model: Cb at 70 GHz with a DC current into each low-frequency node in turn",
+                vtune, header, netlist, probes, control)
 
 
 def transimpedance_deck(vtune, frequencies, header, netlist):
@@ -327,6 +365,55 @@ def capacitance(folder, header, netlist, inductance, quality_hz):
     table = [(volts, base_capacitance(impedance, AC_HZ, inductance, quality_hz)) for volts, impedance in points]
     conductance = [(volts, base_conductance(impedance)) for volts, impedance in points]
     return table, conductance
+
+
+def sensitivity(folder, vtune, header, netlist, inductance, quality_hz):
+    """The DC change of every low-frequency node and the change of Cb in each node's injection, from
+    the runs pushing it up and down, as (moves, changes) in the order of LOW_NODES."""
+    place = folder / "model_sensitivity"
+    run_deck(place, sensitivity_deck(vtune, header, netlist), "in the sensitivity deck")
+    levels, cb = {}, {}
+    for index, case in enumerate(injections()):
+        path = place / f"inject_{index}.txt"
+        values = read_print(path)
+        missing = [net for net in LOW_NODES.values() if f"v({net})" not in values]
+        if missing:
+            raise MeasurementError(f"{path}: no DC level for {missing}")
+        levels[case] = [values[f"v({net})"] for net in LOW_NODES.values()]
+
+        path = place / f"inject_{index}_ac.txt"
+        values = read_print(path)
+        if "across_re" not in values or "across_im" not in values:
+            raise MeasurementError(f"{path}: no impedance across the bases")
+        cb[case] = base_capacitance(complex(values["across_re"], values["across_im"]), AC_HZ, inductance, quality_hz)
+
+    moves, changes = [], []
+    for index, name in enumerate(LOW_NODES):
+        moves.append([up - down for up, down in zip(levels[name, 1], levels[name, -1])])
+        changes.append(cb[name, 1] - cb[name, -1])
+        own = moves[-1][index] / 2
+        if not INJECT_MOVE_V[0] <= own <= INJECT_MOVE_V[1]:
+            raise MeasurementError(f"{INJECT_A * 1e6:g} uA into {name} moves it by {own * 1e3:.4g} mV, outside "
+                                   f"{INJECT_MOVE_V[0] * 1e3:g} to {INJECT_MOVE_V[1] * 1e3:g} mV")
+    return moves, changes
+
+
+def tuning_gains(moves, changes, gain):
+    """Each low-frequency node's dCb/dV, ratio to vtune and gain at the output, as figures, and the
+    gains and ratios themselves."""
+    names = list(LOW_NODES)
+    sensitivities = node_sensitivities(names, moves, changes)
+    ratios = follow_ratios(names, moves, "vtune")
+    gains = node_gains(sensitivities, ratios, gain)
+    figures = {"dcb_dvtune_ff_per_v": vtune_sensitivity(sensitivities, ratios) * 1e15}
+    for index, name in enumerate(names):
+        figures.update({
+            f"{name}_inject_mv": moves[index][index] / 2 * 1e3,
+            f"{name}_dcb_ff_per_v": sensitivities[name] * 1e15,
+            f"{name}_ratio": ratios[name],
+            f"{name}_gain_ghz_per_v": gains[name] / 1e9,
+        })
+    return figures, gains, ratios
 
 
 def transimpedance(folder, vtune, frequencies, header, netlist):
@@ -503,6 +590,9 @@ def run(folder, header, netlist, kelvin):
 
     levels, ohms = low_frequency(folder, vtune, header, netlist, kelvin)
     figures.update({f"{name}_noise_ohm": value for name, value in ohms.items()})
+    node_figures, gains, ratios = tuning_gains(*sensitivity(folder, vtune, header, netlist, inductance, quality_hz),
+                                               gain)
+    figures.update(node_figures)
     figures.update(each_emitter(folder, vtune, levels, fundamental, header, netlist, groups))
 
     # the model takes the core and tail at the emitter, and every other source at the base
@@ -526,7 +616,10 @@ def run(folder, header, netlist, kelvin):
     inputs = {
         "kelvin": kelvin, "offset_hz": OFFSET_HZ, "emitter_a2hz": emitter, "base_a2hz": base, "n": n,
         "cb_f": cb, "vb_v": found["vb_v"], "k_hz_per_v": gain, "ct_ohm": ohms["ct"],
-        "vtune_ohm": ohms["vtune"], "tune_ohm": {name: ohms[name] for name in TUNE_NODES},
+        "vtune_ohm": ohms["vtune"], "ct_gain_hz_per_v": gains["ct"],
+        "tune_ohm": {name: ohms[name] for name in TUNE_NODES},
+        "tune_gain_hz_per_v": {name: gains[name] for name in TUNE_NODES},
+        "tune_ratio": {name: ratios[name] for name in TUNE_NODES},
     }
     (folder / "model_inputs.json").write_text(json.dumps(inputs, indent=2) + "\n")
     return {**phase_noise(load_inputs(folder / "model_inputs.json")), **figures}
