@@ -283,6 +283,71 @@ def fm(gain, density, offset=OFFSET_HZ):
     return gain ** 2 * density / (2 * offset ** 2)
 
 
+# Gain of each low-frequency node
+#
+# A small DC current into each node in turn moves every node a little and changes Cb. With one row
+# per injection (the DC change of every node) the changes of Cb give dCb/dV of each node with the
+# others held. The local K is the output's slope against vtune with every node following it, so a
+# node tunes the output with K (dCb/dV of the node) / (dCb/dVtune of vtune and all that follows).
+
+# condition number of the injections' moves, each row over its own node's, above which the solve
+# is refused
+MAX_CONDITION = 1e4
+
+
+def node_sensitivities(names, moves, changes):
+    """dCb/dV of each named node, from rows of DC changes (one row per injection, one column per
+    node, both in the order of names) and the change of Cb in each injection."""
+    try:
+        matrix = np.asarray(moves, dtype=float)
+        vector = np.asarray(changes, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the injections' node and Cb changes are not numbers") from None
+    count = len(names)
+    if count == 0 or matrix.shape != (count, count) or vector.shape != (count,):
+        raise MeasurementError(f"{matrix.shape} node changes and {vector.shape} Cb changes for {count} nodes")
+    if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(vector))):
+        raise MeasurementError("an injection's node or Cb change is NaN or infinite")
+    own = np.diag(matrix)
+    if np.any(own == 0):
+        raise MeasurementError(f"the injection into {names[int(np.argmin(np.abs(own)))]} does not move it")
+
+    scaled = matrix / own[:, None]
+    if np.linalg.cond(scaled) > MAX_CONDITION:
+        raise MeasurementError("the injections do not move the nodes independently, so their sensitivities "
+                               "can't be told apart")
+    return dict(zip(names, (float(value) for value in np.linalg.solve(matrix, vector))))
+
+
+def follow_ratios(names, moves, reference):
+    """Each node's DC change over the reference node's, in the reference node's own injection."""
+    if reference not in names:
+        raise MeasurementError(f"no injection into {reference}")
+    row = [float(value) for value in moves[names.index(reference)]]
+    own = row[names.index(reference)]
+    if not math.isfinite(own) or own == 0:
+        raise MeasurementError(f"the injection into {reference} does not move it")
+    return {name: _number(f"{name}'s change", value, positive=False, nonzero=False) / own
+            for name, value in zip(names, row)}
+
+
+def vtune_sensitivity(sensitivities, ratios):
+    """dCb/dVtune with every node following vtune by its ratio (vtune's own ratio is 1)."""
+    if set(ratios) != set(sensitivities):
+        raise MeasurementError(f"ratios for {sorted(ratios)} but sensitivities for {sorted(sensitivities)}")
+    total = sum(sensitivities[name] * ratios[name] for name in sensitivities)
+    if not math.isfinite(total) or total == 0:
+        raise MeasurementError(f"Cb moves by {total:.4g} F/V with vtune, so no node's gain can be scaled from K")
+    return total
+
+
+def node_gains(sensitivities, ratios, gain):
+    """Each node's tuning gain at the output, in Hz/V, from its dCb/dV, its DC ratio to vtune and
+    the local K."""
+    total = vtune_sensitivity(sensitivities, ratios)
+    return {name: _number("K", gain, positive=False) * value / total for name, value in sensitivities.items()}
+
+
 # Tuning slope
 
 def _tuning_points(points, least):
@@ -356,24 +421,31 @@ def power_sum_dbc(terms):
 # Inputs
 
 SCALARS = ("kelvin", "offset_hz", "emitter_a2hz", "base_a2hz", "n", "cb_f", "vb_v", "k_hz_per_v", "ct_ohm",
-           "vtune_ohm")
-TABLES = ("tune_ohm",)
+           "vtune_ohm", "ct_gain_hz_per_v")
+TABLES = ("tune_ohm", "tune_gain_hz_per_v", "tune_ratio")
+SIGNED = ("k_hz_per_v", "ct_gain_hz_per_v", "tune_gain_hz_per_v")
 
 
 def check_inputs(values):
-    """The model's inputs, checked: every key there, every number finite and positive (K nonzero)."""
+    """The model's inputs, checked: every key there, every number finite, nonzero and positive (gains
+    may be negative), and every table naming the same tune nodes."""
     if not isinstance(values, dict):
         raise MeasurementError(f"model inputs are {type(values).__name__}, not a table")
     missing = [key for key in SCALARS + TABLES if key not in values]
     unknown = [key for key in values if key not in SCALARS + TABLES]
     if missing or unknown:
         raise MeasurementError(f"model inputs lack {missing} or hold unknown {unknown}")
-    checked = {key: _number(key, values[key], positive=key != "k_hz_per_v") for key in SCALARS}
+    checked = {key: _number(key, values[key], positive=key not in SIGNED) for key in SCALARS}
     for key in TABLES:
         table = values[key]
         if not isinstance(table, dict) or not table:
             raise MeasurementError(f"{key} is {table!r}, not a table of named values")
-        checked[key] = {name: _number(f"{key}.{name}", value) for name, value in table.items()}
+        checked[key] = {name: _number(f"{key}.{name}", value, positive=key not in SIGNED)
+                        for name, value in table.items()}
+    nodes = set(checked[TABLES[0]])
+    for key in TABLES[1:]:
+        if set(checked[key]) != nodes:
+            raise MeasurementError(f"{key} names {sorted(checked[key])}, but {TABLES[0]} names {sorted(nodes)}")
     return checked
 
 
@@ -392,7 +464,8 @@ def phase_noise(inputs):
     """Each term at the 140 GHz output in dBc/Hz, and their power sum as pn_1mhz_dbc.
 
     emitter_a2hz is the core and tail noise current at the emitter of one half, and base_a2hz the
-    loaded tank's at its base. The FM terms come out at the output already, since K is taken there.
+    loaded tank's at its base. The FM terms come out at the output already, since every gain is
+    taken there.
     """
     inputs = check_inputs(inputs)
     kelvin, offset = inputs["kelvin"], inputs["offset_hz"]
@@ -402,18 +475,19 @@ def phase_noise(inputs):
     devices = colpitts_half(inputs["emitter_a2hz"], inputs["n"], cb, vb, offset)
     tank = colpitts_half(inputs["base_a2hz"], 1.0, cb, vb, offset)
 
-    # ct and the vtune driver move every varactor, with K; each tune node moves its own share
-    ct = fm(gain, thermal_density(inputs["ct_ohm"], kelvin), offset)
+    # The driver moves vtune and every node that follows it, so it tunes with K. A tune node's noise
+    # holds the driver's times its ratio to vtune, which the driver's term already counts.
+    ct = fm(inputs["ct_gain_hz_per_v"], thermal_density(inputs["ct_ohm"], kelvin), offset)
     driver = fm(gain, thermal_density(inputs["vtune_ohm"], kelvin), offset)
-    share = gain / len(inputs["tune_ohm"])
     feeds = 0.0
     for node, ohms in inputs["tune_ohm"].items():
-        own = ohms - inputs["vtune_ohm"]
+        share = inputs["tune_ratio"][node] ** 2 * inputs["vtune_ohm"]
+        own = ohms - share
         if own <= 0:
             raise MeasurementError(
-                f"tune node {node} ({ohms:.4g} ohm) is no noisier than vtune ({inputs['vtune_ohm']:.4g} ohm), "
+                f"tune node {node} ({ohms:.4g} ohm) is no noisier than its share of vtune ({share:.4g} ohm), "
                 "so its feed's own noise cannot be told apart")
-        feeds += fm(share, thermal_density(own, kelvin), offset)
+        feeds += fm(inputs["tune_gain_hz_per_v"][node], thermal_density(own, kelvin), offset)
 
     terms = {
         "pn_devices_dbc": at_output_dbc(devices),
@@ -489,7 +563,6 @@ def device_noise(values):
 CORE_CELL = "colpitts_core"
 TAIL_CELL = "tail_mirror"
 CORE_BASES = {"base_p", "base_n"}
-CORE_TUNES = {"tune_hi_p", "tune_lo_p", "tune_hi_n", "tune_lo_n"}
 NPN = "npn13g2"
 
 
@@ -533,18 +606,27 @@ def npn_devices(text, cell):
     return devices
 
 
-def core_device_groups(text, cell=CORE_CELL):
+def core_device_groups(text, tunes, cell=CORE_CELL):
     """Each device of the core in its noise group: core (an npn13G2 on a base), bias (an npn13G2
     wired as a diode, and every other device that no rule names), varactor (a MOS gated by a base,
-    or a cap_cmim on a tune node) or feed (an rppd on a tune node). Any other npn13G2 fails."""
+    or a cap_cmim on a tune node) or feed (an rppd on a tune node). Any other npn13G2 fails, and so
+    do a tune node that no device sits on and a varactor whose well is not a tune node."""
+    tunes = set(tunes)
+    instances = subckt_instances(text, cell)
+    missing = tunes - {node for _, nodes, _ in instances for node in nodes}
+    if missing:
+        raise MeasurementError(f"no device of {cell} sits on the tune nodes {sorted(missing)}")
     groups = {}
-    for name, nodes, model in subckt_instances(text, cell):
+    for name, nodes, model in instances:
         groups[name] = "bias"
         if model.startswith("sg13_lv_") and len(nodes) == 4 and nodes[1] in CORE_BASES:
+            if nodes[3] not in tunes:
+                raise MeasurementError(f"varactor {name} of {cell} has its well on {nodes[3]}, which is not "
+                                       f"one of the tune nodes {sorted(tunes)}")
             groups[name] = "varactor"
-        elif model == "cap_cmim" and CORE_TUNES & set(nodes):
+        elif model == "cap_cmim" and tunes & set(nodes):
             groups[name] = "varactor"
-        elif model == "rppd" and CORE_TUNES & set(nodes):
+        elif model == "rppd" and tunes & set(nodes):
             groups[name] = "feed"
     for name, nodes in npn_devices(text, cell):
         if nodes[1] in CORE_BASES:
