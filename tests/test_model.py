@@ -45,7 +45,9 @@ from dband_lo.model import (
     thermal_density,
 )
 import dband_lo.model_bench as model_bench
-from dband_lo.model_bench import across_deck, agreement_figures, capacitance, capacitance_deck, emitter_deck, noise_groups
+from dband_lo.model_bench import (
+    across_deck, agreement_figures, base_loss, capacitance, capacitance_deck, emitter_deck, noise_groups,
+)
 
 CASES = Path(__file__).parent / "cases"
 TOP = Path(__file__).parents[1] / "spice" / "dband_lo.spice"
@@ -237,6 +239,16 @@ def test_device_totals_and_groups():
     assert groups["tank"] == pytest.approx(4e-22, rel=1e-9)
     assert groups["feed"] == pytest.approx(1e-22, rel=1e-9)
     assert groups["bench"] == 0 and groups["doubler"] == 0
+
+
+def test_tail_filter_counts_at_the_emitter():
+    groups = noise_groups((CASES / "core_schematic.spice").read_text())
+    sums = group_noise({"r.xlo.xfilter.xfilter_p.r1": 3e-23, "r.xlo.xtank.xtank_p.r1": 5e-22,
+                        "q.xlo.xtail.xqp[1].qnpn13g2": 7e-22}, groups)
+    assert sums["filter"] == pytest.approx(3e-23)
+    assert sums["tail"] == pytest.approx(7e-22)
+    # the base's loss is the tank alone: the filter and the tail sit behind the emitter
+    assert base_loss(sums) == pytest.approx(5e-22)
 
 
 def test_garbled_noise_print_fails():

@@ -72,6 +72,7 @@ TUNE_NODES = {"tune_p": "xlo.xcore.tune_p", "tune_n": "xlo.xcore.tune_n"}
 # connection (model.core_device_groups), so that the extracted core groups like its schematic
 OTHER_GROUPS = (
     ("tail", r"xlo\.xtail\."),
+    ("filter", r"xlo\.xfilter\."),
     ("tank", r"xlo\.xtank\."),
     ("bias", r"xlo\.xcore\."),
     ("doubler", r"xlo\.x(match|doubler|out)\."),
@@ -91,7 +92,8 @@ def noise_groups(netlist_text):
     return tuple((group, devices(group)) for group in ("core", "varactor", "feed")) + OTHER_GROUPS
 
 
-EMITTER_GROUPS = ("core", "tail")
+# The tail filter's loss sits in the tail's path, so it is counted at the emitter with the tail
+EMITTER_GROUPS = ("core", "tail", "filter")
 
 
 # Decks
