@@ -1,4 +1,4 @@
-core: drawn Colpitts core with its tank, tail and doubler load at Vtune = 0.6 V
+core: drawn Colpitts core with its tank, tail filter, tail and doubler load at Vtune = 0.6 V
 .include ../spice/dband_lo.spice
 
 * supply and bench drivers
@@ -13,7 +13,8 @@ iref vcc iref 0.5m
 xtank base_p ct base_n lo_tank
 
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
-xtail vcc 0 iref en emit_p emit_n tail_mirror
+xfilter emit_p emit_n tail_p tail_n tail_filter
+xtail vcc 0 iref en tail_p tail_n tail_mirror
 
 * the doubler's input as load: interstage match, doubler, output match into 50 ohm
 xmatch base_p base_n dbase_p dbase_n dbias interstage_match

@@ -1,14 +1,15 @@
 Varactor C(V) at 70 GHz with the base at the core's own DC level
 .include ../spice/dband_lo.spice
 
-* core and tail for the base DC
+* core, tail filter and tail for the base DC
 vcc vcc 0 {vdd}
 ven en 0 {vdd}
 iref vcc iref 0.5m
 vdrive vtune_src 0 0
 rdrive vtune_src vtune 100
 xcore vcc 0 en vtune base_p base_n ct emit_p emit_n colpitts_core
-xtail vcc 0 iref en emit_p emit_n tail_mirror
+xfilter emit_p emit_n tail_p tail_n tail_filter
+xtail vcc 0 iref en tail_p tail_n tail_mirror
 xtank base_p ct base_n lo_tank
 
 * varactor and DC block as placed in colpitts_core

@@ -18,7 +18,7 @@ rload rfout 0 50
 ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
 
 .control
-save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
+save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.tail_p) v(xlo.tail_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
 + v(xlo.xcore.diode) v(xlo.xcore.tune_p) v(xlo.xcore.tune_n) v(xlo.xtail.ref_emit) v(xlo.xtail.degen_p) v(xlo.xtail.degen_n)
 set case_names = ( edge_vt0 edge_vt12 ramp_vt0 ramp_vt12 )
 set ramps = ( 0 0 1 1 )
@@ -44,7 +44,7 @@ foreach index 1 2 3 4
 
     * collector-emitter of each npn13G2 at its terminals
     let core = vecmax(max(v(vcc) - v(xlo.emit_p), v(vcc) - v(xlo.emit_n)))
-    let tail = vecmax(max(v(xlo.emit_p) - v(xlo.xtail.degen_p), v(xlo.emit_n) - v(xlo.xtail.degen_n)))
+    let tail = vecmax(max(v(xlo.tail_p) - v(xlo.xtail.degen_p), v(xlo.tail_n) - v(xlo.xtail.degen_n)))
     let doubler = vecmax(max(v(xlo.col), v(xlo.dbias)))
     let bias = vecmax(max(v(xlo.xcore.diode), v(iref) - v(xlo.xtail.ref_emit)))
     let worst = vecmax(max(max(core, tail), max(doubler, bias)))
