@@ -18,10 +18,9 @@ rload rfout 0 50
 ikick xlo.base_p xlo.base_n dc 0 trrandom(2 1p 0 6u 0)
 
 .control
-* Collector of the tail units. It is the core emitter today; if an inductor is placed
-* between them, only these two names change.
-set tail_p = xlo.emit_p
-set tail_n = xlo.emit_n
+* collector of the tail units, behind the tail filter
+set tail_p = xlo.tail_p
+set tail_n = xlo.tail_n
 
 save v(vcc) v(iref) v(xlo.emit_p) v(xlo.emit_n) v(xlo.col) v(xlo.dbias) v(xlo.base_p) v(xlo.base_n)
 + v(xlo.xcore.diode) v(xlo.xcore.tune_hi_p) v(xlo.xcore.tune_lo_p) v(xlo.xcore.tune_hi_n) v(xlo.xcore.tune_lo_n)

@@ -89,13 +89,15 @@ INJECT_MOVE_V = (0.2e-3, 20e-3)
 UNNAMED_TRANSISTORS = r"^q\.xlo\.x(core|tail)\."
 OTHER_GROUPS = (
     ("tail", r"xlo\.xtail\."),
+    ("filter", r"xlo\.xfilter\."),
     ("tank", r"xlo\.xtank\."),
     ("bias", r"xlo\.xcore\."),
     ("doubler", r"xlo\.x(match|doubler|out)\."),
     ("bench", r"^[^.]*$"),
 )
 
-EMITTER_GROUPS = ("core", "tail")
+# The tail filter's loss sits in the tail's path, so it is counted at the emitter with the tail
+EMITTER_GROUPS = ("core", "tail", "filter")
 
 # Shares of the emitter noise, in percent, that the core pair and the tail must give. At tt the pair
 # gives 45% at each emitter and 37% across the pair, the tail 25%. The corners move them by a few
