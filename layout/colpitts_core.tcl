@@ -5,25 +5,25 @@ set pair_rows 8
 
 # Varactor per side in two sections of 1 um by 1 um fingers (hi above lo), each with a DC block of
 # cb_area um^2 a finger, its side on the kit's 5 nm grid
-set hi_fingers 13
-set lo_fingers 15
+set hi_fingers 14
+set lo_fingers 18
 set mv_l 1u
-set cb_area 20
+set cb_area 25
 set cb_hi_side [format %.3fu [expr {round(sqrt($cb_area * $hi_fingers) / 0.005) * 0.005}]]
 set cb_lo_side [format %.3fu [expr {round(sqrt($cb_area * $lo_fingers) / 0.005) * 0.005}]]
 
-# tune feeds: hi from vtune and from ct, lo from vtune and to vss
+# tune feeds: hi from vtune and from vcc, lo from vtune and to vss
 set rha_w 2u
-set rha_l 2.45u
+set rha_l 2.31u
 set rhb_w 1u
-set rhb_l 7.45u
+set rhb_l 11.4u
 set rla_w 2u
-set rla_l 3.6u
+set rla_l 3.05u
 set rlb_w 2u
-set rlb_l 5.5u
+set rlb_l 7.47u
 
 # tap capacitor and vtune decoupling on the axis
-set c2_side 8.2u
+set c2_side 11.5u
 set cv_side 10u
 
 # gated base bias
@@ -38,11 +38,11 @@ set mpd_w 1u
 set mpd_l 0.13u
 set rf_w 5.5u
 set rf_l 2.5u
-set mb_w 5760u
-set mb_l 0.15u
-set mb_ng 288
+set mb_w 2880u
+set mb_l 0.13u
+set mb_ng 144
 set mb_rows 2
-set mb_segments 3
+set mb_segments 1
 set qb_count 16
 set rc_w 2.3u
 set rc_l 0.5u
@@ -59,8 +59,10 @@ set emit_width 0.4
 set strap_width 0.8
 set ring_gap 2.0
 
-# varactor routing, um
-set section_gap 3.9
+# Varactor routing, um. The lo section's bottom and the gap set where the source and drain strips
+# fall against the base straps of the outer rows, which they must clear by M1.b.
+set section_bottom -2.25
+set section_gap 3.95
 set feed_gap 0.6
 
 # kit cell npn13G2 about its emitter
@@ -163,7 +165,7 @@ proc mos {cell x top width length fingers} {
 
 proc draw {} {
     global pcell pair_rows ring_half ring_bottom ring_top axis_gap emit_inward emit_outward base_inner base_clear \
-        base_width emit_width strap_width ring_gap qb_count mb_rows mb_segments section_gap feed_gap
+        base_width emit_width strap_width ring_gap qb_count mb_rows mb_segments section_bottom section_gap feed_gap
 
     # devices
     gds readonly true
@@ -275,9 +277,9 @@ proc draw {} {
 
     # Varactor sections along the outer base bus, lo from the bottom row up and hi above it, each
     # turned along the array with its gate bar under the bus. Between the active and the n-well
-    # tie a Metal1 column takes the sources and drains to vss. Left of the tie stand the tune
-    # stack, the feed column and the vtune run, then the two DC blocks with their bottom plates
-    # joined, lo on the emitter strap and hi above it.
+    # tie a Metal1 column joins the sources and drains of both sections to lo's tie. Left of the
+    # ties stand the tune stack, the feed column and the vtune run, then the two DC blocks with
+    # their bottom plates joined, lo on the emitter strap and hi above it.
     lassign [lindex $pcell(mv_lo,activ) 0] mv_left - mv_right
     set active_right [expr {-$base_far - 0.31}]
     set active_left [expr {$active_right - ($mv_right - $mv_left)}]
@@ -286,11 +288,23 @@ proc draw {} {
     set tune_x [expr {$tap_x - 1.0}]
     set source_left [expr {$active_left - 0.75}]
     set source_right [expr {$active_left - 0.5}]
-    set section_y(lo) 0.0
+    set section_y(lo) $section_bottom
     lassign [lindex $pcell(mv_lo,activ) 0] - - - span(lo)
     lassign [lindex $pcell(mv_hi,activ) 0] - - - span(hi)
-    set section_y(hi) [expr {$span(lo) + $section_gap}]
-    set sections_top [expr {$section_y(hi) + $span(hi)}]
+    set section_y(hi) [expr {$section_y(lo) + $span(lo) + $section_gap}]
+    set column_bottom [expr {$section_y(lo) + [lindex $pcell(mv_lo,metal1) 0 1]}]
+    set column_top [expr {$section_y(hi) + [lindex $pcell(mv_hi,metal1) end 3]}]
+    set straps $base_rows(p,[expr {-$base_far}])
+    foreach section {lo hi} {
+        foreach strip $pcell(mv_$section,metal1) {
+            lassign $strip - y1 - y2
+            foreach {low high} $straps {
+                if {$section_y($section) + $y1 < $high + 0.15 && $section_y($section) + $y2 > $low - 0.15} {
+                    error "a source or drain strip of section $section at [fmt [expr {$section_y($section) + $y1}]] meets the base strap at [fmt $low]"
+                }
+            }
+        }
+    }
 
     # feeds: right edges in one column, each pair's tune heads facing each other across feed_gap
     set feed_right [expr {$tune_x - 0.9}]
@@ -365,7 +379,7 @@ proc draw {} {
                 }
             }
 
-            # sources and drains out to the vss column, clear of the tie's Metal1
+            # sources and drains out to the column, clear of the tie's Metal1
             foreach strip $pcell(mv_$section,metal1) {
                 lassign $strip - y1 - y2
                 rect m1 [mx $side $source_left] [expr {$y0 + $y1}] [mx $side $active_left] [expr {$y0 + $y2}]
@@ -373,16 +387,18 @@ proc draw {} {
             place core_tap_$section [mx $side [expr {$side < 0 ? $tap_x : $tap_x + 1.0}]] $y0
             rect nwell [mx $side [expr {$tap_x - 0.24}]] [expr {$y0 - 0.31}] [mx $side [expr {$active_right + 0.31}]] [expr {$y0 + $span($section) + 0.31}]
 
-            # tie to the tune stack and on to the feeds, stack up to the block's top plate
+            # tie to the tune stack and on to the feeds, stack up to the block's top plate; lo's
+            # tie reaches on to the source and drain column
             set y $tune_y($section)
+            set tie_end [expr {$section eq "lo" ? $source_right : $tap_x + 0.5}]
             stack [mx $side $tune_x] $y 1 6
-            rect m1 [mx $side [expr {$feed_right - 1.0}]] [expr {$y - 0.4}] [mx $side [expr {$tap_x + 0.5}]] [expr {$y + 0.4}]
+            rect m1 [mx $side [expr {$feed_right - 1.0}]] [expr {$y - 0.4}] [mx $side $tie_end] [expr {$y + 0.4}]
             place core_cb_$section [mx $side $cb_x($section)] $cb_y($section) [mirror $side]
             rect m6 [mx $side [expr {$plate_right($section) - 1.0}]] [expr {$y - 0.82}] [mx $side $tune_x] [expr {$y + 0.82}]
         }
 
-        # vss column from below lo to above hi
-        rect m1 [mx $side $source_left] [expr {$section_y(lo) - 0.9}] [mx $side $source_right] [expr {$sections_top + 0.8}]
+        # source and drain column, on tune_lo
+        rect m1 [mx $side $source_left] $column_bottom [mx $side $source_right] $column_top
 
         # feeds, and the tune heads of each pair joined over feed_gap
         foreach resistor {rha rhb rla rlb} {
@@ -393,9 +409,9 @@ proc draw {} {
                 [mx $side [expr {$feed_right - 0.22}]] [expr {$res_y($high) + $low_top($high)}]
         }
 
-        # RLB's far head to the vss column under lo's tie
-        rect m1 [mx $side $head_left(rlb)] [expr {$section_y(lo) - 0.9}] [mx $side $head_right(rlb)] [expr {$res_y(rlb) + $low_top(rlb)}]
-        rect m1 [mx $side $head_left(rlb)] [expr {$section_y(lo) - 0.9}] [mx $side $source_right] [expr {$section_y(lo) - 0.6}]
+        # RLB's far head down to the substrate ring (drawn last)
+        set vss_x($side) [mx $side [expr {($head_left(rlb) + $head_right(rlb)) / 2}]]
+        set vss_from [expr {$res_y(rlb) + $low_top(rlb)}]
 
         # vtune: RLA's and RHA's far heads joined along the column's outer edge, then a Metal3 run
         # down to CV on the axis
@@ -403,15 +419,14 @@ proc draw {} {
         rect m1 [mx $side $vtune_x] [expr {$vtune_y - 0.2}] [mx $side [expr {$head_left(rla) + 0.6}]] [expr {$vtune_y + 0.2}]
         stack [mx $side $vtune_x] $vtune_y 1 3 1 1
 
-        # ct leaves RHB's far head on Metal4, up to the ct bar (drawn with the base bias)
-        set ct_x($side) [mx $side [expr {($head_left(rhb) + $head_right(rhb)) / 2}]]
-        set ct_from [expr {$res_y(rhb) + ($high_bottom(rhb) + $high_top(rhb)) / 2}]
-        stack $ct_x($side) $ct_from 1 4 1 1
-
-        # vss column up to the QB emitters' Metal3 bar
-        set riser_x [mx $side [expr {($source_left + $source_right) / 2}]]
-        stack $riser_x [expr {$sections_top + 0.6}] 1 3 1 1
-        rect m3 [expr {$riser_x - 0.2}] [expr {$sections_top + 0.6}] [expr {$riser_x + 0.2}] $qb_y
+        # RHB's far head up on Metal4 past the top of the array, then in Metal5 to the vcc spine
+        set vcc_x [mx $side [expr {($head_left(rhb) + $head_right(rhb)) / 2}]]
+        set vcc_from [expr {$res_y(rhb) + ($high_bottom(rhb) + $high_top(rhb)) / 2}]
+        set vcc_y [expr {$array_top + 0.75}]
+        stack $vcc_x $vcc_from 1 4 1 1
+        rect m4 [expr {$vcc_x - 0.2}] $vcc_from [expr {$vcc_x + 0.2}] $vcc_y
+        stack $vcc_x $vcc_y 4 5 1 1
+        rect m5 $vcc_x [expr {$vcc_y - 0.2}] 0 [expr {$vcc_y + 0.2}]
     }
 
     # emitter straps, each out to its own DC blocks' bottom plates
@@ -534,10 +549,6 @@ proc draw {} {
         stack [expr {$side * $mb_tap_x}] $ct_y 1 2 1 1
     }
     label_at ct m2 [expr {$mb_tap_x / 2}] $ct_y
-    foreach side {-1 1} {
-        rect m4 [expr {$ct_x($side) - 0.2}] $ct_from [expr {$ct_x($side) + 0.2}] $ct_y
-        stack $ct_x($side) $ct_y 2 4 1 1
-    }
     foreach resistor {rf rc} {
         lassign [lindex $pcell($resistor,metal1) 0] head_left($resistor) low_bottom($resistor) head_right($resistor) low_top($resistor)
         lassign [lindex $pcell($resistor,metal1) end] - high_bottom($resistor) - high_top($resistor)
@@ -664,6 +675,9 @@ proc draw {} {
         rect m1 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     }
     label_at vss m1 0 $ring_bottom_y
+    foreach side {-1 1} {
+        rect m1 [expr {$vss_x($side) - 0.2}] $ring_bottom_y [expr {$vss_x($side) + 0.2}] $vss_from
+    }
     rect m1 $mpd_source $switch_top [expr {$mpd_source + 0.16}] $ring_top_y
 
     # vss taps: QB emitters, the switch's rail, CV and CM bottom plates
