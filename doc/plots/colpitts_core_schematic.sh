@@ -18,7 +18,7 @@ foreach item [split [string trim [xschem instance_list]] \n] {
     set ohms [expr {70e-6 / \$width + 260.0 * \$length / (\$width + 6e-9)}]
     xschem setprop -fast instance \$name value [format "%.0f" \$ohms]
 }
-xschem print png $png 3140 1180 -1060 -640 1920 480
+xschem print png $png 3310 1180 -1060 -640 2080 480
 exit
 TCL
 
