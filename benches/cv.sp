@@ -1,4 +1,4 @@
-Split varactor of one side, C(V) at 70 GHz with the base and ct at the core's own DC levels
+Split varactor of one side, C(V) at 70 GHz with the base and emitter at the core's own DC levels
 .include ../spice/dband_lo.spice
 
 * core, tail filter and tail for the DC levels
@@ -12,27 +12,26 @@ xfilter emit_p emit_n tail_p tail_n tail_filter
 xtail vcc 0 iref en tail_p tail_n tail_mirror
 xtank base_p ct base_n lo_tank
 
-* Both sections with their DC blocks and feeds as placed in colpitts_core. The feeds carry DC
-* current, so at each point the gate, ct and vtune sources take the core's own levels.
+* Both sections with their DC blocks and feeds as placed in colpitts_core, source and drain of
+* both on tune_lo. The feeds carry DC current, so at each point the gate, emitter and vtune
+* sources take the core's own levels.
 vgate gate 0 1.2 ac 1
-vct ct_level 0 1.2
 vset vset 0 0
 vemit emit 0 0.4
-XMVH 0 gate 0 tune_hi sg13_lv_pmos w=13e-6 l=1.0e-6 ng=13 m=1
-XMVL 0 gate 0 tune_lo sg13_lv_pmos w=15e-6 l=1.0e-6 ng=15 m=1
-XCBH tune_hi emit cap_cmim w=16.125e-6 l=16.125e-6 m=1
-XCBL tune_lo emit cap_cmim w=17.32e-6 l=17.32e-6 m=1
-XRHA tune_hi vset 0 rppd w=2e-6 l=2.45e-6 m=1 b=0
-XRHB tune_hi ct_level 0 rppd w=1e-6 l=7.45e-6 m=1 b=0
-XRLA tune_lo vset 0 rppd w=2e-6 l=3.6e-6 m=1 b=0
-XRLB tune_lo 0 0 rppd w=2e-6 l=5.5e-6 m=1 b=0
+XMVH tune_lo gate tune_lo tune_hi sg13_lv_pmos w=14e-6 l=1.0e-6 ng=14 m=1
+XMVL tune_lo gate tune_lo tune_lo sg13_lv_pmos w=18e-6 l=1.0e-6 ng=18 m=1
+XCBH tune_hi emit cap_cmim w=18.71e-6 l=18.71e-6 m=1
+XCBL tune_lo emit cap_cmim w=21.215e-6 l=21.215e-6 m=1
+XRHA tune_hi vset 0 rppd w=2e-6 l=2.31e-6 m=1 b=0
+XRHB tune_hi vcc 0 rppd w=1e-6 l=11.4e-6 m=1 b=0
+XRLA tune_lo vset 0 rppd w=2e-6 l=3.05e-6 m=1 b=0
+XRLB tune_lo 0 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
 
 .control
 let points = 25
 let vtune_pts = vector(points) * 0.05
 let cap_pts = vector(points) * 0
 let base_pts = vector(points) * 0
-let ct_pts = vector(points) * 0
 let pin_pts = vector(points) * 0
 let emit_pts = vector(points) * 0
 let index = 0
@@ -43,16 +42,13 @@ while index < points
   * the core's levels at this Vtune
   op
   let const.base_pts[const.index] = v(base_p)
-  let const.ct_pts[const.index] = v(ct)
   let const.pin_pts[const.index] = v(vtune)
   let const.emit_pts[const.index] = v(emit_p)
   setplot const
   let base_now = base_pts[index]
-  let ct_now = ct_pts[index]
   let pin_now = pin_pts[index]
   let emit_now = emit_pts[index]
   alter vgate dc = base_now
-  alter vct dc = ct_now
   alter vset dc = pin_now
   alter vemit dc = emit_now
 
@@ -85,7 +81,7 @@ while index < points
   let index = index + 1
 end
 
-print vtune_pts pin_pts base_pts ct_pts cap_pts
+print vtune_pts pin_pts base_pts cap_pts
 print cv_mid_v
 print cv_ratio
 print cv_monotonic
