@@ -67,9 +67,9 @@ foreach index 1 2 3 4
     set core_found = ( $core_found $&core_low )
 
     * varactor gate oxide: gate on the base, each section's n-well on its own tune node, and
-    * source and drain on vss
-    let oxide_p = max(max(abs(v(xlo.base_p) - v(xlo.xcore.tune_hi_p)), abs(v(xlo.base_p) - v(xlo.xcore.tune_lo_p))), abs(v(xlo.base_p)))
-    let oxide_n = max(max(abs(v(xlo.base_n) - v(xlo.xcore.tune_hi_n)), abs(v(xlo.base_n) - v(xlo.xcore.tune_lo_n))), abs(v(xlo.base_n)))
+    * source and drain of both on tune_lo
+    let oxide_p = max(abs(v(xlo.base_p) - v(xlo.xcore.tune_hi_p)), abs(v(xlo.base_p) - v(xlo.xcore.tune_lo_p)))
+    let oxide_n = max(abs(v(xlo.base_n) - v(xlo.xcore.tune_hi_n)), abs(v(xlo.base_n) - v(xlo.xcore.tune_lo_n)))
     let oxide = vecmax(max(oxide_p, oxide_n))
     set vox_found = ( $vox_found $&oxide )
     echo case $case_names[$index]: core $&core tail $&tail doubler $&doubler bias $&bias oxide $&oxide
