@@ -422,7 +422,7 @@ def test_core_groups_from_the_schematic_netlist():
 def test_core_groups_from_the_extracted_netlist():
     # the same devices named X0, X1, ...; the pmos diode X0 (gate on diode) is bias, not varactor,
     # the QB diode X230 (base on diode) is bias, not core, and the bias feed X21 on ct is bias while
-    # the tune feed X59 from ct is feed
+    # the tune feed X59 from vcc is feed
     groups = core_device_groups((CASES / "core_extracted.spice").read_text(), TUNE_NODES)
     assert groups == {
         "x0": "bias", "x1": "varactor", "x2": "varactor", "x5": "varactor", "x6": "varactor", "x21": "bias",

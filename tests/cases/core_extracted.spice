@@ -3,15 +3,15 @@
 .subckt colpitts_core vcc vss en vtune base_p base_n ct emit_p emit_n
 X0 diode diode ct ct sg13_lv_pmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=0.13u
 + pre_layout=0
-X1 tune_lo_n base_n tune_lo_n tune_lo_n sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X2 tune_hi_n base_n tune_hi_n tune_hi_n sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X5 tune_hi_p base_p tune_hi_p tune_hi_p sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X6 tune_lo_p base_p tune_lo_p tune_lo_p sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
+X1 tune_lo_n base_n tune_lo_n tune_lo_n sg13_lv_pmos ad=0.19p pd=1.38u as=45.5p ps=262.4u w=1u l=1u pre_layout=0
+X2 tune_lo_n base_n tune_lo_n tune_hi_n sg13_lv_pmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0
+X5 tune_lo_p base_p tune_lo_p tune_hi_p sg13_lv_pmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0
+X6 tune_lo_p base_p tune_lo_p tune_lo_p sg13_lv_pmos ad=0.19p pd=1.38u as=45.5p ps=262.4u w=1u l=1u pre_layout=0
 X21 feed ct vss rppd l=2.5u w=5.5u b=0
-X58 tune_lo_n vtune vss rppd l=2.5u w=2u b=0
-X59 tune_hi_n ct vss rppd l=2.5u w=0.5u b=0
-X82 tune_lo_n emit_n cap_cmim l=14u w=14u
-X157 emit_p emit_n cap_cmim l=8.2u w=8.2u
+X58 vtune tune_lo_n vss rppd l=3.05u w=2u b=0
+X59 vcc tune_hi_n vss rppd l=11.4u w=1u b=0
+X82 tune_lo_n emit_n cap_cmim l=21.215u w=21.215u
+X157 emit_p emit_n cap_cmim l=11.5u w=11.5u
 X198 vcc base_p emit_p vss npn13g2 nx=1
 X230 diode diode vss vss npn13g2 nx=1
 Cw47 en_b feed 5.0915e-16

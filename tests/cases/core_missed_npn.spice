@@ -1,11 +1,11 @@
 * the shortened extracted core with one pair device whose base Magic left on a net of its own,
 * so the connection rule misses it
 .subckt colpitts_core vcc vss en vtune base_p base_n ct emit_p emit_n
-X1 tune_lo_n base_n tune_lo_n tune_lo_n sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X2 tune_hi_n base_n tune_hi_n tune_hi_n sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X5 tune_hi_p base_p tune_hi_p tune_hi_p sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X6 tune_lo_p base_p tune_lo_p tune_lo_p sg13_lv_pmos ad=0.19p pd=1.38u as=36.7p ps=97.4u w=1u l=1u pre_layout=0
-X58 tune_lo_n vtune vss rppd l=2.5u w=2u b=0
+X1 tune_lo_n base_n tune_lo_n tune_lo_n sg13_lv_pmos ad=0.19p pd=1.38u as=45.5p ps=262.4u w=1u l=1u pre_layout=0
+X2 tune_lo_n base_n tune_lo_n tune_hi_n sg13_lv_pmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0
+X5 tune_lo_p base_p tune_lo_p tune_hi_p sg13_lv_pmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=1u pre_layout=0
+X6 tune_lo_p base_p tune_lo_p tune_lo_p sg13_lv_pmos ad=0.19p pd=1.38u as=45.5p ps=262.4u w=1u l=1u pre_layout=0
+X58 vtune tune_lo_n vss rppd l=3.05u w=2u b=0
 X198 vcc base_p emit_p vss npn13g2 nx=1
 X199 vcc a_n312_488# emit_p vss npn13g2 nx=1
 X230 diode diode vss vss npn13g2 nx=1
