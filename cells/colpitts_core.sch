@@ -193,13 +193,17 @@ T {DC blocks, 25 um^2 of MIM
 their section, so each feed
 sets its own n-well} 620 130 0 0 0.25 0.25 {}
 
-C {sg13g2_pr/cap_cmim.sym} 980 140 3 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 140 3 0 {name=C2 model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 N 860 140 950 140 {lab=emit_p}
 N 1010 140 1100 140 {lab=emit_n}
 T {floating tap cap:
 twice its value per
 emitter differentially,
-none in common mode} 620 240 0 0 0.25 0.25 {}
+none in common mode;
+sized for the band once
+the tail filter took the
+tail's own capacitance
+off the emitters} 620 240 0 0 0.25 0.25 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1920 100 0 0 {name=CV model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 N 1920 40 2000 40 {lab=vtune}

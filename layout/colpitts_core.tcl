@@ -23,7 +23,7 @@ set rlb_w 2u
 set rlb_l 7.47u
 
 # tap capacitor and vtune decoupling on the axis
-set c2_side 11.5u
+set c2_side 12.5u
 set cv_side 10u
 
 # gated base bias

@@ -2,8 +2,8 @@
 
 * tank halves, centre tap ct
 .subckt lo_tank base_p ct base_n
-xtank_p base_p ct ind_q15 l=38.5p f0=70g
-xtank_n ct base_n ind_q15 l=38.5p f0=70g
+xtank_p base_p ct ind_q15 l=25.65p f0=70g
+xtank_n ct base_n ind_q15 l=25.65p f0=70g
 .ends lo_tank
 
 * Tail noise filter. With CTP or CTN (tail_mirror) and the tail's own 98 fF, each half

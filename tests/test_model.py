@@ -852,9 +852,9 @@ def test_block_run_reads_the_core_bench_at_its_own_vtune(monkeypatch, tmp_path):
 # The model bench's 140 GHz search
 
 def lo_curve(offset):
-    # 36 GHz/V through 140 GHz at 0.459 V plus offset, with a gentle bend
+    # 36 GHz/V through 140 GHz at the search's starting Vtune plus offset, with a gentle bend
     def fake(folder, name, vtune, header, netlist):
-        delta = vtune - 0.459 - offset
+        delta = vtune - model_bench.START_VTUNE - offset
         return {"fout_ghz": 140.0 + 36.0 * delta - 10.0 * delta ** 2, "name": name}
     return fake
 
@@ -862,7 +862,7 @@ def lo_curve(offset):
 def test_model_search_needs_one_batch_on_the_tt_curve(monkeypatch):
     monkeypatch.setattr(model_bench, "simulate", lo_curve(0.0))
     vtune, found, gain, agreement = model_bench.tuning(None, "h", "n")
-    assert vtune == pytest.approx(0.459) and found["name"] == "model_0"
+    assert vtune == pytest.approx(model_bench.START_VTUNE) and found["name"] == "model_0"
     assert gain == pytest.approx(36e9, rel=1e-6)
     assert [volts for volts, _ in agreement] == list(model_bench.AGREEMENT_VTUNE)
 
@@ -872,7 +872,7 @@ def test_model_search_runs_each_step_with_its_slopes(monkeypatch):
     vtune, found, gain, agreement = model_bench.tuning(None, "h", "n")
     assert found["name"] == "model_1"
     assert abs(found["fout_ghz"] - 140.0) <= 0.5
-    assert gain == pytest.approx(36e9 - 20e9 * (vtune - 0.539), rel=1e-3)
+    assert gain == pytest.approx(36e9 - 20e9 * (vtune - model_bench.START_VTUNE - 0.08), rel=1e-3)
 
 
 # Gain of each low-frequency node

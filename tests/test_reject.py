@@ -38,14 +38,16 @@ def test_refine_gives_up_after_its_count(monkeypatch):
 
 
 def test_second_start_steps_along_the_tt_slope():
-    # 140.543 GHz at 0.459 V, 36 GHz/V: 0.459 - 0.543 / 36 = 0.44392 V; a far miss is clamped
-    assert reject.second_start((0.459, {"fout_ghz": 140.543})) == pytest.approx(0.44392, abs=1e-5)
-    assert reject.second_start((0.459, {"fout_ghz": 138.807})) == pytest.approx(0.49214, abs=1e-5)
-    assert reject.second_start((0.459, {"fout_ghz": 100.0})) == pytest.approx(1.2)
+    # 140.543 GHz at 0.58 V, 24 GHz/V: 0.58 - 0.543 / 24 = 0.557375 V; a far miss is clamped
+    assert reject.START_GAIN_GHZ_PER_V == 24.0
+    assert reject.second_start((0.58, {"fout_ghz": 140.543})) == pytest.approx(0.557375, abs=1e-6)
+    assert reject.second_start((0.58, {"fout_ghz": 138.807})) == pytest.approx(0.629708, abs=1e-6)
+    assert reject.second_start((0.58, {"fout_ghz": 100.0})) == pytest.approx(1.2)
 
 
 def test_search_takes_two_runs_on_a_curve_near_the_tt_slope(monkeypatch):
-    calls = straight_curve(monkeypatch, 0.44)
+    # 140.6 GHz at the starting 0.58 V, so one step along the tt slope lands within the tolerance
+    calls = straight_curve(monkeypatch, 0.56)
     runs = reject.search(None, "h", "n")
     assert calls == ["reject_0", "reject_1"]
     assert abs(runs[-1][1]["fout_ghz"] - 140.0) <= TOLERANCE_GHZ

@@ -11,7 +11,7 @@ from .post import TARGET_GHZ, emit  # noqa: E402
 from .runs import SEARCH_RUNS, START_VTUNE, VTUNE_RANGE, next_vtune, simulate, within  # noqa: E402
 
 # The second run steps from START_VTUNE along the extracted tt curve's local slope there
-START_GAIN_GHZ_PER_V = 36.0
+START_GAIN_GHZ_PER_V = 24.0
 
 
 def refine(folder, header, netlist, runs, prefix, first):

@@ -17,7 +17,7 @@ CORE_DECK = ROOT / "benches" / "core.sp"
 VTUNE_SOURCE = r"(?m)^(vtune_drive\s+\S+\s+\S+\s+)(\S+)"
 TOLERANCE_GHZ = 0.5
 VTUNE_RANGE = (0.0, 1.2)
-START_VTUNE = 0.459  # the extracted tt curve's 140 GHz point, so most samples need one run
+START_VTUNE = 0.58  # the extracted tt curve's 140 GHz point, so most samples need one run
 SEARCH_RUNS = 5  # runs after the starting points, a count and not a time
 START_S = 3e-9
 
