@@ -6,7 +6,7 @@ S {}
 E {}
 T {output_match} -700 -440 0 0 0.5 0.5 {}
 T {MOS junction areas are left at 0, so the kit's subcircuits compute them} -700 -390 0 0 0.2 0.2 {}
-T {32 ohm: the drop keeps the doubler
+T {34 ohm: the drop keeps the doubler
 collectors under 1.6 V at fast_hot} -690 -250 0 0 0.2 0.2 {}
 T {216 ohm. Its 4.8 mA of standing
 current holds col below 1.45 V
@@ -54,7 +54,7 @@ C {iopin.sym} -700 200 0 1 {name=p2 lab=vss}
 C {iopin.sym} -700 40 0 1 {name=p3 lab=en}
 C {iopin.sym} -220 80 0 1 {name=p4 lab=col}
 C {iopin.sym} 260 80 0 0 {name=p5 lab=rfout}
-C {sg13g2_pr/rppd.sym} -480 -220 0 0 {name=R1 value=32 w=22.5e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -480 -220 0 0 {name=R1 value=34 w=22.5e-6 l=2.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -220 -140 0 0 {name=l1 lab=vfeed}
 C {sg13g2_pr/rppd.sym} -480 -80 0 0 {name=R2 value=216 w=2e-6 l=1.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} -480 -20 0 0 {name=l2 lab=stand}
