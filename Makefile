@@ -56,7 +56,7 @@ JOBS ?= 7
 CROSSINGS := slow_hot_low,fast_cold_low,hbt_slow_passives_fast,hbt_fast_passives_slow
 
 crossings: netlists layout
-	signoff sim signoff/sweeps/crossings.toml lo tune --corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
+	signoff sim signoff/sweeps/crossings.toml lo tune cv --corner $(CROSSINGS) -j $(JOBS) --out build/sweeps/crossings
 
 mismatch: netlists layout
 	signoff sim signoff/dband_lo.toml reject --corner slow_cold,fast_hot --samples 16 -j $(JOBS) --out build/sweeps/mismatch
