@@ -9,29 +9,84 @@ a scratch run (a variant that was not kept, or a block on its own) cannot, and s
 Varactor choice
 ---------------
 
-C1 is now an ``sg13_lv_pmos`` accumulation varactor (W = 16 um, L = 1 um, 16 fingers per side)
-with its gate on the base and its source, drain and n-well all on the tune node, in series with a
-20 um square cap_cmim DC block of about 600 fF. The first cut used an ``sg13_lv_nmos`` inversion
-varactor (20 um / 0.3 um) with its bulk on the substrate. We changed it for three reasons, all
-from scratch AC runs of one device at 70 GHz with its gate at the base level:
+C1 is an ``sg13_lv_pmos`` varactor with its gate on the base, in two sections per side (14 and
+18 fingers of 1 um by 1 um), each in its own n-well on its own tuning node and each in series with
+its own cap_cmim DC block of 25 um^2 per finger to the emitter. The wells are fed from ``vtune``
+by resistive dividers of about 300 ohm (section Tuning gain and the split varactor). The sources
+and drains of both sections sit on the low section's well, ``tune_lo``.
 
-* The nmos varactor's Q is about 14 where its capacitance is high and 47 where it is low, at any
-  finger count and at L = 0.13 um too. The pmos varactor's Q is 217 to 860. The model bench of the
-  first cut put the varactor's loss at 132 ohm in parallel with the base, the largest loss of the
-  loaded tank.
-* The nmos edge is steep (63 to 27 fF between Vtune = 0.6 and 0.8 V), which put 140 GHz on a local
-  K of 43 GHz/V. The pmos curve falls gradually from 0 to about 0.7 V.
-* The nmos bulk is the substrate, so its gate oxide sees the whole base voltage at any Vtune. The
-  pmos n-well is the tune node, so the oxide sees the base minus the tune node, as does the ``vce``
-  bench since this change.
+The first cut used an ``sg13_lv_nmos`` inversion varactor, which had a Q of about 14 at 70 GHz
+where its capacitance is high, an edge steep enough to put 140 GHz on 43 GHz/V, and a gate oxide
+that saw the whole base voltage. The pmos varactor's Q is 217 to 860 (scratch AC runs of one
+device at 70 GHz), and its oxide sees the base minus its well.
 
-The pmos varactor's C(V) midpoint at typical sits near the bottom of the 0.4 to 0.8 V window
-(row ``cv_midpoint``), and the curve is flat above about 0.8 V. At fast_hot the base sits lower
-(about 1.09 V) and the swing is largest, so above Vtune = 1.0 V the gate swings far enough below the
-tune node to start inverting the channel, and the tuning curve folds back from 154.15 to
-151.02 GHz between 1.0 and 1.2 V (``tune`` at fast_hot in the CI run of commit 36554e0). The span rows are not affected, since 134 to 146 GHz lies
-well below the fold at that corner, but a PLL using the top 0.2 V at fast_hot would see the slope
-change sign. The datasheet must state it.
+The first release's single pmos varactor had its source, drain and well all on one tuning node.
+At fast_hot the base sits at about 1.09 V and the swing is largest, so above Vtune = 1.0 V the
+gate swung far enough below the well for holes from the source and drain to invert the channel,
+and the tuning curve folded back from 155.16 to 152.04 GHz (CI run of commit 5f145a0). The three
+gate lengths tried then (0.5, 1 and 2 um) all folded, because the length does not move the
+inversion point. With the sources and drains on ``tune_lo``, which never rises above about
+0.85 V, no inversion layer forms at any corner, and ``cv_monotonic`` is met at all three corners
+and at the four crossings (Corner crossings). Source and drain on vss would have removed the fold
+as well and widened the range by about 2%, but then the gate-to-drain oxide sees the whole base
+swing, 1.53 to 1.60 V at tt and slow_cold in scratch runs, against the 1.5 V of
+``varactor_oxide``. On ``tune_lo`` they follow the emitter at RF through the DC block, as the
+wells do.
+
+Tuning gain and the split varactor
+----------------------------------
+
+Every low-frequency noise voltage on a tuning node reaches the phase noise at the local tuning
+gain, so the gain where the curve passes 140 GHz is held near the average over 0 to 1.2 V (row
+``k_flatness``, at most 1.1). A single pmos varactor cannot do that. Its C(V) edge is about
+0.3 V wide and sits near Vtune = 0.4 V, so the first release put 140 GHz on a local gain of
+1.75 times the average at tt and 2.07 at fast_hot (``tune`` at tt and fast_hot on commit 9d3c4fc).
+
+The varactor of each side is now two sections whose wells sit on their own tuning nodes, fed
+from ``vtune`` by resistive dividers. The high section (``tune_hi``, 14 fingers) follows
+``vtune`` by 0.9 and ``vcc`` by 0.1, so its edge falls near the bottom of the range. The low
+section (``tune_lo``, 18 fingers) follows ``vtune`` by 0.7 and sits on vss otherwise, so its edge
+falls near the top. Each divider has about 300 ohm of Thevenin resistance. A larger one settles
+too slowly after ``en`` (the first attempt below), and a smaller one loads the 100 ohm driver
+more: as built, the core sources and sinks up to about 1 mA at ``vtune``, which the datasheet
+states. The sources and drains of both sections sit on ``tune_lo``. There they follow the
+emitter at RF, so the gate-to-drain oxide sees no more than the gate-to-well oxide, and
+``tune_lo`` never rises above about 0.85 V (0.7 of the top of Vtune), so no inversion layer forms and the C(V) stays
+monotonic at every corner (the first release folded above Vtune = 1.0 V at fast_hot).
+
+The attempts, each a scratch run of the whole LO on the extracted core of commit 9d3c4fc with its
+varactor fingers, DC blocks and feeds rewritten in the netlist (ideal resistors), the tank
+re-centred for each variant and ``tune``'s seven points at each corner. "Span" is the band
+bottom at fast_hot and the band top at slow_cold, and "ratio" the row's figure at tt, fast_hot
+and slow_cold.
+
+==================================================  =================  ==================  ======================
+variant                                             ratio              span (GHz)          why not kept
+==================================================  =================  ==================  ======================
+single section, source and drain on vss (AC only)   1.73, 1.79, 1.52   range +4.8%         gain as steep as before
+24 fingers, vcc and vss dividers, 1 kohm            1.06 at tt         not run             drifts 0.12 to 0.14%
+28 fingers, vcc and vss dividers, 500 ohm           1.07, 1.06, 1.14   134.24 / 144.85     span, slow_cold drift
+32 fingers, ct and vss dividers, 500 ohm            1.04, 1.04, 1.12   134.41 / 144.53     span, drift
+28 fingers, ct and vss, 300 ohm, S/D on vss         1.13, 1.19, 1.08   133.12 / 146.56     oxide 1.54 V at tt
+the same with the tail filter and 150 fF C2         1.13, 1.16, 1.04   132.86 / 144.79     oxide, span
+as kept: 32 fingers, vcc and vss, S/D on tune_lo,   1.22, 1.25, 1.17   133.37 / 147.16     ratio above 1.1
+tail filter, 200 fF C2
+==================================================  =================  ==================  ======================
+
+On the drawn core the kept variant reads 1.22 at tt, 1.28 at fast_hot and 1.16 at slow_cold,
+with the span at 133.05 / 146.88 GHz (the CI run of commit 7733566). The local K at 140 GHz at
+tt fell from 33.0 to 24.7 GHz/V on ``tune``'s 0.2 V steps.
+
+The sources and drains on vss gave the most range, because the overlap and junction charge
+then goes to ground instead of through the DC block, but the gate-to-drain oxide then sees the
+whole base swing: 1.53 to 1.60 V at tt and slow_cold against the 1.5 V row. Referring the high
+section to ``ct`` instead of ``vcc`` cut the corner spread of the band by about 2% but loaded
+``ct`` by 0.5 mA, which pulled the base down at low Vtune and cost the tail 60 mV of headroom.
+The ratio stays above 1.1 because the corners move the band across the sections: the base, and
+with it every varactor's gate, sits 230 mV higher at slow_cold than at fast_hot, so 140 GHz falls
+at Vtune of about 0.3 V at fast_hot and 0.85 V at slow_cold, and no two-section curve that also
+keeps the span at both corners is flat over that whole stretch. ``k_flatness`` therefore stays
+in ``signoff/pending`` with its figures.
 
 Base bias and start-up
 ----------------------
@@ -43,16 +98,18 @@ of that stack itself, with a small series RC (RC, CM) for the common mode, so th
 stack's low impedance instead of the first cut's 300 ohm feed. Four things set this bias, and they
 pull against each other:
 
-* Noise. At 1 MHz the stack's noise is mostly MB's 1/f noise, which falls with its gate area.
-  In scratch ``.noise`` runs of the stack alone at tt, MB at 1920 / 0.13 um gave 200 to 300 ohm
-  of noise, 1920 / 0.3 um about 90 ohm and 3840 / 0.3 um about 70 ohm. The npn diodes alone give
-  about 35 ohm. No stack of npn diodes reaches the base level without a MOS or a resistor, and an
-  RC filter at 1 MHz needs nanofarads, so we found no way to the plan's 50 ohm at ``ct``.
+* Noise. At 1 MHz the noise at ``ct`` is the 1/f noise of the MOS devices in the stack's path:
+  the enable switch MS and MB (section Noise at the centre tap). In scratch ``.noise`` runs of the
+  stack alone at tt, MB at 1920 / 0.13 um gave 200 to 300 ohm of noise, 1920 / 0.3 um about
+  90 ohm and 3840 / 0.3 um about 70 ohm. The npn diodes alone give about 35 ohm. No stack of npn
+  diodes reaches the base level without a MOS or a resistor, and an RC filter at 1 MHz needs
+  nanofarads, so we found no way to the plan's 50 ohm at ``ct``.
 * Start-up. MB's gate capacitance must be charged from the feed after ``en``. With MB at
   1920 / 0.3 um the slow_cold start-up took 2.2 to 2.5 ns in scratch ``startup`` runs; with
   2880 / 0.13 um and a 4.5 um feed it took 1.8 to 2.0 ns on the schematic, and with the drawn
   core and a 5.5 um feed 1.02 ns (``signoff sim signoff/dband_lo.toml startup --corner
-  slow_cold``, extracted). At Vtune = 1.2 V the oscillation only
+  slow_cold``, extracted). With the split varactor, the tail filter and the larger MS it takes
+  1.10 ns (the CI run of commit 7733566). At Vtune = 1.2 V the oscillation only
   grows once the base is high enough for the tail to leave saturation.
 * Gating. With the stack always on (as in the first cut), start-up took 1.0 ns at slow_cold, but
   the ``en`` edge stepped the emitters from about 0.85 to 0.35 V. That step reached the tune nodes
@@ -70,10 +127,38 @@ pull against each other:
   the tuning curve, since the varactor sees the base level (the curve moves by about K times
   0.1 V between corners).
   The plan's budget of base DC plus swing at most 1.45 V is not kept either: ``lo`` at Vtune =
-  0.6 V reads a base peak of 1.569 V at slow_cold, 1.509 V at tt and 1.417 V at fast_hot (CI run
-  of commit 36554e0). That budget was set for an oxide that sees the whole base voltage; the pmos
-  varactor's oxide sees the base minus the tune node, and ``varactor_oxide`` reads 1.478 V at
+  0.6 V reads a base peak of 1.604 V at slow_cold, 1.551 V at tt and 1.458 V at fast_hot (the
+  CI run of commit 7733566). That budget was set for an oxide that sees the whole base voltage;
+  the pmos varactor's oxide sees the base minus its well, and ``varactor_oxide`` reads 1.405 V at
   worst, so the row it served is met.
+
+Noise at the centre tap
+-----------------------
+
+The first release read 319 ohm of noise at ``ct`` at 1 MHz, and its notes blamed MB's 1/f
+noise. A scratch ``.noise`` run of the extracted LO at tt, with each device's share printed,
+says otherwise: 69% of the noise power at ``ct`` is the 1/f noise of the enable switch MS
+(20 um / 0.13 um, in triode and carrying the stack's 2 mA), 24% is MB, 5% the sixteen QB and 4%
+the feed resistor RF. MS is now 80 um / 0.52 um, sixteen times the gate area at the same on
+resistance, and the inverter's nmos MI2 grew from 0.5 to 4 um so that MS still turns on within
+the start-up budget.
+
+==========================================  ==========  =============  ================================
+variant (scratch, tt, old varactor)         ct noise    base level     start-up, slow_cold
+==========================================  ==========  =============  ================================
+first release                               319 ohm     1.229 V        1.02 ns
+MS 40 / 0.26 um                             155 ohm     1.229 V        not run
+MS 80 / 0.52 um (kept)                      118 ohm     1.229 V        not run alone
+MS 80 / 0.52, MB 288 fingers at 0.15 um     85 ohm      1.207 V        1.34 ns; base settles too slowly
+MS 80 / 0.52, MB 288 fingers at 0.13 um     89 ohm      1.207 V        not run
+MS 80 / 0.52, MB wider fingers (30 um)      107 ohm     1.289 V        not run; base too high
+==========================================  ==========  =============  ================================
+
+Doubling MB's fingers reaches the 90 ohm of row ``ct_quiet``, but its gate then holds about
+13 pF, which the 2 mA feed charges slowly: with the split varactor the base at slow_cold was
+still rising at 3.5 ns (1.11 V at 1 ns, 1.25 V at 3.5 ns) and ``core`` refused the run for a
+0.19% drift. Wider fingers at the same count raised the base instead of lowering it. MB stays at
+144 fingers, so ``ct_quiet`` stays open with the figure of the design as built.
 
 Tail mirror
 -----------
@@ -91,19 +176,113 @@ the degeneration, about 1.9 V at slow_cold. An nmos follower (scratch run, W = 2
 reference node at 1.51 V at tt and 1.65 V at slow_cold, above the 1.425 V supply, because its
 source sits 0.9 V above the substrate. An inverting helper would be a second feedback loop to
 stabilise for a 3.7% error, so the tail has none. The tail's lowest collector-emitter voltage
-over a cycle (``lo`` prints ``tail_vce_min_v``) is about 0.34 V at slow_cold.
+over a cycle is read at every corner and both tuning ends by ``vce`` (section Headroom and
+oxide).
+
+Tail noise filter
+-----------------
+
+The tail mirror's white noise was a quarter of the noise current at each emitter. Each emitter
+now reaches its tail through a 200 pH ``ind_q15`` (at the top level, like the tank), and each
+tail node carries a 112 fF cap_cmim (CTP, CTN in ``tail_mirror``). With the tail's own 98 fF
+the filter resonates near 24 GHz, well below the band, so only about a seventh of the tail's
+noise current at 70 GHz reaches the emitter. The filter also takes the emitter's swing off the
+tail's collector, which is what lifts the tail's headroom (row ``tail_headroom``). Its series
+resistance drops 45 mV of DC.
+
+The attempts, each a ``model`` run at tt on the first release's extracted core and doubler
+(scratch configurations, tank 35.5 pH unless noted):
+
+=====================================  ======  =======  =====  ================  =========================
+variant                                total   devices  tank   K (GHz/V)         kept?
+=====================================  ======  =======  =====  ================  =========================
+first release                          -80.18  -84.11   -91.02 35.6              first release
+200 pH, 112 fF                         -83.55  -86.83   -93.17 21.9              band 4% high
+200 pH, 112 fF, tank 38.5 pH           -82.23  -86.75   -92.92 29.4              span_low missed at fast_hot
+100 pH, 309 fF                         -82.85  -86.06   -93.03 23.9              range 17.8 GHz
+400 pH, 55 fF                          -82.07  -86.94   -92.82 30.7              91 mV of DC drop
+200 pH, 112 fF, C2 148 fF              -81.50  -87.41   -92.17 34.7              range back
+=====================================  ======  =======  =====  ================  =========================
+
+The filter removes the tail's own capacitance from the emitter, which had been part of the tap
+capacitor, so the tap ratio rose from 0.34 to 0.46, the swing grew and the band shrank and moved
+up. A larger floating C2 (now 200 fF, twice the first release's) gives the range back. Every
+``modes`` case still settles at 180 degrees at all three corners: the common mode has no tap
+capacitor, and the filter's series resonance at 24 GHz finds no loop gain there.
+
+Headroom and oxide
+------------------
+
+The ``vce`` bench starts the whole LO from the ``en`` edge and from a vcc ramp at both tuning
+ends and reads, besides the peak collector-emitter voltage of every npn13G2:
+
+* ``tail_vce_min_v``, the tail units' lowest collector-emitter voltage over a cycle, and
+  ``tail_vbc_max_v``, their largest forward base-collector voltage, over 2.0 to 2.5 ns of each
+  run. At slow_cold the tail's trough still rises for about 1 ns after start-up as the base
+  settles, so the window starts at 2 ns; scratch runs of the same deck to 4 ns read within 1 mV of
+  the window's figure at tt and fast_hot and 7 mV lower (pessimistic) at slow_cold. The post
+  refuses a window whose two halves differ by more than 10 mV.
+* ``mos_vox_max_v``, the largest of |Vg - Vs|, |Vg - Vd| and |Vg - Vb| of every MOS device of the
+  LO, enabled and disabled (the first 100 ps of each ``en``-edge run), at both tuning ends.
+  Its limit is 1.65 V (row ``mos_oxide``): the kit's process specification (SG13G2 Process
+  Specification, sections on the NMOS and PMOS devices) allows V_GS up to 1.65 V at 125 C for
+  the thin-oxide devices, and the kit's own standard cells are characterised up to 1.65 V. The
+  varactor keeps its own 1.5 V row, ``varactor_oxide``, as before.
+
+The first release's tail missed the plan's 0.25 V at fast_hot and Vtune = 0 (0.230 V, with its
+base-collector junction forward by 0.53 V), because the tail sat on the emitter and carried the
+emitter's whole swing. The notes then gave 0.34 V at slow_cold from ``lo`` at Vtune = 0.6 V,
+which was not the worst place. With the tail filter the tail's collector no longer follows the
+emitter, and the CI run of commit 7733566 reads 0.265 V at its worst corner. The worst gate oxide is the tail
+mirror's MN2 (gate to source) during the ``en`` edge, when the tail's inverter output kicks
+about 40 mV above vcc through the 1 kohm ``en`` driver: 1.613 V at fast_hot against 1.65 V.
 
 Phase noise
 -----------
 
-The model bench (``python -m dband_lo.model_bench``) read the first cut at -73.34 dBc/Hz at tt:
-devices and tail -78.59, tank -84.17, FM from ``ct`` -75.99 (1598 ohm of noise at 1 MHz), feeds
--87.06 and driver -88.02 at a local K of 43.6 GHz/V (``signoff sim signoff/dband_lo.toml model
---corner tt`` on the first cut). Against the review's -74 dBc/Hz, the devices term is 2.5 dB
-worse (the tail, n = 0.36 from the swings) and the tank 4.5 dB worse, because the nmos varactor's
-loss was left out of the review's loaded Rp (76 ohm, not about 170).
+The ``model`` bench in the CI run of commit 7733566 reads -83.87 dBc/Hz at 1 MHz from 140 GHz at tt (Vtune = 0.58 V),
+which meets both ``phase_noise`` (-80) and our own ``phase_noise_margin`` (-83). The first
+release read -80.18 (CI run of commit 5f145a0). The terms, before and after:
 
-The resize went through these variants, each a scratch ``model`` run at tt on the schematic:
+===========================  ===============  ===============
+term (dBc/Hz)                first release    this design
+===========================  ===============  ===============
+devices (core pair, tail)    -84.11           -89.71
+tank                         -91.02           -93.21
+FM from ``ct``               -84.76           -89.40
+FM from the tuning feeds     -92.82           -90.18
+FM from the 100 ohm driver   -89.79           -93.51
+total                        -80.18           -83.87
+local K (GHz/V)              35.6             25.2
+noise at ``ct``              319 ohm          117.6 ohm
+===========================  ===============  ===============
+
+Four changes did it, each described in its own section: the split varactor took the local K at
+140 GHz from 35.6 to about 25 GHz/V, the tail filter took the tail's noise off the emitters
+(the tail's share of the emitter's noise current fell from 25.6% to 0.65%), the larger
+bias switch MS took the noise at ``ct`` from 319 to about 118 ohm, and the larger swing of the
+new core raised Vb. The FM terms now take each node at its own measured gain (section Frequency
+model): on this design ``ct`` moves the output at -34.3 GHz/V, the two high-section wells at
+about 4 GHz/V each and the two low-section wells at about 13 GHz/V each, so the feeds of the low
+section, with about 360 ohm of noise at each well, give the largest FM term.
+
+The stretch row (-86 dBc/Hz) is 2.1 dB away. The first release's notes called it out of
+reach because the tank's Q is fixed at 15. That reasoning was wrong: the base was loaded to a Q of
+about 8.3, and K was a lever. The levers tried in this round, in the order the design review
+gave them, were the flat K (split varactor), a quieter ``ct``, the tail filter and an unloaded
+base. What remains is spread over four terms within 4 dB of each other (devices -89.71, ``ct``
+-89.40, feeds -90.18, tank -93.21), so no single lever gives the 2 dB that are missing. The
+nearest ones: the feeds at a lower Thevenin resistance (150 ohm would give about 3 dB on their
+term but load the driver twice as much), ``ct`` at 90 ohm (about 1 dB on its term, but MB then
+holds the base back at slow_cold, section Noise at the centre tap), and the doubler's share of
+the base loss (a 100 fF interstage cap took 0.4 dB off the total in a scratch run but put the
+doubler collector at 1.625 V at fast_hot). The doubler and the tail filter are also the two
+places where a coupled or higher-Q inductor would pay, which the specification's Q = 15 model
+does not allow us to claim.
+
+The first cut read -73.34 dBc/Hz (``signoff sim ... model --corner tt`` of that design), and the
+resize that led to the first release went through these variants, each a scratch ``model`` run
+at tt on the schematic:
 
 ==========================================================  ======  =======  =====  ======  =========
 variant                                                     total   devices  ct     K       ct noise
@@ -116,32 +295,6 @@ the same with 100 ohm tune feeds and a smaller varactor     -79.7   -83.5    -84
 twelve core devices a side instead of eight                 -79.3   -81.4    -86.3  32.1    272 ohm
 ==========================================================  ======  =======  =====  ======  =========
 
-The second variant met the row but failed three others: its nmos gate oxide saw 1.6 V, the
-doubler collector reached 1.63 V at fast_hot and its ungated stack gave the ``en`` kick above.
-The trade that remains is the one in the base-bias section: a bias with ``ct`` near 90 ohm starts
-too slowly at slow_cold, and the faster one puts 200 to 300 ohm on ``ct``. The committed design
-(MB 2880 / 0.13 um, 100 ohm feeds, C2 200 fF per emitter) meets the row with a small margin:
-the ``model`` bench in the CI run of commit 5f145a0, on the drawn and extracted core and
-doubler, reads -80.18 dBc/Hz at 1 MHz from 140 GHz (Vtune = 0.459 V): devices -84.11, tank
--91.02, FM from ``ct`` -84.76 (319 ohm of noise at 1 MHz), FM from the tune feeds -92.82 (200 ohm
-at each tune node) and from the 100 ohm driver -89.79, at a local K of 35.6 GHz/V. Before the
-crossing fix (36 pH tank, Vtune = 0.485 V) it read -80.20, with devices -83.92 (of the noise
-current at each emitter, 45% from the core pair, 24% from the tail, 13% from the tank). The
-schematic run (``signoff sim --schematic`` of commit 99d02e8) read -81.95: there 140 GHz falls at
-Vtune = 0.13 V, where K is 20.8 GHz/V, because the tank is centred for the extracted cells. The
-row is met by 0.18 dB; the plan's aim of -82 is not reached. The two largest terms are the
-devices and the FM from ``ct``; a quieter ``ct`` needs a longer MB, which raises the base level and the varactor oxide (base-bias
-section), so no further attempt was made in this cut.
-
-The stretch row (-86 dBc/Hz) is 5.8 dB away. The variants in the table above are its attempts:
-the best, -81.4 dBc/Hz, failed three binding rows, and twelve core devices a side made the
-devices term worse, not better (-81.4 against -83.5, more Cpi for the same current). The devices
-and the FM from ``ct`` dominate within 1 dB of each other, so both would have to fall by about
-6 dB together: four times the core current, or the same current at a loaded Q twice as high,
-and ``ct`` under 80 ohm. The first breaks the 60 mW row and the second needs a tank better than
-the Q = 15 that the specification fixes, so the stretch row is out of reach in this
-architecture.
-
 Frequency model
 ---------------
 
@@ -149,41 +302,53 @@ The model's tuning curve is the tank's resonance with the base capacitance, Cb(V
 Cb,ss(V) + dC. Cb,ss is the small-signal base capacitance of the extracted LO at its DC
 operating point, read from an AC run at 70 GHz over Vtune in 0.05 V steps, with the two tank
 halves taken out of the impedance across the bases. dC is the charge that the oscillation adds
-(large-signal Cpi and varactor), read once from the transient at 140 GHz as the capacitance that
-resonates the tank there minus Cb,ss at that Vtune, and held across the band. The tank's own
-resistance (Q = 15 at 70 GHz) is kept in the resonance.
+(large-signal Cpi and varactor), held across the band. The tank's own resistance (Q = 15 at
+70 GHz) is kept in the resonance.
 
-The ``model`` bench in the CI run of commit 5f145a0 (whole LO at Vtune 0, 0.3, 0.6, 0.9 and
-1.2 V, extracted cells, 35.5 pH tank) reads a worst error of 0.60% at Vtune = 0.3 V, within the
-specification's 2% and the plan's 1% aim; ``signoff sim signoff/dband_lo.toml model --corner tt``
-of the commit that added the model (36 pH tank) read 0.70%. The small-signal capacitance runs
-from 165.6 fF at 0 V to 116.9 fF at 1.2 V, and dC is 7.5 fF (5.2% of the 145.6 fF of Cb at
-140 GHz). The model reads low by 0.6% at the bottom of the band and by 0.2% at the top, where the
-swing is 0.35 and 0.23 V against 0.31 V at 140 GHz: a larger swing holds more large-signal
-charge, which a single dC does not follow.
+dC now comes from a block run, the ``core`` bench's circuit (the drawn core with its tank, tail
+filter, tail and the doubler as its load) at that bench's own Vtune of 0.6 V, which the model
+bench runs itself. The first release read it from the whole-LO run at the 140 GHz point, which
+lies between two of the five points that ``model_agreement`` judges (review case U2). The block
+run's circuit and Vtune are those of the 0.6 V agreement point, so the model's error there is
+zero by construction. Beside the row's figure the bench therefore prints ``fout_error_uncal_pct``
+(no shift at all) and ``fout_error_loo_pct`` (each point predicted with the shift taken from the
+other four whole-LO runs). In the CI run of commit 7733566 they read:
 
-The one attempt before the model that landed was small-signal Cb alone (dC = 0), which put
-140 GHz about 3% high (148 GHz at Vtune = 0.6 V against 143.66 GHz), so R7 holds: the
-large-signal charge must be in the model.
+==========================  ==========================  ==========================
+``fout_error_pct`` (row)    ``fout_error_uncal_pct``    ``fout_error_loo_pct``
+==========================  ==========================  ==========================
+0.98%                      1.23%                    1.04%
+==========================  ==========================  ==========================
+
+dC is 2.08 fF against the first release's 7.5 fF. The split varactor's C(V) is close to straight
+over the swing, so its large-signal capacitance departs less from the small-signal one. The model reads low at the bottom of the band and high at the
+top by about 1%, which a single dC does not follow.
+
+The FM terms take each low-frequency node at its own gain. The bench pushes 20 uA into ``ct``,
+``vtune`` and each tuning node in turn, both ways, at the 140 GHz point, reads Cb from an AC run
+at 70 GHz each time, and solves for dCb/dV of each node. A node's gain is K times its dCb/dV over
+Cb's slope with vtune, and its ratio to ``vtune`` is its DC move when ``vtune`` moves. Each tuning
+node's term takes its own noise minus its ratio squared times the noise at ``vtune``, which the
+driver's term already counts. On the first release's core each tuning node read 0.50 K at a
+ratio of 1, and ``ct`` read 0.92 K, not the full K, because raising the base also shifts the
+transistors' own capacitance the other way.
 
 The doubler's drive (S3) is the power that its load at each base takes from the swing. Its load
-is the doubler group's share of the base noise read as a resistance, 480 ohm at each base at tt,
-so at 0.31 V it takes 0.20 mW from the core. That is small against the tank's own loss (238 ohm
-at each base), so the doubler costs the core little of its Q.
+is the doubler group's share of the base noise read as a resistance, 481 ohm at each base at
+tt.
 
 Amplitude and leakage model
 ---------------------------
 
 The model's amplitude is a describing function of the core. The AC run that gives Cb,ss also
-gives the net small-signal conductance at each base, G, with the tank in place (-13.9 mS at
-Vtune = 0, -6.9 mS at 1.2 V at tt). The loss at each base, Gl, is the noise across the bases of
+gives the net small-signal conductance at each base, G, with the tank in place. The loss at each base, Gl, is the noise across the bases of
 everything but the core and its tail, read as a conductance, from a .noise run at each point's
 model frequency. The core alone then gives r = 1 - G/Gl times the loss, and its fundamental
 conductance falls as an exponential junction's, by 2 I1(x) / (x I0(x)) at a drive of x scale
 voltages. The swing settles where that factor is 1/r. The scale voltage at the base is read once
-from the 140 GHz transient and held across the band, as dC is. At tt it is 75.5 mV, about three
-times kT/q, because the junction sees only part of the base swing and the series resistances
-soften it at 70 GHz.
+from the 140 GHz transient of the model's own search (a run that no row judges) and held across
+the band. At tt it is about three times kT/q, because the junction sees only part of the base
+swing and the series resistances soften it at 70 GHz.
 
 The doubler part takes a push-push pair near class B, whose collector current is a full-wave
 rectified sine. Its second harmonic, 4 g Vd / (3 pi), grows as the drive at each base, and the
@@ -192,31 +357,30 @@ a unit current into the collector. P2 at each point is the 140 GHz run's P2 scal
 and by Z21. The fundamentals cancel at the collector except for two imbalances: a common-mode
 share c = Vc/Vd of the drive adds g Vc, and a current mismatch d between the pair adds g d Vd / 2.
 Against the second harmonic that is (3 pi / 4) c + (3 pi / 8) d, weighed by Z21 at f0 and 2 f0
-(11.6 and 33.1 ohm at tt). With these numbers the fund_rejection limit of 15 dB is reached at a
-common-mode share of 21% of the drive, or at a 43% current mismatch between the pair.
+(figures below).
 
-The ``model`` bench in the CI run of commit 5f145a0 (tt, extracted core and doubler) reads:
+The ``model`` bench in the CI run of commit 7733566 (tt, extracted core and doubler) reads:
 
 ======  ==============  =================  ================  ==================
 Vtune   r (excess)      base swing, model  P2, model         rejection, model
         at the point    and extracted      and extracted     and extracted
 ======  ==============  =================  ================  ==================
-0       2.44            0.322 / 0.350 V    -1.01 / +0.76     94.0 / 97.5 dB
-0.3     2.44            0.322 / 0.335 V    -0.97 / -0.09     90.5 / 91.9 dB
-0.6     2.26            0.293 / 0.284 V    -2.08 / -2.69     85.2 / 83.7 dB
-0.9     2.11            0.270 / 0.248 V    -3.00 / -4.59     83.0 / 80.5 dB
-1.2     2.03            0.256 / 0.233 V    -3.53 / -5.53     82.1 / 80.3 dB
+0       2.41            0.318 / 0.352 V    +0.35 / +1.00     67.6 / 65.4 dB
+0.3     2.44            0.323 / 0.340 V    +0.51 / +0.86     66.9 / 64.2 dB
+0.6     2.39            0.315 / 0.313 V    +0.05 / +0.02     64.9 / 61.1 dB
+0.9     2.26            0.294 / 0.278 V    -0.91 / -1.47     64.2 / 60.8 dB
+1.2     2.16            0.278 / 0.251 V    -1.66 / -2.74     64.4 / 61.3 dB
 ======  ==============  =================  ================  ==================
 
-The worst errors are 10.0% in swing, 2.0 dB in P2 and 3.5 dB in rejection. The swing falls across
-the band faster than the model's (0.67 times from bottom to top against 0.80). P2 adds to that
-error, because the doubler's output falls faster than the square of its drive (about as its
-3.5th power over the five points), which the class-B picture does not give. The rejection at
-nominal comes from the extracted layouts' own imbalance, a common-mode share of -82 to -91 dB,
-and the class-B equation follows it within 3.5 dB. A scratch run of commit e3d0591 (36 pH tank,
-35 pH collector feed) read 9.6% in swing, 1.8 dB in P2 and 9.4 dB in rejection, the last at
-Vtune = 0, where the doubler's own asymmetry, which the model does not take, cancelled part of
-the imbalance.
+The worst errors are 10.8% in swing, 1.1 dB in P2 and 3.8 dB in rejection. As in the first
+release (10.0%, 2.0 dB and 3.5 dB in the CI run of commit 5f145a0), the swing falls across the
+band faster than the model's, and the doubler's output falls faster than the square of its drive,
+which the class-B picture does not give. The rejection at nominal comes from the extracted
+layouts' own imbalance, a common-mode share of -64 to -65 dB (-82 to -91 dB in the first
+release; the false junction that Magic puts on one side's tuning nodes is part of the new
+imbalance, Drawn cells), and the class-B equation follows it within 3.8 dB. The scale voltage is
+75.7 mV, and Z21 is 11.6 and 32.6 ohm at f0 and 2 f0, so the 15 dB limit of fund_rejection lies at
+a common-mode share of 21% of the drive or a 42% current mismatch.
 
 Attempts on the amplitude, each a run of the same bench or a scratch calculation on its figures:
 
@@ -247,16 +411,18 @@ bench prints the limits that it gives, and a doubler-only rejection figure is no
 Tuning range and the corners
 ----------------------------
 
-The span is won by the pmos varactor's share of the tank, the 200 fF per emitter of C2 (one
-floating 100 fF cap_cmim) and a 36 pH tank, re-centred after extraction (35.5 pH since the
-crossing fix, Corner crossings). Drawing the core and the
-doubler added about 10% of fixed capacitance at the base: the LO fell from 151.7 to 141.6 GHz at
-tt when the core's layout key was added (40 pH tank), and the extracted tuning range shrank from
-26 to 22 GHz. Between slow_cold and fast_hot the curve moves by about 6.5%, of which about half is
-the base level moving the varactor. With a 22 GHz range that leaves about 1 GHz at each end of the
-span rows. The local K at 140 GHz is about 29 GHz/V against an average of 18 GHz/V over the whole
-range (ratio 1.56, the plan asked for 1.1), because the pmos curve is flat above 0.8 V. The
-CI run of commit 36554e0 reads 33.3 against 18.8 GHz/V at tt, a ratio of 1.77.
+The span is won by the varactor's share of the tank: two sections of 14 and 18 fingers per side,
+DC blocks of 25 um^2 of MIM per finger, a 235 fF floating C2 (about 470 fF per
+emitter in the differential mode) and a 25.65 pH tank, centred on the extracted cells so that
+fast_hot's band bottom and slow_cold's band top clear the span by about the same amount. At tt
+the band runs 126.96 to 151.29 GHz (the CI run of commit 7733566). Between slow_cold and fast_hot the curve moves by
+6 to 8%; part of that is the base level, which moves every varactor gate and sits 230 mV higher at
+slow_cold than at fast_hot, because the bias tracks a Vbe and a Vgs (section Base bias and
+start-up). The span rows hold with 0.95 GHz at fast_hot's bottom and
+0.88 GHz at slow_cold's top.
+
+The first release won its span with a single 16-finger varactor, 200 fF per emitter of C2 and a
+35.5 pH tank, and had 0.6 GHz and 1.2 GHz at the same two ends (CI run of commit 5f145a0).
 
 Spread by cause
 ---------------
@@ -333,89 +499,76 @@ Both drawn cells pass DRC and LVS in their own configurations. Notes from drawin
   bus passes over a cell of the other half: 2.3 fF and 3.7 fF.
 * Magic's rules count the pmos varactor's gate over its n-well again as poly-to-well capacitance,
   about 5 fF from base to tune node per side, which no wiring change removes.
-* rppd cannot be drawn shorter than 0.5 um (Rppd.e). The tune feeds are 2 um wide and 0.5 um long
-  (about 100 ohm).
+* rppd cannot be drawn shorter than 0.5 um (Rppd.e). The first release's 100 ohm tune feeds were
+  2 um wide and 0.5 um long; the divider feeds are 2.31 to 11.4 um long.
 * Magic drops a port label lying on no paint of the top cell, npn13G2 cells on a 7.0 um pitch break
   pSD.b, and a TopMetal1 strip off a MIM top plate must align with the plate or overhang it by
   1.64 um (TM1.a).
+* Magic gives one varactor finger of each source/drain net a source area equal to that net's whole
+  Metal1 area (the kit's extraction counts the p-diffusion contact in the Metal1 class, and a
+  finger whose source and drain share a net has no area of its own). With the sources and drains
+  on vss this put a false 0.55 pF junction (as = 612 um^2, the substrate ring's Metal1) from one
+  side's low well to vss, which unbalanced the pair so much that ``core`` read a 137 degree
+  emitter phase. With them on ``tune_lo`` the lump is the ``tune_lo`` net's own Metal1 (about
+  45 um^2). On the p side it lands on a low-section finger, whose source, drain and well are all
+  ``tune_lo``, so it changes nothing; on the n side it lands on a high-section finger and puts
+  about 44 fF between ``tune_lo_n`` and ``tune_hi_n``, two nodes that sit at nearly the same RF
+  potential. Taken out of the extracted netlist by hand in a scratch ``core`` run at tt, it moved
+  the frequency by 0.016 GHz and the fundamental at ``rfout`` by 3 dB (66.3 to 69.5 dB below the
+  second harmonic). Which finger Magic picks follows its device order, which we could not steer
+  from the layout, so the extracted netlist that signoff simulates carries it.
+* Each varactor section is its own n-well. The kit's deck draws a buried n-layer under any n-well
+  wider than 2.99 um and then asks for 3.2 um between wells of different nets (NBL.c, NBL.d), so
+  the two sections sit 3.95 um apart; the source/drain strips must also keep 0.15 um from the outer
+  row's base straps, which sets how low the low section sits.
 
 Corner crossings
 ----------------
 
-``make crossings`` runs ``lo`` and ``tune`` on the extracted cells at four crossings that the
-specification's ranges allow. The first two lines below are a rerun of the two that missed, on
-the design of commit b6da61b (``signoff sim signoff/sweeps/crossings.toml lo tune --corner
-slow_hot_low,hbt_slow_passives_fast``, 11 minutes on four cores). The other two are the run of
-commit 99d02e8's design, before the pull-down MPD was added, which is off while the LO runs.
+``make crossings`` runs ``lo``, ``tune`` and ``cv`` on the extracted cells at four crossings that
+the specification's ranges allow (``signoff sim signoff/sweeps/crossings.toml lo tune cv`` on the
+design of commit 9a74cdd, four cores, about 20 minutes):
 
-========================================  ======================  ====================  ==================
-crossing                                  span over Vtune (GHz)   lowest P2 in band     lo at 0.6 V
-========================================  ======================  ====================  ==================
-ss, 85 C, 1.425 V, passives wcs           124.2 to 143.3          -22.5 dBm at the top  -14.5 dBm, 31.9 mW
-                                                                  (143.3 GHz), -11.7
-                                                                  at 134 GHz
-HBT wcs, MIM and rppd bcs, tt, 1.5 V      127.3 to 147.7          -10.4 dBm at 146 GHz  -7.9 dBm, 40.9 mW
-ff, -20 C, 1.425 V, passives bcs          130.5 to 156.2          -1.2 dBm              -0.6 dBm, 56.9 mW
-HBT bcs, MIM and rppd wcs, tt, 1.5 V      127.7 to 153.3          +0.2 dBm              +0.2 dBm, 55.5 mW
-========================================  ======================  ====================  ==================
+========================================  ======================  ====================  ==================  =========  ======
+crossing                                  span over Vtune (GHz)   lowest P2 in band     lo at 0.6 V         K ratio    C(V)
+========================================  ======================  ====================  ==================  =========  ======
+ss, 85 C, 1.425 V, passives wcs           123.72 to 145.22        -18.91 dBm at the     -10.10 dBm,         1.04       monotonic
+                                                                  top (145.22 GHz),     33.9 mW
+                                                                  -9.3 at 134 GHz
+ff, -20 C, 1.425 V, passives bcs          129.65 to 155.96        -0.63 dBm             +0.09 dBm, 56.8 mW  1.25       monotonic
+HBT wcs, MIM and rppd bcs, tt, 1.5 V      128.01 to 149.89        -6.03 dBm             -3.95 dBm, 44.7 mW  1.23       monotonic
+HBT bcs, MIM and rppd wcs, tt, 1.5 V      125.63 to 152.72        +1.22 dBm             +1.39 dBm, 55.1 mW  1.22       monotonic
+========================================  ======================  ====================  ==================  =========  ======
 
-On the design of commit b6da61b two crossings missed. Slow and hot at low supply is the
-worst case the three corners do not show. The core's swing falls from 0.24 V at Vtune = 0 to
-0.10 V at 1.2 V, the band top reaches only 143.3 GHz, and the output falls to -22.5 dBm at the
-top of the tuning. The first run, before MPD, also stopped at Vtune = 1.2 V with "Transient op
-failed, timestep too small" on a core npn13G2; the rerun completes. The slow HBT with fast
-passives misses ``p2_span`` by 0.4 dB at 146 GHz. Both come from the core's amplitude at the slow
-HBT corner, the largest cause in the spread tables above: its swing at Vtune = 0.6 V is 0.22 V
-against 0.29 V at tt, and the doubler's output follows the square of its drive.
+The varactor stays monotonic at every crossing, and the slow HBT with fast passives, which missed
+``p2_span`` by 0.4 dB in the first release, now holds it by 4 dB. Slow, hot and low supply is
+still the one crossing that fails. Its swing falls from 0.25 V at Vtune = 0 to 0.12 V at 1.2 V,
+so the band top reaches 145.22 GHz (144.15 in the first release), P2 falls to -18.9 dBm there
+(-22.9 before), and ``lo`` at Vtune = 0.6 V reads -10.10 dBm, just below the -10 dBm of
+``lo_p2``. It stays in ``signoff/pending`` under the crossings configuration's rows span_high,
+p2_span, lo_p2 and lo_p2_tt, and k_flatness misses at three crossings as it does at the corners.
 
-The first attempt on slow and hot at low supply was a scratch run with ten tail units a side
-instead of eight (25% more core current, the generated ``tail_mirror`` netlist edited for the
-run and then restored; ``signoff sim signoff/sweeps/crossings.toml lo`` at slow_hot_low and tt,
-and ``tune`` at slow_hot_low). It does not help: P2 at Vtune = 0.6 V moves from -14.5 to
--14.1 dBm, the top of the tuning from -22.5 to -22.7 dBm, and the band top falls from 143.3 to
-142.3 GHz (more Cpi). At tt it costs 3.3 mW (50.6 mW) for 0.4 dB of P2. So the swing at that
-crossing is not set by the tail current; it falls with Vtune as the varactor's share of C1
-shrinks, which points at the loop gain of the slow, hot HBT at 70 GHz with a small C1.
-
-Three more attempts followed, each a scratch copy of the design of commit 47f5d65 (36 pH tank,
-35 pH collector feed) with one change and ``signoff
-sim signoff/sweeps/crossings.toml tune`` at the corners named (extracted core and doubler, four
-cores):
+The first release's attempts on this crossing, each a scratch copy with one change (``tune`` at
+slow_hot_low, extracted core and doubler):
 
 ==========================================  ========================  =======================  =====================
 change                                      slow_hot_low              hbt_slow_passives_fast   cost elsewhere
 ==========================================  ========================  =======================  =====================
+ten tail units a side instead of eight      top 142.3 GHz, P2 there   P2 -10.86 dBm, band      3.3 mW more at tt
+                                            -22.7 dBm                 down 1.1 GHz
 tank 35 pH instead of 36 (band up 1.4%)     top 145.01 GHz, P2 there  P2 -9.73 dBm at 146 GHz  fast_hot band bottom
                                             -23.9 dBm                 (met)                    134.19 GHz, span_low
                                                                                                missed
 collector inductor of the output match      top 143.30 GHz, P2 there  P2 -10.23 dBm            slow_cold P2 -8.90
 31 pH instead of 35                         -22.2 dBm                                          dBm (better by 0.2)
-ten tail units a side instead of eight      (first attempt above)     P2 -10.86 dBm, band      3.3 mW more at tt
-                                                                      down 1.1 GHz
 ==========================================  ========================  =======================  =====================
 
-At slow, hot and low supply the band top needs 2.7 GHz more, and the swing there is lost at the
-top of the tuning whatever the tank and the output. A centring of the tank scales both ends of
-every corner's band alike: slow_hot_low's top (143.3 GHz) needs the band moved up by at least
-1.9%, and fast_hot's bottom (132.52 GHz) allows at most 1.1%, so no centring meets both, and P2
-at slow_hot_low's top would still be 12 dB short. This crossing is out of reach with the present
-varactor and core. At the slow HBT with
-fast passives only the P2 at 146 GHz misses, and a raised band meets it, at the cost of span_low
-at fast_hot.
-
-The fix taken is half of each: a 35.5 pH tank (band up 0.7%) and the 31 pH collector inductor.
-The same scratch runs of that pair read P2 = -9.83 dBm at 146 GHz at hbt_slow_passives_fast (met
-by 0.17 dB) with its band at 128.11 to 148.60 GHz, the fast_hot band bottom at 133.40 GHz (met by
-0.6 GHz), and ``model`` at tt -80.15 dBc/Hz (the 140 GHz point moves from Vtune = 0.485 to
-0.459 V, where K is 35.8 GHz/V) with a model error of 0.60%. The stretch row span_low_stretch,
-met before at 127.98 GHz, is given up for it (128.80 GHz at tt in that run).
-
-The CI run of commit 5f145a0, which carries the fix, confirms the three corners (fast_hot band
-bottom 133.40 GHz, slow_cold band top 147.24 GHz and P2 at least -8.48 dBm across the span,
-phase noise -80.18 dBc/Hz at tt). ``tune`` at slow_hot_low on the same tree reads 124.94 to
-144.15 GHz, with P2 from -6.6 dBm at the bottom to -22.9 dBm at the top and -11.2 dBm already at
-134 GHz. That crossing alone stays in ``signoff/pending``, under the keys of the crossings
-configuration's rows span_high and p2_span.
+The split varactor and the tail filter of this design are a fourth attempt, and gain 1.1 GHz at
+the top and 4 dB of P2 there. What is left is the core's loop gain at the slow, hot HBT with a
+small C1: the swing at the top of the tuning falls to half of its value at the bottom, whatever
+the tank, the output match or the tail current. A band trim (architecture, Beyond the
+specification) is the fix we see: two or three bits of switched capacitance at the tank would let
+the varactor cover the band at that crossing from a higher C1.
 
 Mismatch
 --------
@@ -425,64 +578,59 @@ mismatch`` draws them at slow_cold and fast_hot. Each sample searches Vtune for 
 ``reject`` bench and prints the fundamental's rejection below the second harmonic and the phase
 between the emitters, which every bench holds to 180 +- 5 degrees.
 
-At tt (``.ci/run`` of commit 5f145a0; the search takes one run where the sample lands within
-0.5 GHz of 140 GHz at Vtune = 0.459 V, and two otherwise, the second one step along the tt
-curve's slope):
+At tt (the CI run of commit 7733566; the search takes one run where the sample lands within 0.5 GHz of 140 GHz at
+Vtune = 0.58 V, and two otherwise, the second one step along the tt curve's slope):
 
 ======  ===========  =============  ========  ====
 sample  phase (deg)  rejection, dB  Vtune, V  runs
 ======  ===========  =============  ========  ====
-1       179.71       49.3           0.444     2
-2       179.98       56.0           0.459     1
-3       179.92       49.0           0.459     1
-4       179.94       58.1           0.459     1
-5       179.93       40.1           0.459     1
-6       180.68       48.1           0.459     1
-7       179.48       44.9           0.459     1
-8       180.71       47.1           0.434     2
-9       180.58       42.0           0.459     1
-10      181.01       39.4           0.459     1
-11      180.06       50.4           0.476     2
-12      180.32       39.2           0.459     1
-13      180.64       46.3           0.459     1
-14      179.37       49.6           0.459     1
-15      180.02       45.6           0.459     1
-16      179.64       56.2           0.492     2
+1       178.81       47.2           0.580     1
+2       179.99       39.6           0.580     1
+3       179.09       37.2           0.617     2
+4       178.99       33.1           0.580     1
+5       180.22       56.1           0.580     1
+6       182.15       39.8           0.580     1
+7       177.62       31.9           0.580     1
+8       178.85       62.2           0.580     1
+9       179.34       40.2           0.580     1
+10      180.16       39.9           0.580     1
+11      178.53       44.9           0.580     1
+12      183.35       27.7           0.616     2
+13      179.60       44.2           0.580     1
+14      179.67       29.9           0.580     1
+15      177.54       35.5           0.580     1
+16      179.86       45.4           0.580     1
 ======  ===========  =============  ========  ====
 
-All 16 give a value; the worst rejection is 39.2 dB (sample 12) and the phases lie within
-179.37 to 181.01 degrees.
-
-At slow_cold and fast_hot (``make mismatch JOBS=4`` of commit 36554e0's design, with a 36 pH tank
-and a 35 pH collector feed, 63 minutes; all 32
-samples gave a value, none failed):
+At slow_cold and fast_hot (``make mismatch JOBS=4`` on the design of commit 9a74cdd, about
+30 minutes beside ``make crossings``; all 32 samples gave a value, each in two runs):
 
 ======  ===========  =============  =========  ===========  =============  =========
 sample  slow_cold    slow_cold      slow_cold  fast_hot     fast_hot       fast_hot
         phase (deg)  rejection, dB  Vtune, V   phase (deg)  rejection, dB  Vtune, V
 ======  ===========  =============  =========  ===========  =============  =========
-1       179.41       46.3           0.618      179.89       48.5           0.282
-2       180.11       54.4           0.635      179.91       53.4           0.297
-3       180.06       47.0           0.646      179.81       44.6           0.315
-4       179.96       54.4           0.644      179.91       56.6           0.311
-5       179.45       36.7           0.641      180.16       38.3           0.302
-6       180.99       46.6           0.634      180.52       46.9           0.302
-7       179.30       43.2           0.638      179.56       42.9           0.299
-8       181.09       47.1           0.608      180.59       44.4           0.271
-9       180.51       41.8           0.642      180.67       38.2           0.308
-10      181.51       37.3           0.637      180.79       37.5           0.298
-11      180.02       46.1           0.672      180.11       50.7           0.311
-12      179.99       37.7           0.627      180.51       36.6           0.290
-13      181.01       45.7           0.642      180.46       44.3           0.303
-14      179.06       49.4           0.644      179.50       46.8           0.305
-15      180.21       40.7           0.636      179.94       45.6           0.296
-16      179.20       58.8           0.693      179.89       50.2           0.331
+1       178.13       52.5           0.834      179.15       43.8           0.316
+2       180.86       37.6           0.829      179.83       42.8           0.304
+3       179.08       36.5           0.846      179.28       37.4           0.342
+4       180.10       32.0           0.832      178.90       34.6           0.298
+5       180.49       57.4           0.824      180.07       53.8           0.287
+6       182.73       39.2           0.833      181.60       36.6           0.297
+7       177.28       32.3           0.820      178.07       31.8           0.280
+8       177.99       56.1           0.830      179.29       55.7           0.288
+9       178.22       38.1           0.832      179.66       45.8           0.295
+10      180.36       40.5           0.838      180.02       42.3           0.306
+11      177.86       43.7           0.833      178.84       56.1           0.302
+12      183.68       27.8           0.852      182.60       27.3           0.335
+13      179.15       43.9           0.840      179.73       48.9           0.306
+14      181.05       29.3           0.821      179.33       32.2           0.282
+15      176.97       36.6           0.832      178.04       33.4           0.312
+16      179.42       43.5           0.831      179.94       49.1           0.298
 ======  ===========  =============  =========  ===========  =============  =========
 
-The worst rejection is 36.6 dB (fast_hot sample 12) against the row's 15 dB, and the phases stay
-within 179.06 to 181.51 degrees. An earlier ``make mismatch`` of commit 99d02e8's design (before
-MPD, whose extra device changes the draws) gave 32.3 to 59.9 dB and 177.59 to 181.33 degrees; its
-fast_hot sample 16 did not finish, because the machine was restarted during it.
+The worst rejection is 27.3 dB (fast_hot sample 12) against the row's 15 dB, and the phases stay
+within 176.97 to 183.68 degrees. Sample 12 is also the worst at tt. The first release's worst was
+36.6 dB at fast_hot and 39.2 dB at tt. The rejection fell with this core, which drives the
+doubler harder; we did not separate the causes.
 
 Failures and fixes
 ------------------
@@ -670,26 +818,74 @@ CI over its 30 minutes (``.ci/run`` of commit d224317)
    slope (34 GHz/V) instead of at a fixed 0.55 V, which saves a run on the four samples of 16
    that missed 140 GHz by more than 0.5 GHz, and each step of the model's search runs together
    with its own slope points. ``.ci/run`` of commit ed3c6d1 then took 1587 s (the spec stage of
-   ``dband_lo`` 1327 s, its faults 196 s), with every figure as before.
+   ``dband_lo`` 1327 s, its faults 196 s), with every figure as before. The split varactor, the tail filter and the new rows added no bench: the CI run of
+   commit 7733566 on a clean clone took 1386 s, the spec stage of ``dband_lo`` 1120 s and its
+   faults 210 s.
+
+Noise at ``ct`` put on the wrong device (first release's notes)
+   The notes said MB's 1/f noise set the noise at ``ct``. A ``.noise`` run with each device's
+   share printed found the enable switch MS at 69% of it. MS is now 80 / 0.52 um (section Noise
+   at the centre tap).
+
+Tuning dividers that settled too slowly (core, split varactor, scratch runs)
+   With 1 kohm of Thevenin resistance the tuning wells recovered from the ``en`` step with a time
+   constant near 1 ns, and ``lo`` refused the runs for 0.12 to 0.14% of drift at tt; with 500 ohm
+   slow_cold still drifted up to 0.15%. The dividers are 300 ohm and the DC blocks 25 um^2 per
+   finger, and the worst drift is under 0.07%.
+
+Varactor source and drain on vss (core, split varactor, scratch runs and a drawn variant)
+   This removed the fold and gave the most range, but the gate-to-drain oxide then sees the whole
+   base swing (1.53 to 1.60 V at tt and slow_cold against 1.5 V), and Magic lumped the vss ring's
+   Metal1 into one finger as a 0.55 pF junction (Drawn cells). The sources and drains are on
+   ``tune_lo``.
+
+Doubled MB held the base back (core, drawn variant)
+   MB at 288 fingers brought ``ct`` to 85 to 89 ohm of noise, but its 13 pF of gate took so long
+   to charge that the base at slow_cold was still rising at 3.5 ns, and ``core`` refused the run
+   for 0.19% of drift. MB is back at 144 fingers.
+
+Tail filter shrank the band (top level)
+   The tail's own 98 fF had been part of the emitters' tap capacitance. Behind the filter's
+   200 pH it no longer is, so the tap ratio rose from 0.34 to 0.46 and the band moved up and
+   narrowed until ``span_low`` missed at fast_hot (136.91 GHz, scratch ``tune`` of the filter on the
+   first release's core). C2 went from 100 to 235 fF to give the tap capacitance back.
+
+Larger drive took the doubler collector to 1.597 V (output match)
+   The new core's swing raised the doubler's drive, and ``vce_peak`` read 1.5968 V at fast_hot
+   with the 32 ohm drop (``signoff run signoff/dband_lo.toml`` of the integration before the
+   fix). The drop is 34 ohm, and ``vce`` at fast_hot reads 1.5765 V, where the core's own
+   collector-emitter voltage is now the largest.
+
+Faults no longer caught
+   The stronger design moved both circuit faults' figures without failing their rows:
+   ``interstage_cap_width`` left ``lo_p2_tt`` at -8.66 dBm against -10, and ``bias_diode_fingers``
+   left ``phase_noise`` at -82.62 dBc/Hz against -80. They are now aimed at ``lo_p2``, where the patched copy reads
+   -10.91 dBm at slow_cold, and at ``phase_noise_margin``, where it reads -82.61 dBc/Hz against
+   -83 (faults stage of the CI run of commit 7733566).
 
 Planted faults
 --------------
 
 Each ``[[fault]]`` is a patch that signoff applies to a copy, aimed at a row the design meets:
 ``doubler_r1_via.patch`` (a via left out of the doubler's layout, caught by LVS),
-``interstage_cap_width.patch`` (the interstage caps entered too narrow, caught by ``lo_p2_tt``)
-and ``bias_diode_fingers.patch`` (MB drawn and entered with a quarter of its fingers, caught by
-``phase_noise``). The third was first a tune feed ten times too long. In scratch runs of
-``model`` at tt on a patched copy, that feed made the bench refuse its run for a frequency drift of
--0.101% (the 1 kohm feed slows the tune nodes' recovery from ``en``), so the row failed without a
-figure; three times too long gave -80.49 dBc/Hz, better than the design, because the larger feed
-loads the tank less and the swing grows (0.343 V at the base against 0.310 V) while the feeds'
-own term only rose from -93.0 to -89.6. MB with a quarter of its fingers moves the noise at
-``ct`` from 319 to 475 ohm and the row to -79.61 dBc/Hz (``signoff sim ... model --corner tt`` of
-the patched copy); an eighth of its fingers broke the layout's DRC.
+``interstage_cap_width.patch`` (the interstage caps entered a tenth as wide, caught by ``lo_p2``
+at slow_cold) and ``bias_diode_fingers.patch`` (MB drawn and entered with a quarter of its
+fingers, caught by ``phase_noise_margin``). The two circuit faults were aimed at ``lo_p2_tt``
+and ``phase_noise`` until this design, which moves them less than those rows' limits allow
+(Failures and fixes). The third was first a tune feed ten times too long, which made the model
+bench refuse its run for frequency drift, so the row failed without a figure.
 
 Measurement and bench faults
 ----------------------------
+Model bench that could read low
+   A core npn13G2 that the connection rule missed would have fallen into the bias group, whose
+   noise is taken at the base where the transistor shunts it, so the devices term fell with no
+   error, and a zero doubler share ended in a ZeroDivisionError (review case U4). Every npn13G2
+   of the core and the tail is now named in its group from the netlist the runs include, any
+   other transistor there is refused, the pair's and the tail's shares of the emitter noise must
+   lie in stated ranges (20 to 85% and 0.01 to 50%), and every failure is a clean error. Unit
+   cases read netlists that miss a device (``tests/cases``).
+
 Core noise grouped by instance name on the extracted core
    The model bench sorts each device's noise into groups by its instance name, and takes the
    core pair and the tail at the emitter and every other group at the base. The extracted core
