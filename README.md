@@ -3,27 +3,35 @@
 A 140 GHz local oscillator for a D-band transceiver on IHP SG13G2. A differential common-collector
 Colpitts core on npn13G2 oscillates near 70 GHz, a lumped interstage match drives a common-emitter
 push-push pair, and the pair's tied collectors deliver the second harmonic through an output match
-into 50 ohms. The core is tuned by sg13_lv pmos accumulation varactors from Vtune = 0 to 1.2 V. One
+into 50 ohms. The core is tuned from Vtune = 0 to 1.2 V by sg13_lv pmos accumulation varactors in
+two sections a side, whose wells sit on resistive dividers from `vtune` so that their C(V) edges
+fall at different Vtune. Each emitter reaches the tail through a 200 pH filter that keeps the
+tail's noise off the core. One
 supply of 1.425 to 1.575 V feeds everything, and `en` gates every bias current. The core and the
 doubler are drawn in Magic, and every row of the specification runs on their extracted netlists.
 
 ```
-                      tank: 2 x 35.5 pH (ind_q15), centre tap ct
+                      tank: 2 x 25.65 pH (ind_q15), centre tap ct
                                   |
- vtune --100 ohm--> colpitts_core (Q1[8], Q2[8], pmos varactors, floating C2, gated base bias)
-        en -------> |  (drawn)          | bases                 | emitters
+ vtune --100 ohm--> colpitts_core (Q1[8], Q2[8], two pmos varactor sections a side on
+        en -------> |  (drawn)     dividers from vtune, floating C2 235 fF, gated base bias)
+                    |                   | bases                 | emitters
                     |                   v                       v
-                    |            interstage_match          tail_mirror <-- iref, en
-                    |             (150 fF, 250 pH)
-                    |                   |
+                    |            interstage_match          tail_filter
+                    |             (150 fF, 250 pH)          (2 x 200 pH, ind_q15)
+                    |                   |                       |
+                    |                   |                  tail_mirror <-- iref, en
+                    |                   v                  (112 fF at each tail node)
                     +-----------> push_push_doubler --col--> output_match --> rfout (50 ohm)
-                                  (Q3[6], Q4[6], drawn)       (31 pH feed, series 150 fF)
+                                  (Q3[6], Q4[6], drawn)       (31 pH feed, 34 ohm drop,
+                                                               series 150 fF)
 ```
 
 What sets this design apart is its mode selection. A differential Colpitts pair also has a
 common mode at nearly the same frequency, and in that mode the doubler passes the fundamental.
-Here the tap capacitor C2 is one floating cap_cmim between the two emitters, so the differential
-mode sees 200 fF at each emitter and the common mode sees no tap capacitor and has no loop gain.
+Here the tap capacitor C2 is one floating cap_cmim of 235 fF between the two emitters, so the
+differential mode sees 470 fF at each emitter and the common mode sees no tap capacitor and has no
+loop gain.
 The `modes` bench kicks each mode on its own at every corner, and every bench refuses a run whose
 emitters are not 180 +- 5 degrees apart.
 
@@ -114,7 +122,7 @@ last `make test`.
 | port | direction | use |
 |---|---|---|
 | vcc, vss | supply | 1.425 to 1.575 V |
-| vtune | input | 0 to 1.2 V from a 100 ohm driver (a datasheet condition) |
+| vtune | input | 0 to 1.2 V from a 100 ohm driver (a datasheet condition). The pin is a DC load of about 500 ohm to 0.3 vcc (0.45 V at 1.5 V), the wells' dividers; a driver of higher DC impedance narrows the band, and a 1 kohm driver misses the span |
 | en | input | static CMOS enable, high to run |
 | iref | input | 0.5 mA reference current |
 | rfout | output | second harmonic into 50 ohms |
@@ -123,13 +131,14 @@ last `make test`.
 
 | cell | contents |
 |---|---|
-| `colpitts_core` (drawn) | Q1, Q2 as eight Nx = 1 devices each, interleaved; 16 um / 1 um pmos varactors with 600 fF DC blocks; floating C2 of 100 fF; 100 ohm tune feeds; base bias of a 2880 um pmos diode over sixteen npn diodes, fed through an `en` switch, with an nmos that holds `ct` and the bases at vss while disabled; small RC at `ct` |
-| `tail_mirror` | npn13G2 mirror from `iref`, reference at the units' density, eight Nx = 4 units per side, 38 mV degeneration, enable switch |
+| `colpitts_core` (drawn) | Q1, Q2 as eight Nx = 1 devices each, interleaved; per side two pmos varactor sections of 1 um by 1 um fingers, 14 on `tune_hi` and 18 on `tune_lo`, each well fed by a divider from `vtune` (333 ohm, and 3 kohm to vcc, for the high section; 429 ohm, and 1 kohm to vss, for the low), sources and drains on `tune_lo`, and a cap_cmim DC block of 25 um^2 per finger to the emitter; floating C2 of 235 fF; 150 fF at `vtune`; base bias of a 2880 um pmos diode (144 fingers) over sixteen npn diodes, fed through an 80 um / 0.52 um `en` switch, with an nmos that holds `ct` and the bases at vss while disabled; small RC at `ct` |
+| `tail_mirror` | npn13G2 mirror from `iref`, reference at the units' density, eight Nx = 4 units per side, 38 mV degeneration, a 112 fF cap_cmim at each tail node for the tail filter, enable switch |
 | `interstage_match` | per side 150 fF series cap_cmim and a 250 pH shunt `ind_q15` to the doubler bias |
 | `push_push_doubler` (drawn) | Q3, Q4 as six Nx = 1 devices each with tied collectors, four Nx = 1 replica diodes, bias switch |
-| `output_match` | 31 pH collector feed, 32 ohm drop with an enabled standing current, 150 fF series cap |
+| `output_match` | 31 pH collector feed, 34 ohm drop with an enabled standing current, 150 fF series cap |
 
-Every inductor is the lumped `ind_q15` model, a series inductance and resistance with Q = 15 at
+The top level (`spice/dband_lo.spice`) places the tank, two 25.65 pH halves, and the tail filter,
+a 200 pH `ind_q15` from each emitter to its tail. Every inductor is the lumped `ind_q15` model, a series inductance and resistance with Q = 15 at
 its block's frequency. The schematics of the cells that are not drawn carry estimated wire loads
 (`cparasitic`). The choices behind each size are in the schematics beside the devices, and the
 failures met on the way are in `doc/design_notes.rst`.
