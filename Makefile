@@ -40,8 +40,8 @@ setup:
 lo: setup netlists layout
 	signoff sim signoff/dband_lo.toml lo --corner tt -j 1
 
-# The configurations run side by side to keep CI within its 30 minutes; each one's output is
-# printed whole when it ends, and any failure fails the target
+# The configurations run side by side, which shortens CI; each one's output is printed whole
+# when it ends, and any failure fails the target
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 test: netlists layout

@@ -42,17 +42,19 @@ gain, so the gain where the curve passes 140 GHz is held near the average over 0
 0.3 V wide and sits near Vtune = 0.4 V, so the first release put 140 GHz on a local gain of
 1.75 times the average at tt and 2.07 at fast_hot (``tune`` at tt and fast_hot on commit 9d3c4fc).
 
-The varactor of each side is now two sections whose wells sit on their own tuning nodes, fed
-from ``vtune`` by resistive dividers. The high section (``tune_hi``, 14 fingers) follows
-``vtune`` by 0.9 and ``vcc`` by 0.1, so its edge falls near the bottom of the range. The low
-section (``tune_lo``, 18 fingers) follows ``vtune`` by 0.7 and sits on vss otherwise, so its edge
-falls near the top. Each divider has about 300 ohm of Thevenin resistance. A larger one settles
-too slowly after ``en`` (the first attempt below), and a smaller one loads the 100 ohm driver
-more: as built, the core sources and sinks up to about 1 mA at ``vtune``, which the datasheet
-states. The sources and drains of both sections sit on ``tune_lo``. There they follow the
-emitter at RF, so the gate-to-drain oxide sees no more than the gate-to-well oxide, and
-``tune_lo`` never rises above about 0.85 V (0.7 of the top of Vtune), so no inversion layer forms and the C(V) stays
-monotonic at every corner (the first release folded above Vtune = 1.0 V at fast_hot).
+The varactor of each side is now two sections whose wells sit on their own tuning nodes, fed from
+``vtune`` by resistive dividers. The high section (``tune_hi``, 14 fingers) follows ``vtune`` by 0.9
+and ``vcc`` by 0.1, so its edge falls near the bottom of the range. The low section (``tune_lo``, 18
+fingers) follows ``vtune`` by 0.7 and sits on vss otherwise, so its edge falls near the top. Each
+divider has about 300 ohm of Thevenin resistance. A larger one settles too slowly after ``en`` (the
+first attempt below), and a smaller one loads the driver more. As built, the four dividers make
+``vtune`` a DC load of about 500 ohm to 0.3 vcc (333 ohm and 3 kohm to vcc, 429 ohm and 1 kohm to
+vss, on each side), so the 100 ohm driver leaves the pin at about 0.08 to 1.08 V and carries up to
+1.25 mA; the datasheet states the load. The sources and drains of both sections sit on ``tune_lo``.
+There they follow the emitter at RF, so the gate-to-drain oxide sees no more than the gate-to-well
+oxide, and ``tune_lo`` never rises above about 0.85 V (0.7 of the top of Vtune), so no inversion
+layer forms and the C(V) stays monotonic at every corner (the first release folded above
+Vtune = 1.0 V at fast_hot).
 
 The attempts, each a scratch run of the whole LO on the extracted core of commit 9d3c4fc with its
 varactor fingers, DC blocks and feeds rewritten in the netlist (ideal resistors), the tank
@@ -193,20 +195,22 @@ resistance drops 45 mV of DC.
 The attempts, each a ``model`` run at tt on the first release's extracted core and doubler
 (scratch configurations, tank 35.5 pH unless noted):
 
-=====================================  ======  =======  =====  ================  =========================
-variant                                total   devices  tank   K (GHz/V)         kept?
-=====================================  ======  =======  =====  ================  =========================
-first release                          -80.18  -84.11   -91.02 35.6              first release
-200 pH, 112 fF                         -83.55  -86.83   -93.17 21.9              band 4% high
-200 pH, 112 fF, tank 38.5 pH           -82.23  -86.75   -92.92 29.4              span_low missed at fast_hot
-100 pH, 309 fF                         -82.85  -86.06   -93.03 23.9              range 17.8 GHz
-400 pH, 55 fF                          -82.07  -86.94   -92.82 30.7              91 mV of DC drop
-200 pH, 112 fF, C2 148 fF              -81.50  -87.41   -92.17 34.7              range back
-=====================================  ======  =======  =====  ================  =========================
+=====================================  ======  =======  ======  ================  =========================
+variant                                total   devices  tank    K (GHz/V)         kept?
+=====================================  ======  =======  ======  ================  =========================
+first release                          -80.18  -84.11   -91.02  35.6              first release
+200 pH, 112 fF                         -83.55  -86.83   -93.17  21.9              band 4% high
+200 pH, 112 fF, tank 38.5 pH           -82.23  -86.75   -92.92  29.4              span_low missed at fast_hot
+100 pH, 309 fF                         -82.85  -86.06   -93.03  23.9              range 17.8 GHz
+400 pH, 55 fF                          -82.07  -86.94   -92.82  30.7              91 mV of DC drop
+200 pH, 112 fF, C2 148 fF              -81.50  -87.41   -92.17  34.7              range back
+=====================================  ======  =======  ======  ================  =========================
 
-The filter removes the tail's own capacitance from the emitter, which had been part of the tap
+The filter removes the tail's own capacitance from the emitter , which had been part of the tap
 capacitor, so the tap ratio rose from 0.34 to 0.46, the swing grew and the band shrank and moved
-up. A larger floating C2 (now 200 fF, twice the first release's) gives the range back. Every
+up. A larger floating C2 gives the range back: 148 fF in the scratch runs above, and 235 fF,
+2.35 times the first release's 100 fF, once the split varactor was in (Tuning range and the
+corners). Every
 ``modes`` case still settles at 180 degrees at all three corners: the common mode has no tap
 capacitor, and the filter's series resonance at 24 GHz finds no loop gain there.
 
@@ -222,12 +226,12 @@ ends and reads, besides the peak collector-emitter voltage of every npn13G2:
   settles, so the window starts at 2 ns; scratch runs of the same deck to 4 ns read within 1 mV of
   the window's figure at tt and fast_hot and 7 mV lower (pessimistic) at slow_cold. The post
   refuses a window whose two halves differ by more than 10 mV.
-* ``mos_vox_max_v``, the largest of |Vg - Vs|, |Vg - Vd| and |Vg - Vb| of every MOS device of the
-  LO, enabled and disabled (the first 100 ps of each ``en``-edge run), at both tuning ends.
-  Its limit is 1.65 V (row ``mos_oxide``): the kit's process specification (SG13G2 Process
-  Specification, sections on the NMOS and PMOS devices) allows V_GS up to 1.65 V at 125 C for
-  the thin-oxide devices, and the kit's own standard cells are characterised up to 1.65 V. The
-  varactor keeps its own 1.5 V row, ``varactor_oxide``, as before.
+* ``mos_vox_max_v``, the largest of ``|Vg - Vs|``, ``|Vg - Vd|`` and ``|Vg - Vb|`` of every MOS
+  device of the LO, enabled and disabled (the first 100 ps of each ``en``-edge run), at both tuning
+  ends. Its limit is 1.65 V (row ``mos_oxide``): the kit's process specification (SG13G2 Process
+  Specification, sections on the NMOS and PMOS devices) allows V_GS up to 1.65 V at 125 C for the
+  thin-oxide devices, and the kit's own standard cells are characterised up to 1.65 V. The varactor
+  keeps its own 1.5 V row, ``varactor_oxide``, as before.
 
 The first release's tail missed the plan's 0.25 V at fast_hot and Vtune = 0 (0.230 V, with its
 base-collector junction forward by 0.53 V), because the tail sat on the emitter and carried the
@@ -317,7 +321,7 @@ other four whole-LO runs). In the CI run of commit 7733566 they read:
 ==========================  ==========================  ==========================
 ``fout_error_pct`` (row)    ``fout_error_uncal_pct``    ``fout_error_loo_pct``
 ==========================  ==========================  ==========================
-0.98%                      1.23%                    1.04%
+0.98%                       1.23%                       1.04%
 ==========================  ==========================  ==========================
 
 dC is 2.08 fF against the first release's 7.5 fF. The split varactor's C(V) is close to straight
@@ -541,12 +545,15 @@ HBT bcs, MIM and rppd wcs, tt, 1.5 V      125.63 to 152.72        +1.22 dBm     
 ========================================  ======================  ====================  ==================  =========  ======
 
 The varactor stays monotonic at every crossing, and the slow HBT with fast passives, which missed
-``p2_span`` by 0.4 dB in the first release, now holds it by 4 dB. Slow, hot and low supply is
-still the one crossing that fails. Its swing falls from 0.25 V at Vtune = 0 to 0.12 V at 1.2 V,
-so the band top reaches 145.22 GHz (144.15 in the first release), P2 falls to -18.9 dBm there
-(-22.9 before), and ``lo`` at Vtune = 0.6 V reads -10.10 dBm, just below the -10 dBm of
-``lo_p2``. It stays in ``signoff/pending`` under the crossings configuration's rows span_high,
-p2_span, lo_p2 and lo_p2_tt, and k_flatness misses at three crossings as it does at the corners.
+``p2_span`` by 0.4 dB in the first release, now holds it by 4 dB. The slow, hot crossing fails, at
+both supply ends. ``make crossings`` runs it at 1.425 V, where its swing falls from 0.25 V at Vtune
+= 0 to 0.12 V at 1.2 V, so the band top reaches 145.22 GHz (144.15 in the first release), P2 falls
+to -18.9 dBm there (-22.9 before), and ``lo`` at Vtune = 0.6 V reads -10.10 dBm, just below the -10
+dBm of ``lo_p2``. At 1.575 V, which ``make crossings`` does not run, the band top also falls short
+of 146 GHz and P2 falls below -10 dBm across the top of the span, for the same cause: at the slow
+HBT and 85 C the swing falls as Vtune rises, whatever the supply. Both stay in ``signoff/pending``
+under the crossings configuration's rows span_high and p2_span (the 1.425 V case also under lo_p2
+and lo_p2_tt), and k_flatness misses at three crossings as it does at the corners.
 
 The first release's attempts on this crossing, each a scratch copy with one change (``tune`` at
 slow_hot_low, extracted core and doubler):
@@ -862,6 +869,60 @@ Faults no longer caught
    left ``phase_noise`` at -82.62 dBc/Hz against -80. They are now aimed at ``lo_p2``, where the patched copy reads
    -10.91 dBm at slow_cold, and at ``phase_noise_margin``, where it reads -82.61 dBc/Hz against
    -83 (faults stage of the CI run of commit 7733566).
+
+Datasheet and README of the first release left on main (documents)
+   The split varactor, the tail filter, the 25.65 pH tank and the 235 fF C2 landed without the
+   datasheet and the README, which still gave the CI run of commit 5f145a0 and its circuit: a
+   35.5 pH tank half, a 100 fF C2, one varactor a side on 100 ohm feeds, a fold at fast_hot. A
+   tank built to that Conditions table would tune about 15% low, as the inverse square root of
+   its inductance. Both now give the CI run of commit 0a5e0a6 (the design as submitted), and the
+   schematic column, a run of an earlier circuit, is gone. Issue 17 gave figures of its own,
+   measured at the datasheet's conditions outside the project's configurations. Where they
+   differ, the documents give the project's runs:
+
+   ==========================================  ==================  ==========================
+   figure                                      issue 17            project's run
+   ==========================================  ==================  ==========================
+   fout at Vtune = 0.6 V, tt                   140.44 GHz          140.25 GHz (CI)
+   band bottom, tt                             127.11 GHz          126.96 GHz (CI)
+   tuning gain at 140 GHz, tt                  25.6 GHz/V, 0.1 V   25.2 GHz/V, 0.05 V either
+                                               chord               side (CI, ``model``)
+   P2 at Vtune = 0.6 V, tt and slow_cold       -0.09, -2.65 dBm    +0.02, -2.54 dBm (CI)
+   P2 across 134 to 146 GHz, slow_cold         -6.56 dBm           -6.47 dBm (CI)
+   DC power, tt                                52.9 mW at Vtune 0  50.34 mW at 0.6 V, the
+                                                                   only Vtune ``lo`` reads (CI)
+   supply pushing, tt                          -6.29 GHz/V         -6.33 GHz/V (``make
+                                                                   pushing``)
+   fundamental below P2, worst sample, tt      28.0 dB of 12       27.71 dB of 16 (CI)
+   start-up, slow_cold, Vtune = 1.2 V          1.24 ns             1.10 ns (CI)
+   fout at Vtune = 1.2 V, fast_hot             156.6 GHz           156.33 GHz (CI)
+   ==========================================  ==================  ==========================
+
+Slow, hot crossing at 1.575 V left out (crossings, documents)
+   The datasheet and ``signoff/pending`` said that one crossing missed, ss at 85 C and 1.425 V,
+   because ``make crossings`` runs the slow, hot crossing at that supply end alone. At 1.575 V the
+   band top and P2 across the top of the span miss as well (issue 17, from a run outside the
+   project's configurations; no run of the project gives a figure for it, so the documents give
+   none). The cause is the one of the 1.425 V case. Both ends are written as failing in the
+   datasheet's Unmet rows and in the reasons of the crossings' span_high and p2_span.
+
+``vtune``'s DC load not stated (datasheet)
+   The pin table said only that ``vtune`` is decoupled by 150 fF, and the phase-noise section
+   gave added noise as the only cost of a higher-impedance driver. The four well dividers load
+   the pin with about 500 ohm to 0.45 V at 1.5 V, so a 1 kohm driver leaves it at 0.30 V for a
+   0 V source and 0.70 V for 1.2 V (from the schematic's resistors). The ``tune`` bench's 100 ohm
+   driver puts the pin at 0.075 V plus 0.83 of its source, so on the tt curve of the CI run of
+   commit 0a5e0a6 that pin range spans about 132 to 144 GHz, and the band misses the span. The pin table now states the load and that the band figures hold with the 100 ohm
+   driver, and the phase-noise section says that a higher-impedance driver narrows the band.
+
+``tune`` stopped at its time-out (CI)
+   In a CI run of commit 9a4607d on a clean clone, the ``tune`` bench's one ngspice of seven 4 ns
+   transients took 4 to 5 minutes a point while the model bench's eight runs and the mismatch
+   samples shared the eight cores. signoff stopped it at its 30-minute time-out after six points
+   at each corner, so ``span_low``, ``span_high``, ``p2_span`` and ``k_flatness`` had no value;
+   CI had passed on commit 7733566 in 1559 s, so the bench had been near its time-out before.
+   The bench now has ``minutes = 60`` in ``signoff/dband_lo.toml``. In the CI run of commit 0a5e0a6
+   it took 26 to 28 minutes a corner, and CI 2541 s.
 
 Planted faults
 --------------

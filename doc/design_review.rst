@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan was reviewed three times by reading and hand calculation: before any circuit work
-(R1 to R10), against the specification (S1 to S4), and after the first circuit against its
-budgets (T1 to T5, with short runs at tt). Each row names the failing case, its severity, the
-fix or the reason for none, the run or test that covers it, and how it stands. Figures are from
-``signoff run signoff/dband_lo.toml`` in CI, with the core and the doubler simulated from their
-extracted layouts, unless a row names another run.
+The plan was reviewed three times by reading and hand calculation: before any circuit work (R1 to
+R10), against the specification (S1 to S4), and after the first circuit against its budgets (T1 to
+T5, with short runs at tt). V1 is a fault of the documents, found after the second release. Each row
+names the failing case, its severity, the fix or the reason for none, the run or test that covers
+it, and how it stands. Figures are from ``signoff run signoff/dband_lo.toml`` in the CI run of
+commit 0a5e0a6, with the core and the doubler simulated from their extracted layouts, unless a row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -44,30 +45,30 @@ extracted layouts, unless a row names another run.
      - serious
      - The core transistors saturate at the current peak.
      - The base is held by a diode stack about 0.2 to 0.3 V below vcc.
-     - ``vce`` prints the core's least collector-emitter voltage once oscillating (0.80 V at
+     - ``vce`` prints the core's least collector-emitter voltage once oscillating (0.81 V at
        slow_cold). The peak collector current against the model card's range is not printed.
      - VCE closed, peak current not checked
    * - R5
      - serious
      - C(V) midpoint off-centre and the gate oxide overstressed.
-     - pmos accumulation varactor with its n-well on the tune node, so the oxide sees the base
-       minus the tune node.
-     - ``cv`` rows and ``varactor_oxide``. The midpoint sits at the low edge of the window at tt,
-       and the curve folds above 1.1 V at fast_hot (row ``cv_monotonic`` pending).
-     - oxide closed, monotonic open
+     - pmos accumulation varactor with its n-well on a tuning node, so the oxide sees the base
+       minus the well; two sections a side, sources and drains on ``tune_lo``.
+     - ``cv`` rows and ``varactor_oxide`` (1.405 V at slow_cold). The midpoint reads 0.45 V at
+       tt, and the C(V) is monotonic at the three corners and the four crossings.
+     - closed
    * - R6
      - serious
      - The doubler collector passes 1.6 V during turn-on.
-     - A standing current through the collector drop, on with ``en``; the drop is 32 ohm.
+     - A standing current through the collector drop, on with ``en``; the drop is 34 ohm.
      - ``vce`` at fast_hot from the ``en`` edge and a vcc ramp, both tuning ends (``vce_peak``).
      - closed
    * - R7
      - serious
      - Model frequency from small-signal capacitances.
      - Cb is the small-signal base capacitance of an AC run over Vtune plus the large-signal
-       charge that the transient at 140 GHz adds (7.5 fF at tt).
-     - ``model_agreement``: 0.60% worst of five Vtune points at tt (CI run of commit 5f145a0;
-       small-signal Cb alone read about 3% high).
+       charge that a run of the core bench's circuit at Vtune = 0.6 V adds (2.08 fF at tt).
+     - ``model_agreement``: 0.98% worst of five Vtune points at tt; 1.23% with no shift and
+       1.04% with each point's shift from the other four runs.
      - closed
    * - R8
      - moderate
@@ -85,15 +86,16 @@ extracted layouts, unless a row names another run.
    * - R10
      - moderate
      - Core swing too small to drive the doubler.
-     - The doubler is driven from the bases; C2 of 200 fF per emitter raises the base swing.
+     - The doubler is driven from the bases; C2 of 470 fF per emitter (235 fF floating) raises
+       the base swing.
      - ``lo`` and ``tune`` print the base and doubler-base swings at every point.
      - closed
    * - S1
      - serious
      - Noise at ``ct`` tunes both varactors with the full K.
      - ``ct`` is the top of the bias stack itself; the model adds its noise at the local K.
-     - ``model`` prints ``ct_noise_ohm`` and its FM term. It is 200 to 300 ohm, not the 50 ohm
-       of T2 (design notes, base bias).
+     - ``model`` prints ``ct_noise_ohm`` and its FM term. It is 117.6 ohm, not the 50 ohm of T2,
+       and our own row ``ct_quiet`` (90 ohm) is open (design notes, Noise at the centre tap).
      - model closed, 50 ohm missed
    * - S2
      - serious
@@ -106,8 +108,8 @@ extracted layouts, unless a row names another run.
      - serious
      - A tank-loading limit and 0.3 V of drive cannot both hold.
      - The limit was dropped; the core pays for the drive.
-     - ``model`` prints the doubler's load at each base (480 ohm) and the drive it takes,
-       0.20 mW at 140 GHz, against 238 ohm of tank loss at each base.
+     - ``model`` prints the doubler's load at each base (481 ohm) and the drive it takes,
+       0.21 mW at 140 GHz.
      - closed
    * - S4
      - serious
@@ -119,16 +121,17 @@ extracted layouts, unless a row names another run.
      - serious
      - The phase-noise lines were not derived, and the core's own line is near -81 dBc/Hz.
      - The model uses the full equation with every source at the emitter; the varactor is a
-       high-Q pmos; C2 is 200 fF per emitter.
-     - Row ``phase_noise`` from ``model``: first cut -73.3 dBc/Hz, drawn design -80.18 (met by
-       0.18 dB; CI run of commit 5f145a0, design notes). The plan's aim of -82 is missed.
-     - row met, aim missed
+       high-Q pmos in two sections; a filter keeps the tail's noise off the emitters.
+     - Row ``phase_noise`` from ``model``: first cut -73.3 dBc/Hz, drawn design -83.87, which
+       also meets the plan's aim of -82 and our own -83 (``phase_noise_margin``).
+     - closed
    * - T2
      - serious
      - Steep K at 140 GHz and a noisy ``ct``.
-     - pmos varactor, 140 GHz placed on its gentler part; ``ct`` on the stack itself.
-     - ``tune`` prints K at 140 GHz against the average (1.77 at tt in CI, the plan asked for 1.1); ``model``
-       prints the ``ct`` noise. Both targets of the plan are missed, and the row they serve is met.
+     - Two varactor sections a side on offset wells; ``ct`` on the stack itself.
+     - ``tune`` prints K at 140 GHz against the average (1.22 at tt in CI; our own row
+       ``k_flatness`` asks for 1.1); ``model`` prints the ``ct`` noise (117.6 ohm). Both targets
+       of the plan are missed, and the row they serve is met.
      - row met, targets missed
    * - T3
      - serious
@@ -143,17 +146,26 @@ extracted layouts, unless a row names another run.
      - Measured: the first cut's tail held within 3.6%; the DC power fell with the doubler's
        drive. The reference now runs at the units' density with 38 mV of degeneration. A beta
        helper does not fit the 1.425 V supply (design notes).
-     - ``lo`` prints the tail's trough, 0.34 V at slow_cold; spread by cause in the notes.
+     - ``vce`` prints the tail's trough at both tuning ends at every corner, 0.265 V at
+       fast_hot (row ``tail_headroom``, 0.25 V); spread by cause in the notes.
      - closed, no beta helper
    * - T5
      - serious
      - Oxide, base level and tail headroom are one budget.
      - pmos varactor (oxide sees base minus tune node), gated stack, base tracking Vbe.
-     - ``varactor_oxide`` at every corner (1.478 V at slow_cold) and ``tail_vce_min_v`` in ``lo``
-       (0.34 V at slow_cold). The plan's flat base and its 1.45 V budget for base DC plus swing are
-       not kept (base peak 1.57 V at slow_cold), because the oxide no longer sees the base alone
+     - ``varactor_oxide`` at every corner (1.405 V at slow_cold) and ``tail_headroom`` (0.265 V
+       at fast_hot). The plan's flat base and its 1.45 V budget for base DC plus swing are not
+       kept (base peak 1.604 V at slow_cold), because the oxide no longer sees the base alone
        (design notes, base bias).
      - row met, budget not kept
+
+   * - V1
+     - moderate
+     - Datasheet and README described the first release; the 1.575 V slow, hot crossing and
+       ``vtune``'s DC load were unstated.
+     - Documents restated from the CI run of the design as submitted.
+     - Datasheet and ``signoff/pending``.
+     - closed
 
 The specification also asks for a measurement of our own of the latch-up tie rule (LU.b) and of
 the wide-metal spacing rules. Both are in the kit's DRC deck that ``signoff run`` applies to each

@@ -889,17 +889,18 @@ def test_sensitivities_of_a_two_node_case():
     assert found == pytest.approx({"a": 10e-15, "b": -20e-15}, rel=1e-9)
 
 
-# the committed core at 0.46 V: ct at 89 ohm, vtune at 100 ohm, each tune node 100 ohm behind it
-TODAY_NAMES = ["ct", "vtune", "tune_p", "tune_n"]
-TODAY_MOVES = [[1.78e-3, 0, 0, 0], [0, 4e-3, 4e-3, 4e-3], [0, 4e-3, 8e-3, 4e-3], [0, 4e-3, 4e-3, 8e-3]]
-TODAY_CB = {"ct": 80e-15, "vtune": 0.0, "tune_p": -43e-15, "tune_n": -43e-15}
+# the first release's core (one varactor a side) at 0.46 V: ct at 89 ohm, vtune at 100 ohm, each tune
+# node 100 ohm behind it
+FIRST_RELEASE_NAMES = ["ct", "vtune", "tune_p", "tune_n"]
+FIRST_RELEASE_MOVES = [[1.78e-3, 0, 0, 0], [0, 4e-3, 4e-3, 4e-3], [0, 4e-3, 8e-3, 4e-3], [0, 4e-3, 4e-3, 8e-3]]
+FIRST_RELEASE_CB = {"ct": 80e-15, "vtune": 0.0, "tune_p": -43e-15, "tune_n": -43e-15}
 
 
-def test_the_committed_core_gives_half_k_at_each_tune_node():
-    changes = np.asarray(TODAY_MOVES) @ np.asarray([TODAY_CB[name] for name in TODAY_NAMES])
-    found = node_sensitivities(TODAY_NAMES, TODAY_MOVES, changes)
-    assert found == pytest.approx(TODAY_CB, abs=1e-20)
-    ratios = follow_ratios(TODAY_NAMES, TODAY_MOVES, "vtune")
+def test_the_first_release_core_gives_half_k_at_each_tune_node():
+    changes = np.asarray(FIRST_RELEASE_MOVES) @ np.asarray([FIRST_RELEASE_CB[name] for name in FIRST_RELEASE_NAMES])
+    found = node_sensitivities(FIRST_RELEASE_NAMES, FIRST_RELEASE_MOVES, changes)
+    assert found == pytest.approx(FIRST_RELEASE_CB, abs=1e-20)
+    ratios = follow_ratios(FIRST_RELEASE_NAMES, FIRST_RELEASE_MOVES, "vtune")
     assert ratios == pytest.approx({"ct": 0.0, "vtune": 1.0, "tune_p": 1.0, "tune_n": 1.0})
     # Cb moves by -86 fF/V with vtune; ct at 80 / -86 of K, each tune node at K/2
     assert vtune_sensitivity(found, ratios) == pytest.approx(-86e-15, rel=1e-9)

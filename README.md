@@ -37,46 +37,49 @@ emitters are not 180 +- 5 degrees apart.
 
 ## Results
 
-Two runs give the figures below. **Extracted**: `.ci/run` of commit 5f145a0 on a clean clone,
-where every whole-LO row runs with `colpitts_core` and `push_push_doubler` simulated from their
-extracted layouts and the other three cells from their schematics, and the model takes its
-inputs from those cells (CI wall time 1675 s on 8 cores). **Schematic**: `signoff sim
-signoff/dband_lo.toml lo tune startup vce model --schematic` of commit 99d02e8, an earlier
-circuit with a 36 pH tank and a 35 pH collector feed and without the disabled pull-down MPD (off
-while the LO runs), which had no frequency model yet. Benches that run was not given say "not
-run". The tank is centred for the extracted cells, so the schematic tunes about 10% high. Figures
-are the worst over the row's corners; the last line of `signoff run signoff/dband_lo.toml` is
-SIGNOFF OPEN, with the one unmet row in `signoff/pending`. The datasheet (`doc/datasheet.rst`)
-gathers the figures with their conditions and plots.
+The figures below are from `.ci/run` of commit 0a5e0a6 on a clean clone, where every whole-LO row
+runs with `colpitts_core` and `push_push_doubler` simulated from their extracted layouts and the
+other three cells from their schematics, and the model takes its inputs from those cells (CI wall
+time 2541 s on 8 cores). Figures are the worst over the row's corners. The last line of
+`signoff run signoff/dband_lo.toml` is SIGNOFF OPEN: every binding row of the specification is
+met at its corners, and our own rows `k_flatness` and `ct_quiet` and two stretch rows are open in
+`signoff/pending`, with the slow, hot crossing of the corner ranges, which misses at both supply
+ends. The datasheet (`doc/datasheet.rst`) gathers the figures with their conditions and plots.
 
-| row | limit | schematic | extracted |
-|---|---|---|---|
-| `lo_fout_tt`, fout at Vtune = 0.6 V | 110 to 170 GHz | 158.48 GHz | 144.60 GHz |
-| `lo_p2_tt`, P2 at Vtune = 0.6 V | at least -10 dBm | -2.75 dBm | -2.69 dBm |
-| `lo_p2`, three corners | at least -10 dBm | -5.33 dBm (slow_cold) | -5.15 dBm (slow_cold) |
-| `span_low` | at most 134 GHz | 143.6 GHz (fast_hot), missed | 133.40 GHz (fast_hot) |
-| `span_high` | at least 146 GHz | 162.02 GHz (slow_cold) | 147.24 GHz (slow_cold) |
-| `p2_span`, 134 to 146 GHz | at least -10 dBm | -3.45 dBm at slow_cold; tt and fast_hot gave no value (they do not reach 134 GHz) | -8.48 dBm (slow_cold) |
-| `fund_rejection`, 16 mismatch samples at tt | at least 15 dB | not run | 39.25 dB (sample 12) |
-| `startup_time`, slow_cold | at most 2 ns | 0.98 ns | 1.02 ns |
-| `startup_modes`, kicks at three corners | at most 2 ns | not run | 1.07 ns (slow_cold) |
-| `vce_peak` | at most 1.6 V | 1.5765 V (fast_hot) | 1.5765 V (fast_hot) |
-| `varactor_oxide` | at most 1.5 V | 1.4765 V (slow_cold) | 1.4757 V (slow_cold) |
-| `dc_power`, tt | at most 60 mW | 47.71 mW | 46.95 mW |
-| `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -81.95 dBc/Hz | -80.18 dBc/Hz |
-| `model_agreement`, five Vtune points at tt | at most 2% | not built | 0.60% (worst at Vtune = 0.3 V) |
-| `cv_midpoint`, tt | 0.4 to 0.8 V | not run | 0.403 V |
-| `cv_monotonic` | monotonic at every corner | not run | folds above 1.0 V at fast_hot (pending) |
-| `startup_kick_size` | at least 10.5 uA | not run | 10.71 uA (fast_hot) |
-| stretch: span at tt | 128 to 152 GHz | 138.0 to 167.6 GHz | 128.80 to 151.45 GHz (both ends missed) |
-| stretch: phase noise | at most -86 dBc/Hz | -81.95, missed | -80.18, missed |
+| row | limit | extracted |
+|---|---|---|
+| `lo_fout_tt`, fout at Vtune = 0.6 V | 110 to 170 GHz | 140.25 GHz |
+| `lo_fout`, three corners | 110 to 170 GHz | 134.46 (slow_cold) to 147.18 GHz (fast_hot) |
+| `lo_p2_tt`, P2 at Vtune = 0.6 V | at least -10 dBm | +0.02 dBm |
+| `lo_p2`, three corners | at least -10 dBm | -2.54 dBm (slow_cold) |
+| `span_low` | at most 134 GHz | 133.05 GHz (fast_hot) |
+| `span_high` | at least 146 GHz | 146.88 GHz (slow_cold) |
+| `p2_span`, 134 to 146 GHz | at least -10 dBm | -6.47 dBm (slow_cold) |
+| `fund_rejection`, 16 mismatch samples at tt | at least 15 dB | 27.71 dB (sample 12) |
+| `startup_time`, slow_cold, worse tuning end | at most 2 ns | 1.10 ns |
+| `startup_modes`, kicks at three corners | at most 2 ns | 1.12 ns (slow_cold) |
+| `vce_peak`, fast_hot | at most 1.6 V | 1.5765 V |
+| `varactor_oxide` | at most 1.5 V | 1.405 V (slow_cold) |
+| `mos_oxide` | at most 1.65 V | 1.613 V (fast_hot) |
+| `tail_headroom` | at least 0.25 V | 0.265 V (fast_hot) |
+| `dc_power`, tt | at most 60 mW | 50.34 mW |
+| `phase_noise`, 1 MHz from 140 GHz, model | at most -80 dBc/Hz | -83.87 dBc/Hz |
+| `phase_noise_margin` | at most -83 dBc/Hz | -83.87 dBc/Hz |
+| `model_agreement`, five Vtune points at tt | at most 2% | 0.98% (Vtune = 0) |
+| `cv_midpoint`, tt | 0.4 to 0.8 V | 0.450 V |
+| `cv_monotonic` | monotonic at every corner | monotonic at all three |
+| `startup_kick_size` | at least 10.5 uA | 11.76 uA (fast_hot) |
+| `k_flatness` | at most 1.1 | 1.28 (fast_hot), open |
+| `ct_quiet` | at most 90 ohm | 117.6 ohm, open |
+| stretch: span at tt | 128 to 152 GHz | 126.96 to 151.29 GHz (top missed) |
+| stretch: phase noise | at most -86 dBc/Hz | -83.87 dBc/Hz, missed |
 
-The phase-noise terms of the extracted run: devices -84.11, tank -91.02, FM from `ct` -84.76
-(319 ohm of noise at 1 MHz), tune feeds -92.82 and the 100 ohm driver -89.79 dBc/Hz, at a local K
-of 35.6 GHz/V (design notes). The model's amplitude part predicts the base swing within 10.0% and
-P2 within 2.0 dB at the five Vtune points, and its leakage part puts the 15 dB rejection limit at
-a 21% common-mode share of the doubler's drive. `make lo` runs one whole-LO transient at tt,
-which took 182 s in the CI run, where it shares the cores.
+The phase-noise terms: devices -89.71, tank -93.21, FM from `ct` -89.40 (117.6 ohm of noise at
+1 MHz), FM from the four tuning-well feeds -90.18 and from the 100 ohm driver -93.51 dBc/Hz, at a
+local K of 25.2 GHz/V (design notes, Phase noise). The model's amplitude part predicts the base
+swing within 10.8% and P2 within 1.1 dB at the five Vtune points, and its leakage part puts the
+15 dB rejection limit at a 21% common-mode share of the doubler's drive. `make lo` runs one
+whole-LO transient at tt.
 
 ![Tuning](doc/plots/tuning.png)
 
@@ -99,9 +102,9 @@ make lo        # installs, builds the netlists and layouts, runs the whole LO at
 ```
 
 The test command that `.ci/run` runs is `make test`. Two longer sweeps stay outside CI and their
-results are in the design notes: `make crossings` (the corner crossings) and `make mismatch` (the
-16 mismatch samples at slow_cold and fast_hot), and one short one for the datasheet, `make pushing`
-(`lo` at tt with vcc at 1.425 and 1.575 V). `make plots` draws the datasheet's curves from the
+results are in the design notes: `make crossings` (four corner crossings, the slow, hot one at
+1.425 V only) and `make mismatch` (the 16 mismatch samples at slow_cold and fast_hot), and one
+short one for the datasheet, `make pushing` (`lo` at tt with vcc at 1.425 and 1.575 V). `make plots` draws the datasheet's curves from the
 last `make test`.
 
 ## Layout of the repository
