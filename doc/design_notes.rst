@@ -75,8 +75,9 @@ as kept: 32 fingers, vcc and vss, S/D on tune_lo,   1.22, 1.25, 1.17   133.37 / 
 tail filter, 200 fF C2
 ==================================================  =================  ==================  ======================
 
-On the drawn core the kept variant reads 1.22 at tt, 1.28 at fast_hot and 1.16 at slow_cold,
-with the span at 133.05 / 146.88 GHz (the CI run of commit 7733566). The local K at 140 GHz at
+On the drawn core, with C2 re-centred to 235 fF, the kept variant reads 1.22 at tt, 1.28 at
+fast_hot and 1.16 at slow_cold, with the span at 133.05 / 146.88 GHz (the CI runs of commits
+7733566 and 0a5e0a6). The local K at 140 GHz at
 tt fell from 33.0 to 24.7 GHz/V on ``tune``'s 0.2 V steps.
 
 The sources and drains on vss gave the most range, because the overlap and junction charge
